@@ -1,0 +1,92 @@
+"""Function bench: through paths and isolation in every mode after both supply orders"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasurementError
+from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
+from measure.ngspice import find_plot, read_raw
+from measure.spectrum import fundamental, mean_between
+
+FREQUENCY = 2.4e9
+START = 300e-9
+STATE = 400e-9
+STATES = ["isolate_low", "tx", "rx", "isolate_high", "tx", "vdd_lost"]
+MODES = {"isolate_low": "isolate", "tx": "tx", "rx": "rx", "isolate_high": "isolate", "vdd_lost": "isolate"}
+TX_TONE = (-18e-9, -12e-9)
+ANT_TONE = (-8e-9, -2e-9)
+THROUGH_LOSS_DB = 3.0
+OTHER_BELOW_DB = 20.0
+GATE_TOLERANCE = 0.1
+
+
+def tone_gains(waves, end, window, source, nodes):
+    """Gain in dB from a tone source to each node, over a window before the state's end."""
+    time = waves["time"]
+    start = end + window[0]
+    periods = int((window[1] - window[0]) * FREQUENCY)
+    drive = abs(fundamental(time, waves[source], FREQUENCY, start, periods))
+    if drive <= 0:
+        raise MeasurementError(f"no tone from {source} at {start * 1e9:.0f} ns")
+    return {node: 20 * np.log10(abs(fundamental(time, waves[node], FREQUENCY, start, periods)) / drive)
+            for node in nodes}
+
+
+def check_order(path, nets):
+    """Through and isolation levels in each state of one supply order."""
+    plot = find_plot(read_raw(path), "transient")
+    waves = {name: np.real(plot[name]) for name in plot.names()}
+    time = waves["time"]
+
+    states = {}
+    for index, name in enumerate(STATES):
+        end = START + (index + 1) * STATE
+        gains = tone_gains(waves, end, TX_TONE, "pa", ("ant", "rx"))
+        gains.update({f"ant_{node}": value for node, value in
+                      tone_gains(waves, end, ANT_TONE, "antenna", ("rx", "tx")).items()})
+        error, gate = gate_error(lambda net: mean_between(time, waves[net], end - 24e-9, end - 21e-9),
+                                 nets, MODES[name], ("gtx", "grx", "gstx", "gsrx"))
+        gains["gate_error"] = error
+        gains["vgh"] = mean_between(time, waves[nets["vgh"]], end - 24e-9, end - 21e-9)
+        states.setdefault(name, []).append(gains)
+        print(f"{path.stem} {name}: TX>ANT {gains['ant']:.2f} TX>RX {gains['rx']:.2f} ANT>RX {gains['ant_rx']:.2f} "
+              f"ANT>TX {gains['ant_tx']:.2f} dB, gate error {error:.3f} V ({gate})", flush=True)
+    return states
+
+
+def measure_function():
+    folder = run_folder()
+    figures = {}
+    _, others = simulated_netlist(folder)
+    nets = macro_nets(others, "xdut")
+
+    # A matched through path has a gain of -6.02 dB from the source EMF.
+    matched = 20 * np.log10(0.5)
+    tx_ok, rx_ok, isolate_ok, vgh = True, True, True, []
+    for order in ("vdd_first", "vddh_first"):
+        states = check_order(folder / f"{order}.raw", nets)
+        through_tx = min(gains["ant"] for gains in states["tx"])
+        through_rx = min(gains["ant_rx"] for gains in states["rx"])
+        for gains in states["tx"]:
+            tx_ok &= matched - gains["ant"] < THROUGH_LOSS_DB and gains["rx"] <= gains["ant"] - OTHER_BELOW_DB
+            tx_ok &= gains["gate_error"] <= GATE_TOLERANCE
+            vgh.append(gains["vgh"])
+        for gains in states["rx"]:
+            rx_ok &= matched - gains["ant_rx"] < THROUGH_LOSS_DB and gains["ant_tx"] <= gains["ant_rx"] - OTHER_BELOW_DB
+            rx_ok &= gains["gate_error"] <= GATE_TOLERANCE
+        for name in ("isolate_low", "isolate_high", "vdd_lost"):
+            for gains in states[name]:
+                isolate_ok &= gains["ant"] <= through_tx - OTHER_BELOW_DB
+                isolate_ok &= gains["ant_rx"] <= through_rx - OTHER_BELOW_DB
+
+    figures["modes_ok"] = int(tx_ok) + int(rx_ok)
+    figures["isolate_ok"] = int(isolate_ok)
+    figures["vgh_v"] = max(vgh)
+
+    return figures
+
+main(measure_function)

@@ -1,0 +1,54 @@
+"""Idle bench: quiescent current of both supplies in each control state"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasurementError
+from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
+from measure.ngspice import find_plot, read_raw
+from measure.spectrum import mean_between, value_at
+
+STATE = 2e-6
+WINDOW = 200e-9
+STATES = [("isolate_low", "isolate"), ("tx", "tx"), ("rx", "rx"), ("isolate_high", "isolate")]
+GATE_TOLERANCE = 0.05
+SETTLED_UA = 0.2
+
+
+def measure_idle():
+    folder = run_folder()
+    figures = {}
+    _, others = simulated_netlist(folder)
+    nets = macro_nets(others, "xdut")
+    plot = find_plot(read_raw(folder / "idle.raw"), "transient")
+    time = np.real(plot["time"])
+
+    totals = []
+    for index, (name, mode) in enumerate(STATES):
+        end = (index + 1) * STATE
+
+        # check the state by its gates
+        error, gate = gate_error(lambda net: value_at(time, np.real(plot[net]), end), nets, mode)
+        if error > GATE_TOLERANCE:
+            raise MeasurementError(f"state {name}: gate {gate} is {error:.3f} V from its rail")
+
+        # average each supply over two halves of the window
+        halves = []
+        for start, stop in ((end - WINDOW, end - WINDOW / 2), (end - WINDOW / 2, end)):
+            halves.append(-1e6 * sum(mean_between(time, np.real(plot[supply]), start, stop)
+                                     for supply in ("i(vvdd)", "i(vvddh)")))
+        if abs(halves[1] - halves[0]) > max(SETTLED_UA, 0.05 * abs(halves[1])):
+            raise MeasurementError(f"state {name}: current still moves ({halves[0]:.3f} then {halves[1]:.3f} uA)")
+        total = float(np.mean(halves))
+        print(f"state {name}: {total:.3f} uA", flush=True)
+        totals.append(total)
+
+    figures["iq_ua"] = max(totals)
+
+    return figures
+
+main(measure_idle)

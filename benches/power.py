@@ -1,0 +1,83 @@
+"""Power benches: compression, device stress and stack share at high TX power"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasurementError
+from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
+from measure.compression import compression_db
+from measure.netlist import find_instances
+from measure.ngspice import find_plot, read_raw
+from measure.spectrum import fundamental, mean_between
+from measure.stress import junction_forward_peak, stack_share, worst_stress
+
+FREQUENCY = 2.4e9
+PERIODS = 10
+GATE_TOLERANCE = 0.05
+
+
+def window_waves(path):
+    plot = find_plot(read_raw(path), "transient")
+    waves = {name: np.real(plot[name]) for name in plot.names()}
+    time = waves["time"]
+    if time[-1] - time[0] < PERIODS / FREQUENCY * (1 - 1e-3):
+        raise MeasurementError(f"{path.name} holds {(time[-1] - time[0]) * 1e9:.2f} ns, under {PERIODS} periods")
+    return time, waves
+
+
+def gain(time, waves):
+    start = time[-1] - PERIODS / FREQUENCY
+    return abs(fundamental(time, waves["ant"], FREQUENCY, start, PERIODS)), \
+        abs(fundamental(time, waves["pa"], FREQUENCY, start, PERIODS))
+
+
+def measure_power():
+    folder = run_folder()
+    figures = {}
+    devices, others = simulated_netlist(folder)
+    nets = macro_nets(others, "xdut")
+    devices = [device for device in devices if device.path.startswith("xdut.")]
+    print(f"scanning {sum(d.kind == 'lv' for d in devices)} lv and {sum(d.kind == 'hv' for d in devices)} hv "
+          "transistors of the simulated netlist", flush=True)
+
+    small_time, small = window_waves(folder / "small.raw")
+    large_time, large = window_waves(folder / "large.raw")
+
+    # check TX mode over each window
+    for name, time, waves in (("small", small_time, small), ("large", large_time, large)):
+        error, gate = gate_error(lambda net: mean_between(time, waves[net], time[0], time[-1]), nets, "tx")
+        if error > GATE_TOLERANCE:
+            raise MeasurementError(f"{name} run: gate {gate} is {error:.3f} V from its TX rail")
+
+    # compression of the ANT fundamental
+    small_out, small_in = gain(small_time, small)
+    large_out, large_in = gain(large_time, large)
+    power_dbm = 10 * np.log10(large_in**2 / (8 * 50) / 1e-3)
+    print(f"available power {power_dbm:.2f} dBm, ANT {large_out:.3f} V peak", flush=True)
+    figures[f"comp{round(power_dbm)}_db"] = compression_db(small_out, small_in, large_out, large_in)
+
+    # peak terminal voltages of every transistor
+    worst = worst_stress(devices, large)
+    for kind in ("lv", "hv"):
+        if kind not in worst:
+            raise MeasurementError(f"no {kind} transistor in the simulated netlist")
+        print(f"worst {kind}: {worst[kind].device} {worst[kind].pair} {worst[kind].value:.3f} V", flush=True)
+        figures[f"vpeak_{kind}_v"] = worst[kind].value
+
+    # off RX stack, found between ANT and RX
+    lv_devices = [device for device in devices if device.kind == "lv"]
+    figures["stack_share"] = stack_share(lv_devices, large, "ant", "rx")
+
+    # bulk junctions, including the isolation boxes
+    boxes = [box for box in find_instances(others, "isolbox") if box.name.startswith("xdut.")]
+    junction = junction_forward_peak(devices, boxes, large)
+    print(f"largest forward bias: {junction.device} {junction.pair}", flush=True)
+    figures["junction_forward_v"] = junction.value
+
+    return figures
+
+main(measure_power)

@@ -1,0 +1,125 @@
+"""Switching bench: settling of the RF envelopes after each mode change, and stress through the edges"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasurementError
+from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
+from measure.edges import single_edge
+from measure.envelope import envelope, final_level, level_error_db, settling_time
+from measure.ngspice import find_plot, read_raw
+from measure.spectrum import mean_between
+from measure.stress import worst_stress
+
+FREQUENCY = 2.4e9
+POWER_UP = 100e-9
+WINDOW = 250e-9
+REFERENCE = (-20e-9, -4e-9)
+FINAL = 10e-9
+TOLERANCE_DB = 0.5
+GATE_TOLERANCE = 0.1
+SHUNTS = ("gstx", "gsrx")
+
+
+def transient(path):
+    plot = find_plot(read_raw(path), "transient")
+    return {name: np.real(plot[name]) for name in plot.names()}
+
+
+def level(waves, node, source, start, stop):
+    """Mean gain from a carrier source to a node over a steady stretch."""
+    time = waves["time"]
+    _, node_envelope = envelope(time, waves[node], FREQUENCY, start, stop)
+    _, source_envelope = envelope(time, waves[source], FREQUENCY, start, stop)
+    return float(np.mean(node_envelope) / np.mean(source_envelope))
+
+
+def timing(waves, nets, before_path, after_path, mode, rising_txen):
+    """Gain of one path before the edge; settling, final gain and shunt gate error of another after it.
+
+    Each path is (node, carrier source).
+    """
+    time = waves["time"]
+    vdd = mean_between(time, waves["vdd"], time[-1] - FINAL, time[-1])
+    edge = single_edge(time, waves["txen"], vdd / 2, rising_txen, after=POWER_UP)
+    if time[-1] < edge + WINDOW * 0.999:
+        raise MeasurementError(f"run ends {(time[-1] - edge) * 1e9:.1f} ns after the edge, not {WINDOW * 1e9:.0f}")
+
+    # reference from power-up, in the mode before the edge
+    before = level(waves, *before_path, edge + REFERENCE[0], edge + REFERENCE[1])
+
+    # envelope after the edge, normalized to the source
+    node, source = after_path
+    _, source_envelope = envelope(time, waves[source], FREQUENCY, edge + 5e-9, edge + WINDOW)
+    centres, node_envelope = envelope(time, waves[node], FREQUENCY, edge, edge + WINDOW)
+    gain = node_envelope / np.mean(source_envelope)
+    final = final_level(centres, gain, FINAL)
+    settle = settling_time(centres, gain, edge, final, TOLERANCE_DB)
+
+    # shunt gates at the end of the window
+    error, gate = gate_error(lambda net: mean_between(time, waves[net], time[-1] - 2e-9, time[-1]), nets, mode, SHUNTS)
+    return before, final, settle, error
+
+
+def measure_switching():
+    folder = run_folder()
+    figures = {}
+    devices, others = simulated_netlist(folder)
+    nets = macro_nets(others, "xdut")
+    devices = [device for device in devices if device.path.startswith("xdut.")]
+
+    # timing with small carriers
+    to_tx = transient(folder / "to_tx.raw")
+    rx_reference, tx_final, t_to_tx, tx_gate_error = timing(to_tx, nets, ("rx", "antenna"), ("ant", "pa"), "tx", True)
+    to_rx = transient(folder / "to_rx.raw")
+    tx_reference, rx_final, t_to_rx, rx_gate_error = timing(to_rx, nets, ("ant", "pa"), ("rx", "antenna"), "rx", False)
+
+    # compare each final level with the level reached from power-up
+    errors = {"tx": level_error_db(tx_final, tx_reference), "rx": level_error_db(rx_final, rx_reference)}
+    gate_errors = {"tx": tx_gate_error, "rx": rx_gate_error}
+    print(f"TX gain {20 * np.log10(tx_final):.2f} dB after the edge, {20 * np.log10(tx_reference):.2f} dB "
+          f"from power-up; RX {20 * np.log10(rx_final):.2f} dB, {20 * np.log10(rx_reference):.2f} dB", flush=True)
+
+    # A mode that never arrives must miss the limit, so its time is the whole window.
+    times = {"tx": t_to_tx, "rx": t_to_rx}
+    for mode in ("tx", "rx"):
+        if errors[mode] > TOLERANCE_DB or gate_errors[mode] > GATE_TOLERANCE:
+            print(f"{mode} mode not reached: level off by {errors[mode]:.2f} dB, shunt gate off by "
+                  f"{gate_errors[mode]:.3f} V", flush=True)
+            times[mode] = WINDOW
+    figures["t_to_tx_ns"] = times["tx"] * 1e9
+    figures["t_to_rx_ns"] = times["rx"] * 1e9
+    figures["final_error_db"] = max(errors.values())
+    figures["shunt_gate_error_v"] = max(gate_errors.values())
+
+    # stress at 12 dBm through both edges
+    stress = transient(folder / "stress.raw")
+    time = stress["time"]
+    vdd = mean_between(time, stress["vdd"], time[-1] - FINAL, time[-1])
+    to_receive = single_edge(time, stress["txen"], vdd / 2, rising=False)
+    to_transmit = single_edge(time, stress["txen"], vdd / 2, rising=True, after=to_receive)
+    print(f"stress edges at {to_receive * 1e9:.2f} and {to_transmit * 1e9:.2f} ns", flush=True)
+
+    # gates of the stress run before the second edge and at its end
+    stress_errors = []
+    for mode, start, stop in (("rx", to_transmit - 2e-9, to_transmit - 1e-9), ("tx", time[-1] - 2e-9, time[-1])):
+        error, gate = gate_error(lambda net: mean_between(time, stress[net], start, stop), nets, mode)
+        print(f"stress run: gate {gate} is {error:.3f} V from its {mode} rail at {stop * 1e9:.1f} ns", flush=True)
+        stress_errors.append(error)
+    figures["stress_gate_error_v"] = max(stress_errors)
+
+    worst = worst_stress(devices, stress)
+    for kind in ("lv", "hv"):
+        if kind not in worst:
+            raise MeasurementError(f"no {kind} transistor in the simulated netlist")
+        print(f"worst {kind}: {worst[kind].device} {worst[kind].pair} {worst[kind].value:.3f} V", flush=True)
+        figures[f"vpeak_{kind}_v"] = worst[kind].value
+    figures["rx_peak_v"] = np.max(np.abs(stress["rx"]))
+
+    return figures
+
+main(measure_switching)

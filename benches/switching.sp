@@ -1,0 +1,97 @@
+* OTTIS mode changes with RF envelopes
+.include $ROOT/ip/ottis_drv.spice
+.include $ROOT/ip/ottis.spice
+
+* Three runs share this netlist, set by alterparam:
+*   to_tx  powers up in RX with a small ANT tone, then goes to TX with a small TX carrier
+*   to_rx  powers up in TX with a small TX carrier, then goes to RX with a small ANT tone
+*   stress powers up in TX, holds 12 dBm, goes to RX with the PA muted and back to TX
+* Each power-up level is the settled reference for the other run's final level.
+
+* timing
+* Settling windows are five time constants of the slowest node (deep n-well, about
+* 45 ns at ss_cold) at every corner.
+.param tramp=100n tsettle=300n tedge=100p window=250n
+.param t1={tramp+tsettle} t2=1
+.param tcarrier=370n tswap={t1-3n} tfade=2n
+
+* control levels before, between and after the edges (share of vdd)
+.param txen0=0 txen1=1 txen2=1
+.param rxen0=1 rxen1=0 rxen2=0
+
+* carrier envelopes (0 or 1) and levels
+.param txon0=0 txon1=1 txon2=1 anton0=1 anton1=0
+.param ptx=-20 pant=-20 frequency=2.4g
+.param atx={sqrt(8*50*1e-3*pwr(10, ptx/10))} aant={sqrt(8*50*1e-3*pwr(10, pant/10))}
+
+* supplies from power-up
+vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+vvddh vddh 0 pwl(0 0 {tramp} {vddh})
+
+* controls through 50 ohm with 100 ps edges
+vtxen txen_source 0 pwl(0 0 {tramp} {vdd*txen0} {t1} {vdd*txen0} {t1+tedge} {vdd*txen1}
++ {t2} {vdd*txen1} {t2+tedge} {vdd*txen2})
+vrxen rxen_source 0 pwl(0 0 {tramp} {vdd*rxen0} {t1} {vdd*rxen0} {t1+tedge} {vdd*rxen1}
++ {t2} {vdd*rxen1} {t2+tedge} {vdd*rxen2})
+rtxen txen_source txen 50
+rrxen rxen_source rxen 50
+
+* carriers: PWL envelopes times a sine, each through 50 ohm
+vtxenvelope tx_envelope 0 pwl(0 0 {tcarrier} 0 {tcarrier+tfade} {txon0} {tswap} {txon0} {tswap+tfade} {txon1}
++ {t2} {txon1} {t2+tfade} {txon2})
+vantenvelope ant_envelope 0 pwl(0 0 {tcarrier} 0 {tcarrier+tfade} {anton0} {tswap} {anton0} {tswap+tfade} {anton1})
+bpa pa 0 v={atx}*v(tx_envelope)*sin(2*pi*frequency*time)
+bantenna antenna 0 v={aant}*v(ant_envelope)*sin(2*pi*frequency*time)
+rpa pa tx 50
+rantenna antenna ant 50
+rrx rx 0 50
+xdut ant tx rx txen rxen vdd vddh 0 ottis
+
+.csparam tstop_timing={t1+window+5n}
+.csparam tstart_stress={t1-5n}
+.csparam tstop_stress={t1+200n}
+
+* The timing runs leave the step to the error control (50 ps at most); a 10 ps cap
+* moved the settling times by under 1 ps and the levels by 0.02 dB.
+.control
+set num_threads=1
+
+* RX to TX with small carriers
+save v(ant) v(rx) v(tx) v(pa) v(antenna) v(txen) v(rxen) v(vdd)
++ v(xdut.gtx) v(xdut.grx) v(xdut.gstx) v(xdut.gsrx) v(xdut.xdrv.vgh)
+tran 50p $&tstop_timing
+write to_tx.raw
+
+* TX to RX with small carriers
+alterparam txen0=1
+alterparam txen1=0
+alterparam rxen0=0
+alterparam rxen1=1
+alterparam txon0=1
+alterparam txon1=0
+alterparam txon2=0
+alterparam anton0=0
+alterparam anton1=1
+reset
+save v(ant) v(rx) v(tx) v(pa) v(antenna) v(txen) v(rxen) v(vdd)
++ v(xdut.gtx) v(xdut.grx) v(xdut.gstx) v(xdut.gsrx) v(xdut.xdrv.vgh)
+tran 50p $&tstop_timing
+write to_rx.raw
+
+* 12 dBm through both edges, PA muted from the first edge and on from the second
+destroy all
+alterparam ptx=12
+alterparam txen2=1
+alterparam rxen2=0
+alterparam txon2=1
+alterparam anton1=0
+alterparam tcarrier=150n
+alterparam tswap=400n
+alterparam tfade=3n
+alterparam t2=500n
+reset
+save all
+tran 10p $&tstop_stress $&tstart_stress
+write stress.raw
+.endc
+.end

@@ -1,0 +1,5 @@
+"""OTTIS measurement functions"""
+
+from measure.errors import MeasurementError
+
+__all__ = ["MeasurementError"]

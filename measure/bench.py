@@ -1,0 +1,80 @@
+"""Bench post-processing helpers"""
+
+import math
+import os
+import sys
+import traceback
+from pathlib import Path
+
+from measure.errors import MeasurementError
+from measure.netlist import find_instances, read_netlist
+
+# commanded gate rails of each mode: series gates 0/VDD, shunt gates 0/VGH
+MODES = {
+    "tx": {"gtx": "vdd", "grx": "0", "gstx": "0", "gsrx": "vgh"},
+    "rx": {"gtx": "0", "grx": "vdd", "gstx": "vgh", "gsrx": "0"},
+    "isolate": {"gtx": "0", "grx": "0", "gstx": "vgh", "gsrx": "vgh"},
+}
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        raise MeasurementError("SIGNOFF_DIR does not name the run folder")
+    return Path(folder)
+
+
+def environment_number(name):
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"{name} is not set to a number") from error
+
+
+def simulated_netlist(folder):
+    """Transistors and other calls of the netlist that the run simulated."""
+    return read_netlist([folder / "cells.spice", folder / "run.sp"])
+
+
+def macro_nets(others, macro):
+    """Flat names of the gate lines and VGH of one instance of the macro."""
+    cores = [call for call in others if call.subcircuit == "ottis_core" and call.name.startswith(f"{macro}.")]
+    rails = [call for call in find_instances(others, "ottis_vgh") if call.name.startswith(f"{macro}.")]
+    if len(cores) != 1 or len(rails) != 1:
+        raise MeasurementError(f"{macro} holds {len(cores)} cores and {len(rails)} VGH rails, not one each")
+    gtx, grx, gstx, gsrx = cores[0].nets[3:7]
+    return {"gtx": gtx, "grx": grx, "gstx": gstx, "gsrx": gsrx, "vgh": rails[0].nets[1], "vdd": cores[0].nets[7]}
+
+
+def gate_error(voltages, nets, mode, gates=("gtx", "grx", "gstx", "gsrx")):
+    """Largest distance of a gate line from its commanded rail, and its name."""
+    rails = {"0": 0.0, "vdd": voltages(nets["vdd"]), "vgh": voltages(nets["vgh"])}
+    worst = (-1.0, "")
+    for gate in gates:
+        rail = MODES[mode][gate]
+        error = abs(voltages(nets[gate]) - rails[rail])
+        if error > worst[0]:
+            worst = (error, gate)
+    return worst
+
+
+def main(measurement):
+    """Run a bench's measurement and print its figures, or exit non-zero.
+
+    The measurement returns its figures by name. None is printed until all
+    are measured, so that a failure late in the script voids every figure.
+    """
+    try:
+        figures = measurement()
+        for name, value in figures.items():
+            value = float(value)
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is not finite")
+        for name, value in figures.items():
+            print(f"{name} = {float(value):.6g}", flush=True)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+    except Exception:
+        traceback.print_exc()
+        sys.exit(1)

@@ -1,0 +1,94 @@
+"""Terminal voltage stress of transistors"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from measure.errors import MeasurementError
+
+
+@dataclass
+class Peak:
+    value: float
+    device: str
+    pair: str
+
+
+def net_wave(waves, net):
+    """Waveform of a flat net; ground is zero."""
+    if net == "0":
+        length = len(next(iter(waves.values())))
+        return np.zeros(length)
+    if net not in waves:
+        raise MeasurementError(f"no waveform for net {net}")
+    return np.asarray(waves[net], dtype=float)
+
+
+def terminal_peaks(device, waves):
+    """Peak |Vgs|, |Vgd| and |Vds| of one transistor."""
+    drain = net_wave(waves, device.terminals["d"])
+    gate = net_wave(waves, device.terminals["g"])
+    source = net_wave(waves, device.terminals["s"])
+    return {
+        "vgs": float(np.max(np.abs(gate - source))),
+        "vgd": float(np.max(np.abs(gate - drain))),
+        "vds": float(np.max(np.abs(drain - source))),
+    }
+
+
+def worst_stress(devices, waves):
+    """Largest terminal peak of each device class (lv, hv)."""
+    if not devices:
+        raise MeasurementError("no transistors to scan")
+    worst = {}
+    for device in devices:
+        for pair, value in terminal_peaks(device, waves).items():
+            best = worst.get(device.kind)
+            if best is None or value > best.value:
+                worst[device.kind] = Peak(value, device.path, pair)
+    return worst
+
+
+def junction_forward_peak(devices, isolation_boxes, waves):
+    """Largest forward bias of any bulk junction (negative when all stay reversed).
+
+    An isolation box is (p-well, deep n-well, substrate).
+    """
+    worst = Peak(-np.inf, "", "")
+    for device in devices:
+        terminal = {name: net_wave(waves, net) for name, net in device.terminals.items()}
+        sign = 1.0 if device.polarity == "n" else -1.0
+        for side in ("s", "d"):
+            value = float(np.max(sign * (terminal["b"] - terminal[side])))
+            if value > worst.value:
+                worst = Peak(value, device.path, f"b{side}")
+    for box in isolation_boxes:
+        well, deep, substrate = (net_wave(waves, net) for net in box.nets[:3])
+        for pair, value in (("pwell-dnw", np.max(well - deep)), ("sub-dnw", np.max(substrate - deep))):
+            if value > worst.value:
+                worst = Peak(float(value), box.name, pair)
+    if not np.isfinite(worst.value):
+        raise MeasurementError("no junctions to scan")
+    return worst
+
+
+def stack_share(devices, waves, end_a, end_b):
+    """Largest share of the peak swing across a two-device stack held by one device.
+
+    The stack is found from the netlist: lv channels from end_a to a middle
+    net and from there to end_b. 0.5 is an even split.
+    """
+    def channel(device):
+        return {device.terminals["d"], device.terminals["s"]}
+
+    from_a = {net for device in devices for net in channel(device) if end_a in channel(device)} - {end_a}
+    from_b = {net for device in devices for net in channel(device) if end_b in channel(device)} - {end_b}
+    middles = sorted(from_a & from_b)
+    if len(middles) != 1:
+        raise MeasurementError(f"expected one middle net between {end_a} and {end_b}, found {middles}")
+    middle = middles[0]
+    swing_a = float(np.max(np.abs(net_wave(waves, end_a) - net_wave(waves, middle))))
+    swing_b = float(np.max(np.abs(net_wave(waves, middle) - net_wave(waves, end_b))))
+    if swing_a + swing_b <= 0:
+        raise MeasurementError("no swing across the stack")
+    return max(swing_a, swing_b) / (swing_a + swing_b)

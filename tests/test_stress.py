@@ -1,0 +1,89 @@
+"""Transistor stress scan over a flattened netlist"""
+
+import numpy as np
+import pytest
+
+from conftest import CASES, run_ngspice
+from measure import MeasurementError
+from measure.netlist import Device, parse_netlist, flatten, read_netlist
+from measure.ngspice import read_raw
+from measure.stress import junction_forward_peak, stack_share, worst_stress
+
+
+def chain_waves(tmp_path):
+    run_ngspice((CASES / "stress_chain.sp").read_text(), tmp_path)
+    plot = read_raw(tmp_path / "stress.raw")[0]
+    return {name: np.real(plot[name]) for name in plot.names()}
+
+
+def test_chain_peaks_from_simulated_netlist(tmp_path):
+    waves = chain_waves(tmp_path)
+    devices, _ = read_netlist([CASES / "stress_chain.sp"])
+    assert sorted(device.path for device in devices) == ["xdut.xinner.xm2", "xdut.xm1"]
+    worst = worst_stress(devices, waves)
+    assert worst["hv"].value == pytest.approx(2.0, abs=0.01)
+    assert (worst["hv"].device, worst["hv"].pair) == ("xdut.xm1", "vgd")
+    assert worst["lv"].value == pytest.approx(2.0, abs=0.01)
+    assert (worst["lv"].device, worst["lv"].pair) == ("xdut.xinner.xm2", "vgs")
+    assert stack_share(devices, waves, "in", "0") == pytest.approx(0.75, abs=0.005)
+    junction = junction_forward_peak(devices, [], waves)
+    assert junction.value == pytest.approx(2.0, abs=0.01)
+    assert (junction.device, junction.pair) == ("xdut.xm1", "bd")
+
+
+def lv_pair(first, second):
+    time = np.linspace(0, 1e-9, 101)
+    waves = {
+        "a": first * np.sin(2 * np.pi * 2.4e9 * time),
+        "b": -second * np.sin(2 * np.pi * 2.4e9 * time),
+        "g": np.zeros_like(time),
+    }
+    devices = [
+        Device("xlow", "sg13_lv_nmos", ["a", "g", "0", "0"], {}),
+        Device("xhigh", "sg13_lv_nmos", ["b", "g", "0", "0"], {}),
+    ]
+    return devices, waves
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_unequal_peaks_in_both_orders(order):
+    devices, waves = lv_pair(1.1, 1.3)
+    worst = worst_stress(devices[::order], waves)
+    assert worst["lv"].value == pytest.approx(1.3, abs=0.01)
+    assert worst["lv"].device == "xhigh"
+    assert "hv" not in worst
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.2, 0.6, 0.75), (0.6, 0.2, 0.75), (0.4, 0.4, 0.5)])
+def test_stack_share_both_orders(first, second, expected):
+    time = np.linspace(0, 1e-9, 201)
+    carrier = np.sin(2 * np.pi * 2.4e9 * time)
+    waves = {"ant": (first + second) * carrier, "mid": second * carrier, "rx": 0 * carrier}
+    devices = [
+        Device("xrx1", "sg13_lv_nmos", ["ant", "g", "mid", "b"], {}),
+        Device("xrx2", "sg13_lv_nmos", ["mid", "g", "rx", "b"], {}),
+    ]
+    assert stack_share(devices, waves, "ant", "rx") == pytest.approx(expected, abs=1e-3)
+
+
+def test_missing_net_fails():
+    devices, waves = lv_pair(1.1, 1.3)
+    del waves["b"]
+    with pytest.raises(MeasurementError, match="no waveform"):
+        worst_stress(devices, waves)
+
+
+def test_no_transistors_fails():
+    with pytest.raises(MeasurementError):
+        worst_stress([], {"a": np.zeros(3)})
+
+
+def test_port_count_mismatch_fails():
+    text = ".subckt cell a b\nxm1 a b 0 0 sg13_lv_nmos w=1u l=0.13u\n.ends\nxdut n1 cell\n"
+    with pytest.raises(MeasurementError, match="ports"):
+        flatten(*parse_netlist([text]))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        read_netlist([tmp_path / "cells.spice"])
