@@ -14,7 +14,7 @@ test:
 typical:
 	@for bench in $(BENCHES); do \
 		echo "make: $$bench at $(CORNER)"; \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 	@head -n 2 build/signoff/ottis.sim.rx/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/ottis.sim.$$bench/spec/table.md; done

@@ -40,7 +40,7 @@ Findings on the plan
      - Every sg13_hv NMOS at L of 0.6 um or more and every sg13_hv PMOS at
        0.5 um or more. ottis_vgh drops VGH below VDDH by a diode-connected hv
        PMOS, so VGH stays at or below 2.9 V.
-     - rows stress_lv and stress_hv; tests/test_netlist_rules.py fails on a
+     - rows stress_lv and stress_hv; tests/test_device_lengths.py fails on a
        short hv device in ip/; VGH printed by the function bench
      - yes
    * - 3
@@ -74,7 +74,7 @@ Findings on the plan
      - The RX load is noiseless, the ANT source resistor is at 290 K, every other
        element is at the corner temperature, and NF = 10 log10(inoise^2 /
        (4 k 290 K 50 ohm)).
-     - tests/test_noise.py: a matched 1 dB pad reads 1.00 dB at 16.85 C and
+     - tests/test_noise_figure.py: a matched 1 dB pad reads 1.00 dB at 16.85 C and
        1.26 dB at 105 C, and the measurement fails with the load's noise on or
        the noise output missing
      - yes

@@ -53,3 +53,23 @@ about 1 us.
 pulls GTX and GRX down, and they sit at 0.20 to 0.22 V at ss_cold (0.01 V at
 ff_hot). At 0.22 V M_TX measures about 10 Mohm, so the series arms stay off and
 the function bench's isolate check holds. No fix is taken.
+
+## Whole macro
+
+**M_STX1's body junction is forward-biased at power.** In the power bench its
+body-to-TX junction reaches 0.60 V at 12 dBm and 0.73 V at 14 dBm at tt
+(0.68 V at 14 dBm, ff_hot). The floating body of the off TX shunt cannot follow
+the full negative swing of the TX node. Compression stays at 0.17 dB or less at
+12 dBm, so no fix is taken yet. The power bench prints the peak forward bias as
+power.junction_forward_v.
+
+**hv stress is set by VGH in the level shifters.** The largest hv figure is
+VGH across a level-shifter device: 2.85 V at ss_cold (xlstx.xmd, gate to drain)
+and 2.87 V at ff_hot (xlstx.xmi1p) through the switching edges. VGH stays at
+2.70 V or less in steady TX mode, and the row vgh_max holds it at 2.9 V.
+
+**rhigh prints vmax warnings while the operating point is found.** The kit's
+r3_cmc model warns "voltage is greater than specified by vmax" once for many
+rhigh instances, during the first operating-point iterations. xrd_ant, which
+holds 0 V at DC, warns as well, so the warnings come from the solver's trial
+voltages and not from the circuit. They are left as they are.
