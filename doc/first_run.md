@@ -31,6 +31,10 @@ model_agreement, whose bench does not exist yet.
 
 The planted fault tests/faults/rx_stack_width.patch failed nf_rx, as it must.
 
+The iq row is judged at tt alone. The idle bench was also run at the other
+corners with `signoff sim signoff/ottis.toml idle --corner CORNER`: 2.12 uA at
+ss_cold, 1.11 uA at ss_hot and 2.47 uA at ff_hot.
+
 ## Time per bench
 
 Wall time of each ngspice run with its post script, one thread each, taken
