@@ -85,7 +85,7 @@ Findings on the plan
      - power and power14 are separate decks, the power bench holds the bias for
        5 time constants from the operating point, the mismatch row runs one
        switching deck at one corner, and circuit faults aim at the rx and tx rows.
-     - CPU time of each bench, recorded in doc/cpu_time.md from the first full run
+     - CPU time of each bench, recorded in doc/first_run.md from the first full run
      - yes
    * - 7
      - Switching and settling at ss_cold. rhigh at wcs and -40 C is 1.45 times
