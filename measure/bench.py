@@ -8,6 +8,7 @@ from pathlib import Path
 
 from measure.errors import MeasurementError
 from measure.netlist import find_instances, read_netlist
+from measure.ngspice import find_plot, read_raw
 
 # commanded gate rails of each mode: series gates 0/VDD, shunt gates 0/VGH
 MODES = {
@@ -56,6 +57,17 @@ def gate_error(voltages, nets, mode, gates=("gtx", "grx", "gstx", "gsrx")):
         if error > worst[0]:
             worst = (error, gate)
     return worst
+
+
+def check_operating_point(folder, others, mode, macros=("xdut",), tolerance=0.05):
+    """Fail unless every gate line of each macro sits at its rail for the mode at the operating point."""
+    operating_point = find_plot(read_raw(folder / "op.raw"), "operating point")
+    for macro in macros:
+        error, gate = gate_error(lambda net: float(operating_point[net][0]), macro_nets(others, macro), mode)
+        print(f"{macro}: gate {gate} is {error * 1e3:.1f} mV from its rail", flush=True)
+        if error > tolerance:
+            raise MeasurementError(f"{macro} is not in {mode.upper()} mode at the operating point "
+                                   f"({gate} off by {error:.3f} V)")
 
 
 def main(measurement):
