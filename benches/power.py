@@ -13,7 +13,7 @@ from measure.compression import compression_db
 from measure.netlist import find_instances
 from measure.ngspice import find_plot, read_raw
 from measure.spectrum import fundamental, mean_between
-from measure.stress import junction_forward_peak, stack_share, worst_stress
+from measure.stress import junction_forward_peak, stack_share, stress_figures
 
 FREQUENCY = 2.4e9
 PERIODS = 10
@@ -61,12 +61,7 @@ def measure_power():
     figures[f"comp{round(power_dbm)}_db"] = compression_db(small_out, small_in, large_out, large_in)
 
     # peak terminal voltages of every transistor
-    worst = worst_stress(devices, large)
-    for kind in ("lv", "hv"):
-        if kind not in worst:
-            raise MeasurementError(f"no {kind} transistor in the simulated netlist")
-        print(f"worst {kind}: {worst[kind].device} {worst[kind].pair} {worst[kind].value:.3f} V", flush=True)
-        figures[f"vpeak_{kind}_v"] = worst[kind].value
+    figures.update(stress_figures(devices, large))
 
     # off RX stack, found between ANT and RX
     lv_devices = [device for device in devices if device.kind == "lv"]

@@ -13,7 +13,7 @@ from measure.edges import single_edge
 from measure.envelope import envelope, final_level, level_error_db, settling_time
 from measure.ngspice import find_plot, read_raw
 from measure.spectrum import mean_between
-from measure.stress import worst_stress
+from measure.stress import stress_figures
 
 FREQUENCY = 2.4e9
 POWER_UP = 100e-9
@@ -112,12 +112,7 @@ def measure_switching():
         stress_errors.append(error)
     figures["stress_gate_error_v"] = max(stress_errors)
 
-    worst = worst_stress(devices, stress)
-    for kind in ("lv", "hv"):
-        if kind not in worst:
-            raise MeasurementError(f"no {kind} transistor in the simulated netlist")
-        print(f"worst {kind}: {worst[kind].device} {worst[kind].pair} {worst[kind].value:.3f} V", flush=True)
-        figures[f"vpeak_{kind}_v"] = worst[kind].value
+    figures.update(stress_figures(devices, stress))
     figures["rx_peak_v"] = np.max(np.abs(stress["rx"]))
 
     return figures

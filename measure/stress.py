@@ -49,6 +49,18 @@ def worst_stress(devices, waves):
     return worst
 
 
+def stress_figures(devices, waves):
+    """Figures vpeak_lv_v and vpeak_hv_v; both classes must be present."""
+    worst = worst_stress(devices, waves)
+    figures = {}
+    for kind in ("lv", "hv"):
+        if kind not in worst:
+            raise MeasurementError(f"no {kind} transistor in the simulated netlist")
+        print(f"worst {kind}: {worst[kind].device} {worst[kind].pair} {worst[kind].value:.3f} V", flush=True)
+        figures[f"vpeak_{kind}_v"] = worst[kind].value
+    return figures
+
+
 def junction_forward_peak(devices, isolation_boxes, waves):
     """Largest forward bias of any bulk junction (negative when all stay reversed).
 

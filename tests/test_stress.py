@@ -7,7 +7,7 @@ from conftest import CASES, run_ngspice
 from measure import MeasurementError
 from measure.netlist import Device, parse_netlist, flatten, read_netlist
 from measure.ngspice import read_raw
-from measure.stress import junction_forward_peak, stack_share, worst_stress
+from measure.stress import junction_forward_peak, stack_share, stress_figures, worst_stress
 
 
 def chain_waves(tmp_path):
@@ -87,3 +87,9 @@ def test_port_count_mismatch_fails():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         read_netlist([tmp_path / "cells.spice"])
+
+
+def test_stress_figures_need_both_classes():
+    devices, waves = lv_pair(1.1, 1.3)
+    with pytest.raises(MeasurementError, match="no hv transistor"):
+        stress_figures(devices, waves)
