@@ -4,20 +4,36 @@ CONFIG := signoff/ottis.toml
 BENCHES := rx tx power power14 switching idle function
 CORNER ?= tt
 
-.PHONY: test typical signoff clean
+.PHONY: test typical signoff clean crossings settling rules python
+
+# install the Python packages
+python:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # run the measurement tests
-test:
+test: python
 	python3 -m pytest -v tests
 
 # run every bench at one corner and print the table
-typical:
+typical: python
 	@for bench in $(BENCHES); do \
 		echo "make: $$bench at $(CORNER)"; \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 	@head -n 2 build/signoff/ottis.sim.rx/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/ottis.sim.$$bench/spec/table.md; done
+
+# run the shortest benches at the crossings, outside CI
+crossings:
+	python3 crossings/crossings.py crossings
+
+# compare 5 and 10 time constants of bias settling at ss_cold, outside CI
+settling:
+	python3 crossings/crossings.py settling
+
+# measure LU.b and the wide-line spacing rules on the drawn GDS
+rules:
+	$(or $(PYTHON_EXE),python3) layout/rules.py build/gds/ottis_core.gds build/gds/ottis_drv.gds build/gds/ottis.gds
 
 # run the whole sign-off
 signoff:
