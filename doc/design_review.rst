@@ -2,7 +2,8 @@ OTTIS design review
 ===================
 
 The plan was reviewed before design work began, by reviewers who had no part in
-it and who worked concrete cases by hand. This table keeps each fault that they
+it. They worked concrete cases through the plan on paper, by calculation from
+the kit's model cards and process specification, without simulation. This table keeps each fault that they
 could show, the fix that the design carries, and the test or run that covers it.
 "Exists" says whether that test or run is in the project now.
 

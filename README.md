@@ -107,9 +107,10 @@ DC path to VSS through rhigh.
 Every mode change passes through isolate: the arm that turns off is released at
 once, and the arm that turns on waits for an rhigh and MIM delay (make after
 break). Drive TX at power only in settled TX mode, that is from 50 ns after
-TXEN rises until TXEN falls. With 12 dBm on TX in RX or isolate mode, a hand
-estimate puts about 3.2 V across the gates of the on TX shunts at ff_hot, over
-their 3.0 V rating. That case is not simulated.
+TXEN rises until TXEN falls. With 12 dBm on TX in RX or isolate mode, an
+estimate from the on-resistance of the TX shunts and the source voltage puts
+about 3.2 V across the gates of the on TX shunts at ff_hot, over their 3.0 V
+rating. That case is not simulated.
 
 ## Files
 
