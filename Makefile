@@ -4,7 +4,7 @@ CONFIG := signoff/ottis.toml
 BENCHES := rx tx power power14 switching idle function
 CORNER ?= tt
 
-.PHONY: test typical signoff clean crossings settling rules python
+.PHONY: test typical signoff clean crossings settling rules python layout
 
 # install the Python packages
 python:
@@ -34,6 +34,14 @@ settling:
 # measure LU.b and the wide-line spacing rules on the drawn GDS
 rules:
 	$(or $(PYTHON_EXE),python3) layout/rules.py build/gds/ottis_core.gds build/gds/ottis_drv.gds build/gds/ottis.gds
+
+# draw the macro and build its own extracted netlists
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_RF := ANT,TX,RX,mid_rx,mid_stx
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
+	$(or $(PYTHON_EXE),python3) layout/extract.py --cell ottis_core --gds build/gds/ottis_core.gds \
+		--schematic ip/ottis_core.spice --rf $(CORE_RF) --output build/extracted/ottis_core.spice
 
 # run the whole sign-off
 signoff:

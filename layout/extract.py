@@ -1,0 +1,704 @@
+"""Own extraction of a drawn cell
+
+Builds the simulation netlist of a drawn cell that signoff cannot extract
+because it holds isolboxes:
+
+- devices and nets from the kit's KLayout LVS deck, matched to the schematic so
+  that every net and device keeps its schematic name; each transistor is written
+  once with its fingers merged (ng=);
+- the isolated wells joined to their ring contacts, from the layout script's
+  wells file, because the deck leaves an isolbox's nBuLay terminal unconnected;
+- wiring capacitance from Magic on the same GDS, labelled with the matched names;
+- series resistance of the RF path (finger metal, contacts, vias, via stacks and
+  straps) from the drawn geometry, as resistors at the device terminals.
+
+Usage, from the project's root:
+    python3 layout/extract.py --cell ottis_core --gds build/gds/ottis_core.gds \\
+        --schematic ip/ottis_core.spice --rf ANT,TX,RX,mid_rx,mid_stx \\
+        --output build/extracted/ottis_core.spice
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
+LVS_SCRIPT = KIT / "klayout" / "tech" / "lvs" / "run_lvs.py"
+MAGIC_RC = KIT / "magic" / "ihp-sg13g2.magicrc"
+
+# GDS layers read for the RF path (drawing purpose)
+GDS_LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+LABEL_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
+                "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
+
+
+class ExtractionError(Exception):
+    """The extraction cannot give a trustworthy netlist."""
+
+
+def log(text):
+    print(f"extract: {text}", flush=True)
+
+
+def check_gds(path, cell):
+    """Fail unless path is a readable GDS holding the cell."""
+    if not path.is_file():
+        raise ExtractionError(f"GDS {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ExtractionError(f"GDS {path} cannot be read: {error}") from error
+    if not layout.has_cell(cell):
+        raise ExtractionError(f"GDS {path} holds no cell {cell}")
+    return layout
+
+
+def run_kit_lvs(gds, schematic, cell, folder):
+    """Run the kit's KLayout LVS deck in compare mode; returns the lvsdb path."""
+    if shutil.which("klayout") is None:
+        raise ExtractionError("klayout is not installed")
+    if not LVS_SCRIPT.is_file():
+        raise ExtractionError(f"the kit's LVS script {LVS_SCRIPT} is missing")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    command = [sys.executable, str(LVS_SCRIPT), f"--layout={gds}", f"--netlist={schematic}",
+               f"--run_dir={folder}", f"--topcell={cell}"]
+    environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "klayout"))
+    result = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=900)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    lvsdb = folder / f"{gds.stem}.lvsdb"
+    if not lvsdb.is_file():
+        raise ExtractionError(f"the kit's LVS deck wrote no {lvsdb.name}; see {folder / 'run.log'}")
+    return lvsdb
+
+
+def net_box(lvs, net):
+    """Bounding box (um) of all shapes of a net."""
+    total = db.Box()
+    for name in lvs.layer_names():
+        region = lvs.shapes_of_net(net, lvs.layer_by_name(name), True)
+        if not region.is_empty():
+            total += region.bbox()
+    return total.to_dtype(lvs.internal_layout().dbu)
+
+
+def join_wells(lvs, circuit, wells):
+    """Join each isolbox's floating nBuLay terminal to the net on its ring contact."""
+    isolboxes = [device for device in circuit.each_device() if device.device_class().name.lower() == "isolbox"]
+    if len(isolboxes) != len(wells):
+        raise ExtractionError(f"the layout holds {len(isolboxes)} isolboxes but the wells file lists {len(wells)}")
+    for well in wells:
+        x1, y1, x2, y2 = well["box"]
+        matches = []
+        for device in isolboxes:
+            net = device.net_for_terminal(device.device_class().terminal_id("I"))
+            box = net_box(lvs, net)
+            if x1 - 0.01 <= box.left and box.right <= x2 + 0.01 and y1 - 0.01 <= box.bottom and box.top <= y2 + 0.01:
+                matches.append((device, net))
+        if len(matches) != 1:
+            raise ExtractionError(f"well {well['device']} matches {len(matches)} isolboxes of the layout")
+        device, well_net = matches[0]
+        point = db.DPoint(*well["contact"])
+        contacts = set()
+        for name in lvs.layer_names():
+            net = lvs.probe_net(lvs.layer_by_name(name), point)
+            if net is not None and net.cluster_id != well_net.cluster_id:
+                contacts.add(net.cluster_id)
+        if len(contacts) != 1:
+            raise ExtractionError(f"the ring contact of {well['device']} at {well['contact']} touches "
+                                  f"{len(contacts)} nets, not one")
+        contact_net = circuit.net_by_cluster_id(contacts.pop())
+        circuit.join_nets(contact_net, well_net)
+        log(f"joined the nBuLay of {well['device']} to its ring contact net")
+
+
+class SchematicReader(db.NetlistSpiceReaderDelegate):
+    """Reads the kit's devices, called as subcircuits in the schematic, as devices of the deck's classes."""
+
+    def __init__(self, classes):
+        super().__init__()
+        self.classes = classes
+        self.made = {}
+
+    def wants_subcircuit(self, name):
+        return name.lower() in self.classes
+
+    def element(self, circuit, element, name, model, value, nets, parameters):
+        if element != "X" or model.lower() not in self.classes:
+            return super().element(circuit, element, name, model, value, nets, parameters)
+        template = self.classes[model.lower()]
+        # one class per model, kept here as the netlist is still being read
+        device_class = self.made.get(template.name)
+        if device_class is None:
+            device_class = make_class(template)
+            circuit.netlist().add(device_class)
+            self.made[template.name] = device_class
+        terminals = [terminal.name for terminal in device_class.terminal_definitions()]
+        if len(nets) != len(terminals):
+            self.error(f"{name}: {len(nets)} nets for the {len(terminals)} terminals of {model}")
+        device = circuit.create_device(device_class, name)
+        order = {"D": 0, "G": 1, "S": 2, "B": 3} if len(terminals) == 4 else None
+        for index, terminal in enumerate(terminals):
+            device.connect_terminal(terminal, nets[order[terminal]] if order else nets[index])
+        size = {key.lower(): number * 1e6 for key, number in parameters.items()}
+        kind = template.name
+        if len(terminals) == 4:
+            device.set_parameter("W", size["w"])
+            device.set_parameter("L", size["l"])
+        elif kind == "isolbox":
+            device.set_parameter("a", size["w"] * size["l"])
+            device.set_parameter("p", 2 * (size["w"] + size["l"]))
+        elif kind == "cap_cmim":
+            device.set_parameter("w", size["w"])
+            device.set_parameter("l", size["l"])
+            device.set_parameter("A", size["w"] * size["l"])
+            device.set_parameter("P", 2 * (size["w"] + size["l"]))
+        else:
+            device.set_parameter("w", size["w"])
+            device.set_parameter("l", size["l"])
+            device.set_parameter("b", parameters.get("B", parameters.get("b", 0.0)))
+        return True
+
+
+def make_class(template):
+    """A copy of one of the deck's device classes, with its terminals, swaps and parameters."""
+    device_class = template.dup()
+    device_class.name = template.name
+    return device_class
+
+
+def read_schematic(path, layout_netlist):
+    """The schematic as a netlist of the deck's device classes."""
+    classes = {device_class.name.lower(): device_class for device_class in layout_netlist.each_device_class()}
+    netlist = db.Netlist()
+    try:
+        netlist.read(str(path), db.NetlistSpiceReader(SchematicReader(classes)))
+    except RuntimeError as error:
+        raise ExtractionError(f"schematic {path} cannot be read: {error}") from error
+    return netlist
+
+
+def compare(layout_netlist, reference, cell):
+    """Match the layout netlist to the schematic within 1% on sizes; returns the cross reference."""
+    layout_circuit = layout_netlist.circuit_by_name(cell)
+    schematic_circuit = [circuit for circuit in reference.each_circuit() if circuit.name.lower() == cell.lower()]
+    if not schematic_circuit:
+        raise ExtractionError(f"the schematic has no subcircuit {cell}")
+    for netlist in (layout_netlist, reference):
+        for device_class in netlist.each_device_class():
+            if isinstance(device_class, db.DeviceClassResistor):
+                # either end of a resistor body may face either net
+                device_class.equivalent_terminal_id(1, 0)
+            equal = None
+            for parameter in device_class.parameter_definitions():
+                if parameter.is_primary and parameter.name not in ("m", "rfmode", "ps"):
+                    item = db.EqualDeviceParameters(device_class.parameter_id(parameter.name), 0.0, 0.01)
+                    equal = item if equal is None else equal + item
+            device_class.equal_parameters = equal
+    comparer = db.NetlistComparer()
+    comparer.same_circuits(layout_circuit, schematic_circuit[0])
+    cross = db.NetlistCrossReference()
+    if not comparer.compare(layout_netlist, reference, cross):
+        problems = []
+        for pair in cross.each_circuit_pair():
+            for net_pair in cross.each_net_pair(pair):
+                if net_pair.status() != db.NetlistCrossReference.Match:
+                    problems.append(f"net {net_pair.first().name if net_pair.first() else '-'} / "
+                                    f"{net_pair.second().name if net_pair.second() else '-'}")
+            for device_pair in cross.each_device_pair(pair):
+                if device_pair.status() != db.NetlistCrossReference.Match:
+                    problems.append(f"device {device_pair.first().expanded_name() if device_pair.first() else '-'} "
+                                    f"/ {device_pair.second().expanded_name() if device_pair.second() else '-'}")
+            if pair.status() != db.NetlistCrossReference.Match and not problems:
+                problems.append(f"circuit {pair.first().name if pair.first() else '-'} / "
+                                f"{pair.second().name if pair.second() else '-'}")
+        problems.sort(key=lambda text: not text.startswith("device"))
+        raise ExtractionError("the layout does not match the schematic: " + "; ".join(problems[:12]))
+    return cross
+
+
+def schematic_sizes(path, cell):
+    """Finger counts of the schematic's transistors: instance name (upper case, no X) -> ng."""
+    fingers = {}
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            for word in words:
+                if word.lower().startswith("ng="):
+                    fingers[words[0].upper().lstrip("X")] = int(word.split("=", 1)[1])
+    return fingers
+
+
+def schematic_spelling(path):
+    """Original spelling of every word of the schematic, by its upper case (the reader folds case)."""
+    spelling = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("*"):
+            continue
+        for word in re.split(r"[\s=]+", line):
+            if word:
+                spelling.setdefault(word.upper(), word)
+    return spelling
+
+
+def box_from_area(area, perimeter):
+    """Sides (um) of a rectangle of given area (um2) and perimeter (um), longer first."""
+    half = perimeter / 2
+    root = math.sqrt(max(half * half - 4 * area, 0.0))
+    return (half + root) / 2, (half - root) / 2
+
+
+def write_value(value):
+    return f"{value:.6g}"
+
+
+def magic_capacitance(gds, cell, names, folder):
+    """Wiring capacitance from Magic: list of (net, net, farad), with a labelled copy of the GDS."""
+    if shutil.which("magic") is None:
+        raise ExtractionError("magic is not installed")
+    if not MAGIC_RC.is_file():
+        raise ExtractionError(f"the kit's Magic setup {MAGIC_RC} is missing")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    labelled = folder / f"{cell}.gds"
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    for name, (metal, x, y) in names.items():
+        number, datatype = LABEL_LAYERS[metal]
+        top.shapes(layout.layer(number, datatype)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+    layout.write(str(labelled))
+    script = folder / "extract.tcl"
+    script.write_text("\n".join([
+        "gds readonly true",
+        "gds flatten true",
+        f"gds read {labelled.name}",
+        f"load {cell}",
+        "select top cell",
+        "extract do capacitance",
+        "extract do coupling",
+        "extract no resistance",
+        "extract all",
+        "ext2spice cthresh 0",
+        "ext2spice format ngspice",
+        f"ext2spice -o {cell}_magic.spice",
+        "quit -noprompt",
+    ]) + "\n")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGIC_RC), script.name],
+                            cwd=folder, capture_output=True, text=True, timeout=900)
+    (folder / "magic.log").write_text(result.stdout + result.stderr)
+    netlist = folder / f"{cell}_magic.spice"
+    if not netlist.is_file():
+        raise ExtractionError(f"Magic wrote no netlist; see {folder / 'magic.log'}")
+    capacitors = []
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Cc" and len(words) >= 4:
+            capacitors.append((words[1], words[2], spice_number(words[3])))
+    if not capacitors:
+        raise ExtractionError("Magic found no wiring capacitance")
+    return capacitors
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 1.2f or 3e-15."""
+    match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
+    if not match:
+        raise ExtractionError(f"{text} is not a number")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "a": 1e-18}
+    suffix = match.group(2).lower()[:1]
+    if suffix not in scale:
+        raise ExtractionError(f"{text} has an unknown scale")
+    return float(match.group(1)) * scale[suffix]
+
+
+# kit typical sheet resistance (ohm/sq) and resistance of one cut (ohm), from the kit's Magic extraction rules
+SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
+         "TopMetal1": 0.018, "TopMetal2": 0.011}
+CUT = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+STACK = [("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5"), ("TopVia1", "TopMetal1"),
+         ("TopVia2", "TopMetal2")]
+
+
+def strap_resistance(sheet, length, width):
+    """Resistance of a straight strap: sheet resistance times squares."""
+    if length < 0 or width <= 0:
+        raise ExtractionError(f"a strap of {length} x {width} um has no resistance")
+    return sheet * length / width
+
+
+def array_resistance(single, count):
+    """Resistance of an array of equal cuts in parallel."""
+    if count < 1:
+        raise ExtractionError("an array with no cuts has no resistance")
+    return single / count
+
+
+def finger_resistance(sheet, inside, outside, width, count):
+    """Finger strips in parallel: current gathered evenly along `inside`, then run over `outside`."""
+    if count < 1:
+        raise ExtractionError("a terminal with no finger strips has no resistance")
+    return strap_resistance(sheet, inside / 3 + outside, width) / count
+
+
+def gds_regions(layout, cell):
+    """Merged drawing-layer regions of a cell, by layer name (database units)."""
+    top = layout.cell(cell)
+    regions = {}
+    for name, (number, datatype) in GDS_LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        region = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+        region.merge()
+        regions[name] = region
+    return regions
+
+
+def deck_layers(lvs, regions):
+    """The deck's layers that hold exactly the drawn metals and vias, by layer name."""
+    found = {}
+    for name, drawn in regions.items():
+        if name in ("Activ", "GatPoly", "Cont") or drawn.is_empty():
+            continue
+        best = None
+        for layer in lvs.layer_names():
+            region = lvs.layer_by_name(layer)
+            if region.is_empty():
+                continue
+            merged = region.dup()
+            merged.merge()
+            extra = (merged - drawn).area()
+            missing = (drawn - merged).area()
+            if extra == 0 and missing <= 0.05 * drawn.area():
+                if best is None or missing < best[0]:
+                    best = (missing, layer)
+        if best is not None:
+            found[name] = lvs.layer_by_name(best[1])
+    for needed in ["Metal2", "Via2", "TopMetal1", "TopMetal2"]:
+        if needed not in found:
+            raise ExtractionError(f"no layer of the deck holds the drawn {needed}")
+    return found
+
+
+def label_point(lvs, layers, net):
+    """A point (um) inside the highest metal of a net and that metal, or None for a net with no metal."""
+    dbu = lvs.internal_layout().dbu
+    for metal in reversed(list(LABEL_LAYERS)):
+        if metal not in layers:
+            continue
+        region = lvs.shapes_of_net(net, layers[metal], True)
+        region.merge()
+        if region.is_empty():
+            continue
+        polygon = max(region.each(), key=lambda item: item.area())
+        inner = db.Region(polygon).sized(-10)
+        source = next(iter(inner.each())) if not inner.is_empty() else polygon
+        point = source.bbox().center()
+        if not source.inside(point):
+            point = source.point_hull(0)
+        return metal, point.x * dbu, point.y * dbu
+    return None
+
+
+class PathGeometry:
+    """Drawn geometry of the RF path: device actives, vias and each net's metals."""
+
+    def __init__(self, lvs, layers, regions, labels):
+        self.lvs = lvs
+        self.layers = layers
+        self.regions = regions
+        self.labels = labels
+        self.dbu = lvs.internal_layout().dbu
+        gates = regions["GatPoly"] & regions["Activ"]
+        self.actives = [db.Region(polygon) for polygon in regions["Activ"].each()
+                        if not (db.Region(polygon) & gates).is_empty()]
+
+    def net_region(self, net, layer):
+        region = self.lvs.shapes_of_net(net, self.layers[layer], True) if layer in self.layers else db.Region()
+        region.merge()
+        return region
+
+    def active_of(self, drain, source):
+        """The transistor active whose finger strips carry both nets."""
+        drain_metal = self.net_region(drain, "Metal2")
+        source_metal = self.net_region(source, "Metal2")
+        found = [active for active in self.actives
+                 if not (active & drain_metal).is_empty() and not (active & source_metal).is_empty()]
+        if len(found) != 1:
+            raise ExtractionError(f"{len(found)} transistor actives carry both {drain.name} and {source.name}")
+        return found[0]
+
+    def terminal(self, net, active, port):
+        """Series resistance (ohm) from a transistor terminal to its bus, and on to the port if any."""
+        um = self.dbu
+        metal2 = self.net_region(net, "Metal2")
+        strips = (metal2 & active)
+        if strips.is_empty():
+            raise ExtractionError(f"net {net.name} has no finger strips on the active")
+        count = strips.count()
+        widths = [min(polygon.bbox().width(), polygon.bbox().height()) * um for polygon in strips.each()]
+        inside = max(max(polygon.bbox().width(), polygon.bbox().height()) for polygon in strips.each()) * um
+        width = sum(widths) / len(widths)
+        # bus: the net's Metal2 without its thin finger strips
+        bus = metal2.sized(-500).sized(500) & metal2
+        if bus.is_empty():
+            raise ExtractionError(f"net {net.name} has no bus on Metal2")
+        box = active.bbox()
+        near = min(bus.each(), key=lambda polygon: polygon.bbox().distance(box) if hasattr(polygon.bbox(), "distance")
+                   else abs(polygon.bbox().center().y - box.center().y))
+        bus_box = near.bbox()
+        outside = max(bus_box.bottom - box.top, box.bottom - bus_box.top, 0) * um
+        parts = {}
+        cuts = (self.regions["Via1"] & strips).count()
+        contacts = (self.regions["Cont"] & (self.regions["Metal1"] & active).interacting(strips)).count()
+        parts["fingers"] = finger_resistance(SHEET["Metal2"], inside, outside, width, count)
+        parts["Via1"] = array_resistance(CUT["Via1"], cuts)
+        parts["Cont"] = array_resistance(CUT["Cont"], contacts)
+        if port:
+            # via stack of the bus beside the device, then the top strap to the port label
+            span = db.Region(db.Box(box.left, bus_box.bottom, box.right, bus_box.top))
+            parts["stack"] = stack_resistance({via: self.net_region(net, via) for via, _ in STACK}, span)
+            label = self.labels.get(net.name)
+            if label is None:
+                raise ExtractionError(f"port {net.name} has no label on the drawn metal")
+            top = self.net_region(net, "TopMetal2")
+            strap = [polygon for polygon in top.each() if polygon.inside(label)]
+            if not strap:
+                raise ExtractionError(f"the label of {net.name} is not on its TopMetal2")
+            start = db.Point(box.center().x, bus_box.center().y)
+            parts["strap"] = strap_to_label(strap[0].bbox(), start, label, um)
+        return sum(parts.values()), parts
+
+
+def stack_resistance(vias, span):
+    """Via stack in series: each layer's single-cut resistance over its cuts within span."""
+    total = 0.0
+    for via, region in vias.items():
+        total += array_resistance(CUT[via], (region & span).count())
+    return total
+
+
+def strap_to_label(strap, start, label, um):
+    """TopMetal2 strap from a device's bus to its port label: its length over its narrower side."""
+    along = (abs(label.x - start.x) + abs(label.y - start.y)) * um
+    return strap_resistance(SHEET["TopMetal2"], along, min(strap.width(), strap.height()) * um)
+
+
+def port_labels(layout, cell):
+    """Points (database units) of the top cell's text labels on metal, by text."""
+    top = layout.cell(cell)
+    labels = {}
+    for number, datatype in LABEL_LAYERS.values():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels[shape.text.string] = db.Point(shape.text.x, shape.text.y)
+    return labels
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--gds", required=True, type=Path)
+    parser.add_argument("--schematic", required=True, type=Path)
+    parser.add_argument("--wells", type=Path, help="wells file of the layout script (default: GDS name .wells.json)")
+    parser.add_argument("--rf", default="", help="comma-separated RF nets whose series resistance is extracted")
+    parser.add_argument("--output", required=True, type=Path)
+    parser.add_argument("--work", type=Path, help="work folder (default: build/extract/CELL)")
+    arguments = parser.parse_args()
+    try:
+        extract(arguments)
+    except ExtractionError as error:
+        print(f"extract: error: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+
+def extract(arguments):
+    cell = arguments.cell
+    work = arguments.work or ROOT / "build" / "extract" / cell
+    layout = check_gds(arguments.gds, cell)
+    if not arguments.schematic.is_file():
+        raise ExtractionError(f"schematic {arguments.schematic} is missing")
+    wells_file = arguments.wells or arguments.gds.with_suffix(".wells.json")
+    if not wells_file.is_file():
+        raise ExtractionError(f"wells file {wells_file} is missing")
+    wells = json.loads(wells_file.read_text())["wells"]
+
+    # devices and nets from the kit's deck
+    log(f"running the kit's LVS deck on {arguments.gds}")
+    lvsdb = run_kit_lvs(arguments.gds.resolve(), arguments.schematic.resolve(), cell, work / "lvs")
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    layout_netlist = lvs.netlist()
+    reference = read_schematic(arguments.schematic, layout_netlist)
+    circuit = layout_netlist.circuit_by_name(cell)
+    if circuit is None:
+        raise ExtractionError(f"the deck extracted no circuit {cell}")
+    join_wells(lvs, circuit, wells)
+    cross = compare(layout_netlist, reference, cell)
+    log("the layout matches the schematic")
+
+    # schematic names of the layout's nets and devices
+    pair = [item for item in cross.each_circuit_pair() if item.first() and item.first().name == cell][0]
+    net_name = {}
+    spelling = schematic_spelling(arguments.schematic)
+    for net_pair in cross.each_net_pair(pair):
+        name = net_pair.second().name
+        net_name[net_pair.first().cluster_id] = spelling.get(name.upper(), name)
+    device_name = {}
+    for device_pair in cross.each_device_pair(pair):
+        name = device_pair.second().name
+        device_name[device_pair.first().id()] = spelling.get("X" + name.upper(), "X" + name)[1:]
+    schematic_circuit = pair.second()
+    ports = [net_name[pin_net.cluster_id] for pin_net in
+             [pair.first().net_for_pin(pin.id()) for pin in pair.first().each_pin()]]
+    order = [spelling.get(schematic_circuit.net_for_pin(pin.id()).name.upper()) for pin in schematic_circuit.each_pin()]
+    if sorted(order) != sorted(ports):
+        raise ExtractionError(f"the layout's ports {ports} are not the schematic's {order}")
+    ports = order
+    fingers = schematic_sizes(arguments.schematic, cell)
+    for net in circuit.each_net():
+        if net.cluster_id in net_name:
+            net.name = net_name[net.cluster_id]
+
+    # geometry of the RF path
+    regions = gds_regions(layout, cell)
+    layers = deck_layers(lvs, regions)
+    geometry = PathGeometry(lvs, layers, regions, port_labels(layout, cell))
+    rf_nets = [net for net in arguments.rf.split(",") if net]
+    missing = [net for net in rf_nets if circuit.net_by_name(net) is None]
+    if missing:
+        raise ExtractionError(f"RF nets {', '.join(missing)} are not in the layout")
+
+    lines = []
+    resistors = []
+    if rf_nets:
+        log("RF path resistance from the drawn geometry (kit typical sheet and via resistances):")
+    for device in sorted(circuit.each_device(), key=lambda item: device_name.get(item.id(), "")):
+        name = device_name.get(device.id())
+        if name is None:
+            raise ExtractionError(f"layout device {device.expanded_name()} has no schematic counterpart")
+        kind = device.device_class().name
+        terminals = {}
+        for definition in device.device_class().terminal_definitions():
+            terminals[definition.name] = device.net_for_terminal(definition.id())
+        parameters = {}
+        for definition in device.device_class().parameter_definitions():
+            parameters[definition.name] = device.parameter(definition.name)
+        names = {key: net.name if net is not None else None for key, net in terminals.items()}
+        if "nmos" in kind or "pmos" in kind:
+            if name.upper() not in fingers:
+                raise ExtractionError(f"{name} has no finger count in the schematic")
+            nodes = {}
+            active = None
+            for role in ("D", "S"):
+                net = terminals[role]
+                nodes[role] = net.name
+                if net.name in rf_nets:
+                    active = active or geometry.active_of(terminals["D"], terminals["S"])
+                    value, parts = geometry.terminal(net, active, net.name in ports)
+                    node = f"{net.name}__{name.lower()}"
+                    resistors.append((net.name, node, value))
+                    nodes[role] = node
+                    detail = ", ".join(f"{key} {part:.3f}" for key, part in parts.items())
+                    log(f"  {name} {role} on {net.name}: {value:.3f} ohm ({detail})")
+            lines.append(f"X{name} {nodes['D']} {names['G']} {nodes['S']} {names['B']} {kind} "
+                         f"w={write_value(parameters['W'])}u l={write_value(parameters['L'])}u "
+                         f"ng={fingers[name.upper()]}")
+        elif kind == "rhigh":
+            lines.append(f"X{name} {' '.join(names.values())} rhigh w={write_value(parameters['w'])}u "
+                         f"l={write_value(parameters['l'])}u b=0")
+        elif kind == "isolbox":
+            width, length = box_from_area(parameters["a"], parameters["p"])
+            lines.append(f"X{name} {names['S']} {names['I']} {names['Bn']} isolbox "
+                         f"w={write_value(width)}u l={write_value(length)}u")
+        elif kind == "cap_cmim":
+            lines.append(f"X{name} {' '.join(names.values())} cap_cmim w={write_value(parameters['w'])}u "
+                         f"l={write_value(parameters['l'])}u")
+        else:
+            raise ExtractionError(f"device {name} of kind {kind} cannot be written")
+    paths = {}
+    for net, node, value in resistors:
+        paths.setdefault(net, []).append(value)
+    for net in rf_nets:
+        if net in paths:
+            log(f"  {net}: {' + '.join(f'{value:.3f}' for value in paths[net])} ohm at its transistor terminals")
+
+    # wiring capacitance from Magic, on nets labelled with the schematic names
+    names = {}
+    for net in circuit.each_net():
+        if net.name and net.name not in ports:
+            point = label_point(lvs, layers, net)
+            if point is not None:
+                names[net.name] = point
+    log("running Magic for the wiring capacitance")
+    capacitors = magic_capacitance(arguments.gds.resolve(), cell, names, work / "magic")
+    known = {net.name for net in circuit.each_net() if net.name}
+    written = []
+    total = 0.0
+    dropped = 0.0
+    for first, second, value in capacitors:
+        first, second = (ground_name(first), ground_name(second))
+        if first not in known or second not in known:
+            dropped += value
+            log(f"  note: Magic's {first} or {second} is no net of the deck; {value * 1e15:.3f} fF left out")
+            continue
+        if first == second or value <= 0:
+            continue
+        written.append((first, second, value))
+        total += value
+    if dropped > 0.1 * (total + dropped):
+        raise ExtractionError(f"{dropped * 1e15:.1f} fF of Magic's capacitance is on nets the deck did not find")
+    log(f"wiring capacitance from Magic: {total * 1e15:.1f} fF in {len(written)} capacitors")
+
+    # write the netlist
+    arguments.output.parent.mkdir(parents=True, exist_ok=True)
+    with arguments.output.open("w") as out:
+        out.write(f"* {cell} extracted netlist, generated by layout/extract.py from {arguments.gds}; do not edit\n")
+        out.write(f".subckt {cell} {' '.join(ports)}\n")
+        out.write("* devices from the kit's KLayout LVS deck, fingers merged\n")
+        for line in lines:
+            out.write(line + "\n")
+        if resistors:
+            out.write("* RF path series resistance from the drawn geometry\n")
+            for index, (net, node, value) in enumerate(resistors):
+                out.write(f"RPATH{index} {net} {node} {write_value(value)}\n")
+        out.write("* wiring capacitance from Magic\n")
+        for index, (first, second, value) in enumerate(written):
+            out.write(f"CWIRE{index} {first} {second} {write_value(value)}\n")
+        out.write(f".ends {cell}\n")
+    log(f"wrote {arguments.output}")
+
+
+def ground_name(name):
+    """Magic's name of a node, with the substrate called VSS."""
+    name = name.split("/")[-1]
+    return "VSS" if name in ("0", "GND", "VSUBS", "sub!", "SUB") else name
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,92 @@
+"""Own extraction: RF path resistance and input checks"""
+
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "layout"))
+
+import extract  # noqa: E402
+
+
+def test_strap_is_sheet_times_squares():
+    # 30 um of TopMetal2, 6 um wide: 5 squares of 11 mohm
+    assert extract.strap_resistance(0.011, 30.0, 6.0) == pytest.approx(0.055, rel=1e-9)
+    # length and width swapped gives 25 times less
+    assert extract.strap_resistance(0.011, 6.0, 30.0) == pytest.approx(0.0022, rel=1e-9)
+
+
+def test_via_array_is_single_over_count():
+    assert extract.array_resistance(2.2, 8) == pytest.approx(0.275, rel=1e-9)
+    assert extract.array_resistance(9.0, 1) == pytest.approx(9.0, rel=1e-9)
+
+
+def test_empty_array_or_strap_fails():
+    with pytest.raises(extract.ExtractionError):
+        extract.array_resistance(9.0, 0)
+    with pytest.raises(extract.ExtractionError):
+        extract.strap_resistance(0.011, 10.0, 0.0)
+    with pytest.raises(extract.ExtractionError):
+        extract.finger_resistance(0.088, 5.0, 0.5, 0.25, 0)
+
+
+def test_fingers_gather_over_a_third_of_their_length():
+    # 10 strips of 0.25 um: 5 um gathered counts as 5/3 um, plus 0.5 um run out to the bus
+    expected = 0.088 * (5.0 / 3 + 0.5) / 0.25 / 10
+    assert extract.finger_resistance(0.088, 5.0, 0.5, 0.25, 10) == pytest.approx(expected, rel=1e-9)
+
+
+def test_drawn_strap_and_stack():
+    # drawn in database units of 1 nm: a TopMetal2 strap 30 um long and 6 um wide
+    strap = db.Box(0, 0, 30000, 6000)
+    start = db.Point(0, 3000)
+    label = db.Point(30000, 3000)
+    assert extract.strap_to_label(strap, start, label, 0.001) == pytest.approx(0.055, rel=1e-9)
+    # a label 10 um left of the device reads the same distance, not a negative one
+    assert extract.strap_to_label(strap, db.Point(10000, 3000), db.Point(0, 3000), 0.001) == \
+        pytest.approx(0.011 * 10 / 6, rel=1e-9)
+    # four TopVia2 and eight Via2 inside the span, two Via2 outside it
+    top_vias = db.Region([db.Box(x, 1000, x + 900, 1900) for x in (0, 2000, 4000, 6000)])
+    low_vias = db.Region([db.Box(x, 1000, x + 190, 1190) for x in range(0, 9600, 1200)])
+    span = db.Region(db.Box(0, 0, 8500, 6000))
+    value = extract.stack_resistance({"TopVia2": top_vias, "Via2": low_vias}, span)
+    assert value == pytest.approx(1.1 / 4 + 9.0 / 8, rel=1e-9)
+
+
+def test_isolbox_sides_from_area_and_perimeter():
+    width, length = extract.box_from_area(279.0, 80.0)
+    assert (width, length) == (pytest.approx(31.0), pytest.approx(9.0))
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(extract.ExtractionError, match="missing"):
+        extract.check_gds(tmp_path / "none.gds", "ottis_core")
+
+
+def test_garbled_gds_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+    with pytest.raises(extract.ExtractionError):
+        extract.check_gds(garbled, "ottis_core")
+
+
+def test_gds_without_the_cell_fails(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("other")
+    path = tmp_path / "other.gds"
+    layout.write(str(path))
+    with pytest.raises(extract.ExtractionError, match="no cell"):
+        extract.check_gds(path, "ottis_core")
+
+
+def test_command_exits_non_zero_on_a_missing_gds(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "extract.py"), "--cell", "ottis_core",
+                             "--gds", str(tmp_path / "none.gds"), "--schematic", str(ROOT / "ip" / "ottis_core.spice"),
+                             "--output", str(tmp_path / "out.spice")], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
