@@ -1,0 +1,1 @@
+"""OTTIS crossing and settling runs"""
