@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
+from measure.bench import gate_error, macro_nets, main, rail_started, run_folder, simulated_netlist
 from measure.ngspice import find_plot, read_raw
 from measure.spectrum import fundamental, mean_between
 
@@ -52,9 +52,10 @@ def check_order(path, nets):
                                  nets, MODES[name], ("gtx", "grx", "gstx", "gsrx"))
         gains["gate_error"] = error
         gains["vgh"] = mean_between(time, waves[nets["vgh"]], end - 24e-9, end - 21e-9)
+        gains["vgh_started"] = rail_started(gains["vgh"], mean_between(time, waves["vddh"], end - 24e-9, end - 21e-9))
         states.setdefault(name, []).append(gains)
         print(f"{path.stem} {name}: TX>ANT {gains['ant']:.2f} TX>RX {gains['rx']:.2f} ANT>RX {gains['ant_rx']:.2f} "
-              f"ANT>TX {gains['ant_tx']:.2f} dB, gate error {error:.3f} V ({gate})", flush=True)
+              f"ANT>TX {gains['ant_tx']:.2f} dB, gate error {error:.3f} V ({gate}), VGH {gains['vgh']:.3f} V", flush=True)
     return states
 
 
@@ -65,6 +66,7 @@ def measure_function():
     nets = macro_nets(others, "xdut")
 
     # A matched through path has a gain of -6.02 dB from the source EMF.
+    # A shunt gate at a dead VGH reads as at its rail, so a mode counts only once VGH is up.
     matched = 20 * np.log10(0.5)
     tx_ok, rx_ok, isolate_ok, vgh = True, True, True, []
     for order in ("vdd_first", "vddh_first"):
@@ -73,11 +75,11 @@ def measure_function():
         through_rx = min(gains["ant_rx"] for gains in states["rx"])
         for gains in states["tx"]:
             tx_ok &= matched - gains["ant"] < THROUGH_LOSS_DB and gains["rx"] <= gains["ant"] - OTHER_BELOW_DB
-            tx_ok &= gains["gate_error"] <= GATE_TOLERANCE
+            tx_ok &= gains["gate_error"] <= GATE_TOLERANCE and gains["vgh_started"]
             vgh.append(gains["vgh"])
         for gains in states["rx"]:
             rx_ok &= matched - gains["ant_rx"] < THROUGH_LOSS_DB and gains["ant_tx"] <= gains["ant_rx"] - OTHER_BELOW_DB
-            rx_ok &= gains["gate_error"] <= GATE_TOLERANCE
+            rx_ok &= gains["gate_error"] <= GATE_TOLERANCE and gains["vgh_started"]
         for name in ("isolate_low", "isolate_high", "vdd_lost"):
             for gains in states[name]:
                 isolate_ok &= gains["ant"] <= through_tx - OTHER_BELOW_DB

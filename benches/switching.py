@@ -10,14 +10,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import MeasurementError
 from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
 from measure.edges import single_edge
-from measure.envelope import envelope, final_level, level_error_db, settling_time
+from measure.envelope import envelope, final_level, isolation_at, isolation_db, level_error_db, settling_time
 from measure.ngspice import find_plot, read_raw
-from measure.spectrum import mean_between
+from measure.spectrum import mean_between, value_at
 from measure.stress import stress_figures
 
 FREQUENCY = 2.4e9
-POWER_UP = 100e-9
 WINDOW = 250e-9
+ISOLATION_DELAY = 50e-9
+RAIL_DRIFT = 2e-3
 REFERENCE = (-20e-9, -4e-9)
 FINAL = 10e-9
 TOLERANCE_DB = 0.5
@@ -45,11 +46,19 @@ def timing(waves, nets, before_path, after_path, mode, rising_txen):
     """
     time = waves["time"]
     vdd = mean_between(time, waves["vdd"], time[-1] - FINAL, time[-1])
-    edge = single_edge(time, waves["txen"], vdd / 2, rising_txen, after=POWER_UP)
+    edge = single_edge(time, waves["txen"], vdd / 2, rising_txen)
     if time[-1] < edge + WINDOW * 0.999:
         raise MeasurementError(f"run ends {(time[-1] - edge) * 1e9:.1f} ns after the edge, not {WINDOW * 1e9:.0f}")
 
-    # reference from power-up, in the mode before the edge
+    # A rail that still moves before the edge would flatter or hide its sag.
+    drift = (mean_between(time, waves[nets["vgh"]], edge - 5e-9, edge)
+             - mean_between(time, waves[nets["vgh"]], edge - 25e-9, edge - 20e-9))
+    print(f"VGH {mean_between(time, waves[nets['vgh']], edge - 5e-9, edge):.3f} V before the edge, "
+          f"{drift * 1e3:+.2f} mV over 20 ns", flush=True)
+    if abs(drift) > RAIL_DRIFT:
+        raise MeasurementError(f"VGH moves {drift * 1e3:.2f} mV in the 20 ns before the edge: the run is not settled")
+
+    # reference from the settled start, in the mode before the edge
     before = level(waves, *before_path, edge + REFERENCE[0], edge + REFERENCE[1])
 
     # envelope after the edge, normalized to the source
@@ -65,6 +74,14 @@ def timing(waves, nets, before_path, after_path, mode, rising_txen):
     return before, final, settle, error
 
 
+def isolation_after(waves, delay):
+    """TX to RX isolation from the envelopes a delay after the RX to TX edge."""
+    time = waves["time"]
+    vdd = mean_between(time, waves["vdd"], time[-1] - FINAL, time[-1])
+    edge = single_edge(time, waves["txen"], vdd / 2, rising=True)
+    return isolation_at(time, waves["rx"], waves["pa"], FREQUENCY, edge + 5e-9, edge + WINDOW, edge + delay), edge
+
+
 def measure_switching():
     folder = run_folder()
     figures = {}
@@ -77,12 +94,24 @@ def measure_switching():
     rx_reference, tx_final, t_to_tx, tx_gate_error = timing(to_tx, nets, ("rx", "antenna"), ("ant", "pa"), "tx", True)
     to_rx = transient(folder / "to_rx.raw")
     tx_reference, rx_final, t_to_rx, rx_gate_error = timing(to_rx, nets, ("ant", "pa"), ("rx", "antenna"), "rx", False)
+    edge = single_edge(to_rx["time"], to_rx["txen"], to_rx["vdd"][-1] / 2, rising=False)
+    tx_isolation = level(to_rx, "rx", "pa", edge + REFERENCE[0], edge + REFERENCE[1])
 
-    # compare each final level with the level reached from power-up
+    # TX to RX isolation 50 ns after the RX to TX edge, against the settled TX mode before the TX to RX edge
+    iso_after, edge = isolation_after(to_tx, ISOLATION_DELAY)
+    vgh_after = value_at(to_tx["time"], to_tx[nets["vgh"]], edge + ISOLATION_DELAY)
+    iso_settled = isolation_db(tx_isolation, 1.0)
+    print(f"TX to RX isolation {iso_after:.2f} dB 50 ns after the RX to TX edge (VGH {vgh_after:.3f} V), "
+          f"{iso_settled:.2f} dB settled", flush=True)
+    figures["iso_edge_db"] = iso_after
+    figures["iso_settled_db"] = iso_settled
+    figures["iso_edge_change_db"] = iso_after - iso_settled
+
+    # compare each final level with the level reached from the settled start
     errors = {"tx": level_error_db(tx_final, tx_reference), "rx": level_error_db(rx_final, rx_reference)}
     gate_errors = {"tx": tx_gate_error, "rx": rx_gate_error}
     print(f"TX gain {20 * np.log10(tx_final):.2f} dB after the edge, {20 * np.log10(tx_reference):.2f} dB "
-          f"from power-up; RX {20 * np.log10(rx_final):.2f} dB, {20 * np.log10(rx_reference):.2f} dB", flush=True)
+          f"from the settled start; RX {20 * np.log10(rx_final):.2f} dB, {20 * np.log10(rx_reference):.2f} dB", flush=True)
 
     # A mode that never arrives must miss the limit, so its time is the whole window.
     times = {"tx": t_to_tx, "rx": t_to_rx}

@@ -3,17 +3,20 @@
 .include $ROOT/ip/ottis.spice
 
 * Three runs share this netlist, set by alterparam:
-*   to_tx  powers up in RX with a small ANT tone, then goes to TX with a small TX carrier
-*   to_rx  powers up in TX with a small TX carrier, then goes to RX with a small ANT tone
-*   stress powers up in TX, holds 12 dBm, goes to RX with the PA muted and back to TX
-* Each power-up level is the settled reference for the other run's final level.
+*   to_tx  starts settled in RX with a small ANT tone, then goes to TX with a small TX carrier
+*   to_rx  starts settled in TX with a small TX carrier, then goes to RX with a small ANT tone
+*   stress starts settled in TX, holds 12 dBm, goes to RX with the PA muted and back to TX
+* Each starting level is the settled reference for the other run's final level; the TX to RX
+* isolation before the to_rx edge is the settled reference for the one 50 ns after the to_tx edge.
 
 * timing
-* Settling windows are five time constants of the slowest node (deep n-well, about
-* 45 ns at ss_cold) at every corner.
-.param tramp=100n tsettle=300n tedge=100p window=250n
-.param t1={tramp+tsettle} t2=1
-.param tcarrier=370n tswap={t1-3n} tfade=2n
+* Every run starts from the operating point with both supplies on, so VGH, the deep
+* n-wells and the bodies are settled at the first edge. Power-up itself, where VGH takes
+* about 1 us, is the function and idle benches' part. The carriers start 30 ns before
+* the first edge.
+.param tsettle=50n tedge=100p window=250n
+.param t1={tsettle} t2=1
+.param tcarrier={t1-30n} tswap={t1-3n} tfade=2n
 
 * control levels before, between and after the edges (share of vdd)
 .param txen0=0 txen1=1 txen2=1
@@ -24,14 +27,14 @@
 .param ptx=-20 pant=-20 frequency=2.4g
 .param atx={sqrt(8*50*1e-3*pwr(10, ptx/10))} aant={sqrt(8*50*1e-3*pwr(10, pant/10))}
 
-* supplies from power-up
-vvdd vdd 0 pwl(0 0 {tramp} {vdd})
-vvddh vddh 0 pwl(0 0 {tramp} {vddh})
+* supplies, on from the start
+vvdd vdd 0 dc {vdd}
+vvddh vddh 0 dc {vddh}
 
 * controls through 50 ohm with 100 ps edges
-vtxen txen_source 0 pwl(0 0 {tramp} {vdd*txen0} {t1} {vdd*txen0} {t1+tedge} {vdd*txen1}
+vtxen txen_source 0 pwl(0 {vdd*txen0} {t1} {vdd*txen0} {t1+tedge} {vdd*txen1}
 + {t2} {vdd*txen1} {t2+tedge} {vdd*txen2})
-vrxen rxen_source 0 pwl(0 0 {tramp} {vdd*rxen0} {t1} {vdd*rxen0} {t1+tedge} {vdd*rxen1}
+vrxen rxen_source 0 pwl(0 {vdd*rxen0} {t1} {vdd*rxen0} {t1+tedge} {vdd*rxen1}
 + {t2} {vdd*rxen1} {t2+tedge} {vdd*rxen2})
 rtxen txen_source txen 50
 rrxen rxen_source rxen 50
@@ -79,12 +82,14 @@ tran 50p $&tstop_timing
 write to_rx.raw
 
 * 12 dBm through both edges, PA muted from the first edge and on from the second
+* The carrier starts 250 ns (five deep n-well time constants at ss_cold) before the first edge.
 destroy all
 alterparam ptx=12
 alterparam txen2=1
 alterparam rxen2=0
 alterparam txon2=1
 alterparam anton1=0
+alterparam tsettle=400n
 alterparam tcarrier=150n
 alterparam tswap=400n
 alterparam tfade=3n

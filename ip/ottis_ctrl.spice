@@ -70,15 +70,19 @@ XMGRP GRX RXOKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMGRN GRX RXOKB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * drive TX shunt commands
-* Each line drives about 30 fF of hv input gates in its level shifter.
+* Each line drives the hv input gates of one level shifter. A command that
+* fell in 100 ps dumped enough channel charge to pull the shifter's latch and
+* detector nodes 0.3 to 0.5 V below VSS, which put 3.2 V across its hv devices
+* at ff_hot. The long, weak pull-downs make each fall a few ns; rises stay fast,
+* so a shunt still turns off at once.
 XMSTP STXOFF TXOKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMSTN STXOFF TXOKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSTN STXOFF TXOKB VSS VSS sg13_lv_nmos w=0.15u l=1.5u ng=1
 XMSTBP STXOFFB STXOFF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMSTBN STXOFFB STXOFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSTBN STXOFFB STXOFF VSS VSS sg13_lv_nmos w=0.15u l=1.5u ng=1
 
 * drive RX shunt commands
 XMSRP SRXOFF RXOKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMSRN SRXOFF RXOKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSRN SRXOFF RXOKB VSS VSS sg13_lv_nmos w=0.15u l=1.5u ng=1
 XMSRBP SRXOFFB SRXOFF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMSRBN SRXOFFB SRXOFF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSRBN SRXOFFB SRXOFF VSS VSS sg13_lv_nmos w=0.15u l=1.5u ng=1
 .ends ottis_ctrl

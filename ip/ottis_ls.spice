@@ -9,6 +9,13 @@
 XMN1 A OFF VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4
 XMN2 B OFFB VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4
 
+* cancel the pull-downs' charge
+* A falling input dumps its channel charge into A or B. Each dummy, half the
+* pull-down with drain and source shorted, takes it back from the other input's
+* rising edge.
+XMCA A OFFB A VSS sg13_hv_nmos w=4u l=0.6u ng=2
+XMCB B OFF B VSS sg13_hv_nmos w=4u l=0.6u ng=2
+
 * pull the latch up
 * Each pull-up has a series device gated by its own side's input. A high input
 * leaves that device only VGH - vdd of drive, which limits the pull-up that the
@@ -30,6 +37,9 @@ XMX1 PX A VGH VGH sg13_hv_pmos w=0.3u l=0.5u ng=1
 XMX2 X OFF PX VGH sg13_hv_pmos w=0.3u l=20u ng=1
 XMX3 X OFF VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XMX4 X OFFB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+* Between the inputs' edges X floats, and the long PMOS's gate charge pulled it
+* 0.4 V below VSS at ss_cold; 24 fF holds it within 0.15 V.
+XCX X VSS cap_cmim w=4u l=4u
 
 * force the on state
 * Overpowers the fully-on B pull-up once X is high.

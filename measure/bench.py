@@ -59,6 +59,13 @@ def gate_error(voltages, nets, mode, gates=("gtx", "grx", "gstx", "gsrx")):
     return worst
 
 
+def rail_started(vgh, vddh, share=0.5):
+    """Whether VGH has come up: at least a share of VDDH, and not above it."""
+    if not (math.isfinite(vgh) and math.isfinite(vddh)) or vddh <= 0:
+        raise MeasurementError(f"VGH {vgh} V or VDDH {vddh} V is not a usable level")
+    return share * vddh <= vgh <= vddh
+
+
 def check_operating_point(folder, others, mode, macros=("xdut",), tolerance=0.05):
     """Fail unless every gate line of each macro sits at its rail for the mode at the operating point."""
     operating_point = find_plot(read_raw(folder / "op.raw"), "operating point")

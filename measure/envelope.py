@@ -63,3 +63,35 @@ def level_error_db(level, reference):
     if level <= 0 or reference <= 0:
         raise MeasurementError("levels must be positive")
     return float(abs(20 * np.log10(level / reference)))
+
+
+def envelope_at(time, amplitude, when):
+    """Envelope at one moment, interpolated between window centres."""
+    time = np.asarray(time, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if time.size < 2 or time.size != amplitude.size:
+        raise MeasurementError("envelope is empty or its vectors differ in length")
+    if not np.all(np.isfinite(amplitude)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("envelope holds non-finite values or time does not increase")
+    if when < time[0] or when > time[-1]:
+        raise MeasurementError(f"{when:g} s lies outside the envelope {time[0]:g} to {time[-1]:g} s")
+    return float(np.interp(when, time, amplitude))
+
+
+def isolation_db(node_amplitude, source_amplitude):
+    """Isolation of a matched 50 ohm port from a source EMF through 50 ohm: -20 log10(2 node / source)."""
+    if not (node_amplitude > 0 and source_amplitude > 0):
+        raise MeasurementError("amplitudes must be positive")
+    return float(-20 * np.log10(2 * node_amplitude / source_amplitude))
+
+
+def isolation_at(time, node, source, frequency, start, stop, when):
+    """Isolation from a source EMF to a matched node at one moment of a window.
+
+    The node's envelope is read at when; the source's is averaged over the window.
+    """
+    if not start <= when <= stop:
+        raise MeasurementError(f"{when:g} s lies outside the window {start:g} to {stop:g} s")
+    _, source_envelope = envelope(time, source, frequency, start, stop)
+    centres, node_envelope = envelope(time, node, frequency, start, stop)
+    return isolation_db(envelope_at(centres, node_envelope, when), float(np.mean(source_envelope)))

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.envelope import envelope, final_level, level_error_db, settling_time
+from measure.envelope import envelope, envelope_at, final_level, isolation_at, isolation_db, level_error_db, settling_time
 
 CARRIER = 2.4e9
 EDGE = 20e-9
@@ -71,3 +71,56 @@ def test_level_error_is_symmetric_in_dB():
     assert level_error_db(2.0, 1.0) == pytest.approx(6.0206, abs=1e-3)
     with pytest.raises(MeasurementError):
         level_error_db(0.0, 1.0)
+
+
+def leak(start_level, end_level, stop=120e-9):
+    """A 0.2 V source carrier and a node whose leak moves from start_level to end_level after EDGE."""
+    time, node = carrier(start_level, end_level, stop)
+    return time, node, 0.2 * np.sin(2 * np.pi * CARRIER * time + 1.1)
+
+
+def test_isolation_of_known_leak():
+    # 1 mV at a matched node from a 0.2 V EMF: -20 log10(2 * 0.001 / 0.2) = 40 dB
+    print("isolation of a steady 1 mV leak")
+    time, node, source = leak(0.001, 0.001)
+    assert isolation_db(0.001, 0.2) == pytest.approx(40.0, abs=1e-9)
+    assert isolation_at(time, node, source, CARRIER, 5e-9, 115e-9, 60e-9) == pytest.approx(40.0, abs=0.02)
+
+
+def test_isolation_after_edge_in_both_orders():
+    # 50 ns after the edge the leak is end + (start - end) exp(-10)
+    print("isolation 50 ns after a falling and a rising leak")
+    for start_level, end_level in ((0.004, 0.001), (0.001, 0.004)):
+        time, node, source = leak(start_level, end_level)
+        level = end_level + (start_level - end_level) * math.exp(-50e-9 / TAU)
+        expected = -20 * math.log10(2 * level / 0.2)
+        measured = isolation_at(time, node, source, CARRIER, EDGE + 5e-9, 115e-9, EDGE + 50e-9)
+        assert measured == pytest.approx(expected, abs=0.02)
+    # a larger leak is a smaller isolation
+    assert isolation_db(0.004, 0.2) < isolation_db(0.001, 0.2)
+
+
+def test_envelope_between_centres():
+    assert envelope_at([0.0, 1.0, 2.0], [1.0, 3.0, 5.0], 1.5) == pytest.approx(4.0)
+
+
+def test_isolation_outside_window_fails():
+    time, node, source = leak(0.004, 0.001)
+    with pytest.raises(MeasurementError):
+        isolation_at(time, node, source, CARRIER, EDGE + 5e-9, 60e-9, EDGE + 50e-9)
+    with pytest.raises(MeasurementError):
+        envelope_at([0.0, 1.0], [1.0, 2.0], 1.5)
+
+
+def test_garbled_isolation_input_fails():
+    with pytest.raises(MeasurementError):
+        envelope_at([0.0, 1.0, 2.0], [1.0, float("nan"), 2.0], 0.5)
+    with pytest.raises(MeasurementError):
+        envelope_at([0.0, 1.0], [1.0, 2.0, 3.0], 0.5)
+    with pytest.raises(MeasurementError):
+        isolation_db(0.0, 0.2)
+    with pytest.raises(MeasurementError):
+        isolation_db(0.001, -0.2)
+    time, node, source = leak(0.004, 0.001, stop=50e-9)
+    with pytest.raises(MeasurementError):
+        isolation_at(time, node, source, CARRIER, EDGE + 5e-9, 115e-9, EDGE + 50e-9)
