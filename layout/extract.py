@@ -232,23 +232,25 @@ def compare(layout_netlist, reference, cell):
     return cross
 
 
-def schematic_sizes(path, cell):
+def schematic_sizes(path):
     """Finger counts of the schematic's transistors: instance name (upper case, no X) -> ng."""
     fingers = {}
-    inside = False
     for line in path.read_text().splitlines():
         words = line.split()
-        if not words or words[0].startswith("*"):
+        if not words or words[0].startswith("*") or words[0].startswith("."):
             continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == cell
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            for word in words:
-                if word.lower().startswith("ng="):
-                    fingers[words[0].upper().lstrip("X")] = int(word.split("=", 1)[1])
+        for word in words:
+            if word.lower().startswith("ng="):
+                fingers[words[0].upper()[1:]] = int(word.split("=", 1)[1])
     return fingers
+
+
+def finger_count(fingers, name):
+    """Finger count of a device, by its own name or, when flattened, by its last name part."""
+    for key in (name.upper(), re.split(r"[./]", name)[-1].upper()):
+        if key in fingers:
+            return fingers[key]
+    raise ExtractionError(f"{name} has no finger count in the schematic")
 
 
 def schematic_spelling(path):
@@ -261,6 +263,12 @@ def schematic_spelling(path):
             if word:
                 spelling.setdefault(word.upper(), word)
     return spelling
+
+
+def circuit_has_no_children(netlist, cell):
+    """True if the layout's cell was extracted flat."""
+    circuit = netlist.circuit_by_name(cell)
+    return circuit is not None and not list(circuit.each_subcircuit())
 
 
 def box_from_area(area, perimeter):
@@ -555,6 +563,9 @@ def extract(arguments):
     lvs.read(str(lvsdb))
     layout_netlist = lvs.netlist()
     reference = read_schematic(arguments.schematic, layout_netlist)
+    if circuit_has_no_children(layout_netlist, cell):
+        # a flat layout (the top cell) is matched against the flattened schematic
+        reference.flatten()
     circuit = layout_netlist.circuit_by_name(cell)
     if circuit is None:
         raise ExtractionError(f"the deck extracted no circuit {cell}")
@@ -580,7 +591,7 @@ def extract(arguments):
     if sorted(order) != sorted(ports):
         raise ExtractionError(f"the layout's ports {ports} are not the schematic's {order}")
     ports = order
-    fingers = schematic_sizes(arguments.schematic, cell)
+    fingers = schematic_sizes(arguments.schematic)
     for net in circuit.each_net():
         if net.cluster_id in net_name:
             net.name = net_name[net.cluster_id]
@@ -611,8 +622,6 @@ def extract(arguments):
             parameters[definition.name] = device.parameter(definition.name)
         names = {key: net.name if net is not None else None for key, net in terminals.items()}
         if "nmos" in kind or "pmos" in kind:
-            if name.upper() not in fingers:
-                raise ExtractionError(f"{name} has no finger count in the schematic")
             nodes = {}
             active = None
             for role in ("D", "S"):
@@ -628,7 +637,7 @@ def extract(arguments):
                     log(f"  {name} {role} on {net.name}: {value:.3f} ohm ({detail})")
             lines.append(f"X{name} {nodes['D']} {names['G']} {nodes['S']} {names['B']} {kind} "
                          f"w={write_value(parameters['W'])}u l={write_value(parameters['L'])}u "
-                         f"ng={fingers[name.upper()]}")
+                         f"ng={finger_count(fingers, name)}")
         elif kind == "rhigh":
             lines.append(f"X{name} {' '.join(names.values())} rhigh w={write_value(parameters['w'])}u "
                          f"l={write_value(parameters['l'])}u b=0")
@@ -658,19 +667,22 @@ def extract(arguments):
     log("running Magic for the wiring capacitance")
     capacitors = magic_capacitance(arguments.gds.resolve(), cell, names, work / "magic")
     known = {net.name for net in circuit.each_net() if net.name}
-    written = []
-    total = 0.0
+    pairs = {}
     dropped = 0.0
     for first, second, value in capacitors:
         first, second = (ground_name(first), ground_name(second))
         if first not in known or second not in known:
+            # such nodes lie inside device bodies (the poly of a resistor), not on wiring
             dropped += value
-            log(f"  note: Magic's {first} or {second} is no net of the deck; {value * 1e15:.3f} fF left out")
             continue
         if first == second or value <= 0:
             continue
-        written.append((first, second, value))
-        total += value
+        # sum each pair once, in a fixed order, as Magic's order changes from run to run
+        key = tuple(sorted((first, second)))
+        pairs[key] = pairs.get(key, 0.0) + value
+    written = [(first, second, value) for (first, second), value in sorted(pairs.items())]
+    total = sum(value for _, _, value in written)
+    log(f"left out {dropped * 1e15:.1f} fF on Magic's unnamed nodes inside devices")
     if dropped > 0.1 * (total + dropped):
         raise ExtractionError(f"{dropped * 1e15:.1f} fF of Magic's capacitance is on nets the deck did not find")
     log(f"wiring capacitance from Magic: {total * 1e15:.1f} fF in {len(written)} capacitors")
