@@ -9,8 +9,8 @@ import pytest
 
 from conftest import ROOT
 from measure import MeasurementError
-from measure.bench import gate_error
-from measure.edges import single_edge
+from measure.bench import gate_error, rail_started
+from measure.edges import delay, single_edge
 from measure.spectrum import mean_between
 
 NETS = {"gtx": "g1", "grx": "g2", "gstx": "g3", "gsrx": "g4", "vgh": "vgh", "vdd": "vdd"}
@@ -31,6 +31,19 @@ def test_gates_in_the_wrong_mode():
     assert (error, gate) == (pytest.approx(1.2), "gtx")
 
 
+def test_rail_started():
+    # a rail at 2.3 V of 3.3 V is up; one left at 0.2 V, or above VDDH, is not
+    print("VGH start-up levels")
+    assert rail_started(2.3, 3.3)
+    assert not rail_started(0.2, 3.3)
+    assert not rail_started(1.6, 3.3)
+    assert not rail_started(3.4, 3.3)
+    with pytest.raises(MeasurementError):
+        rail_started(float("nan"), 3.3)
+    with pytest.raises(MeasurementError):
+        rail_started(2.3, 0.0)
+
+
 def test_edges_in_both_directions():
     time = np.array([0, 1, 2, 3, 4, 5, 6]) * 1e-9
     signal = np.array([0, 0, 1.2, 1.2, 1.2, 0, 0])
@@ -49,7 +62,7 @@ def test_mean_of_a_known_wave():
         mean_between(time, current, 1.5e-6, 3e-6)
 
 
-@pytest.mark.parametrize("bench", ["rx", "tx", "power", "switching", "idle", "function"])
+@pytest.mark.parametrize("bench", ["rx", "tx", "power", "switching", "idle", "function", "drivers"])
 def test_post_script_fails_without_data(tmp_path, bench):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=ROOT, env=environment,
@@ -57,3 +70,30 @@ def test_post_script_fails_without_data(tmp_path, bench):
     print(result.stderr.strip())
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def test_delay_of_known_edges():
+    # trigger crosses 0.6 V at 10.5 ns; the signal ramps 0 to 2 V from 12 to 22 ns and crosses 1.8 V at 21 ns
+    print("delay between two ramps, rising and falling")
+    time = np.linspace(0, 40e-9, 4001)
+    trigger = np.clip((time - 10e-9) / 1e-9, 0, 1) * 1.2
+    signal = np.clip((time - 12e-9) / 10e-9, 0, 1) * 2.0
+    assert delay(time, trigger, 0.6, True, signal, 1.8, True) == pytest.approx(10.5e-9, abs=2e-12)
+    assert delay(time, 1.2 - trigger, 0.6, False, 2.0 - signal, 0.2, False) == pytest.approx(10.5e-9, abs=2e-12)
+    # a lower level is reached sooner
+    assert delay(time, trigger, 0.6, True, signal, 0.2, True) < delay(time, trigger, 0.6, True, signal, 1.8, True)
+
+
+def test_delay_without_a_crossing_fails():
+    time = np.linspace(0, 40e-9, 401)
+    trigger = np.clip((time - 10e-9) / 1e-9, 0, 1) * 1.2
+    with pytest.raises(MeasurementError):
+        delay(time, trigger, 0.6, True, np.zeros_like(time), 1.8, True)
+    with pytest.raises(MeasurementError):
+        delay(time, np.zeros_like(time), 0.6, True, trigger, 0.6, True)
+    garbled = trigger.copy()
+    garbled[200] = np.nan
+    with pytest.raises(MeasurementError):
+        delay(time, trigger, 0.6, True, garbled, 0.6, True)
+    with pytest.raises(MeasurementError):
+        delay(time[:-1], trigger, 0.6, True, trigger, 0.6, True)
