@@ -137,9 +137,9 @@ def latchup(layers, dbu):
     None stands for no N+ area of that kind.
     """
     activ, psd, isolated_wells = layers["Activ"], layers["pSD"], layers["nBuLay"]
-    pwell = activ - layers["NWell"] - layers["PWell.block"]
-    n_plus = pwell - psd - layers["nSD.block"]
-    ties = pwell & psd
+    in_pwell = activ - layers["NWell"] - layers["PWell.block"]
+    n_plus = in_pwell - psd - layers["nSD.block"]
+    ties = in_pwell & psd
     substrate_n_plus = n_plus - isolated_wells
     substrate_ties = ties - isolated_wells
     isolated_n_plus = n_plus & isolated_wells
