@@ -63,6 +63,8 @@ CHANNEL_MARGIN = 0.8      # between a channel's outer track and the devices
 ROW_GAP = 2.5             # between one row's gate channel and the next row's tracks
 WELL_MARGIN = 0.7         # NWell beyond a PMOS or tap Activ
 HV_MARGIN = 0.9           # ThickGateOx beyond the hv rows
+CAP_STRAP = 2.5           # TopMetal1 strap beyond a MIM's Metal5 plate to its TopVia1
+CAP_GAP = 3.2             # between a strap and the next MIM's TopMetal1 (TM1.b 1.64 um)
 GATE_RISE = 0.45          # poly from a finger's top to its contact bar
 BAR = 0.36                # poly contact bar height and least width
 
@@ -155,12 +157,18 @@ class Drivers:
 
     def draw(self):
         y = 0.0
-        y = self.draw_capacitors(y)
         self.row_spans = {}
+        self.row_bases = {}
         for row, model, well in ROWS:
             members = self.row_members(row, model, well)
             if members:
+                self.row_bases[row] = y
                 y = self.draw_row(row, model, well, members, y) + ROW_GAP
+        # the capacitors fill the room left of the shorter lv rows, or lie below the rows
+        lv_rows = [row for row in self.row_spans if not self.row_spans[row][4].startswith("sg13_hv")]
+        void_right = min(self.row_spans[row][0] for row in lv_rows) - 2.0
+        void_top = min(self.row_bases[row] for row in self.row_spans if row not in lv_rows) - 1.0
+        self.draw_capacitors(void_right, void_top)
         self.draw_spines()
         self.draw_wells()
 
@@ -309,46 +317,70 @@ class Drivers:
 
     # capacitors
 
-    def draw_capacitors(self, y):
-        """Place the MIMs in one row from x = 0; returns the top of the row."""
-        x = self.offsets.get("caps", 0.0)
-        top = y
-        caps = [device for device in self.devices if device[1] == "cap_cmim"]
-        # links run on Metal4 below the capacitors, two for each
-        link_y = y + 1.0
-        plates_y = link_y + 2 * len(caps) * TRACK_PITCH + 2.0
-        for index, (name, _, pins, parameters) in enumerate(caps):
-            cell = kit.pcell(self.layout, "cmim", {"w": parameters["w"], "l": parameters["l"]})
-            plate = kit.bounds(cell, "Metal5")
-            dx, dy = x - plate.left, plates_y - plate.bottom
-            kit.place(self.top, cell, dx, dy)
-            mim = kit.bounds(cell, "MIM", 0, dx, dy)
-            plate = kit.bounds(cell, "Metal5", 0, dx, dy)
-            top_net, bottom_net = pins[0], pins[1]
+    def draw_capacitors(self, void_right, void_top):
+        """Place the MIMs on shelves from x = 0, inside the room given where they fit."""
+        caps = []
+        for name, model, pins, parameters in self.devices:
+            if model == "cap_cmim":
+                cell = kit.pcell(self.layout, "cmim", {"w": parameters["w"], "l": parameters["l"]})
+                caps.append((name, pins, cell, kit.bounds(cell, "Metal5")))
+        caps.sort(key=lambda cap: -cap[3].width())
 
-            # bottom plate: a Metal5 tab down to a Via4 onto its link
-            bottom_link = link_y + 2 * index * TRACK_PITCH
-            tab_x = plate.left + 0.5
-            kit.rect(self.top, "Metal5", tab_x - 0.3, bottom_link - 0.3, tab_x + 0.3, plate.bottom + 0.1)
-            kit.rect(self.top, "Via4", tab_x - 0.095, bottom_link - 0.095, tab_x + 0.095, bottom_link + 0.095)
-            self.cap_links.append((bottom_net, tab_x, bottom_link))
+        # shelves: each capacitor takes its plate, the strap to its top plate's via and a gap
+        shelves, shelf, used = [], [], 0.0
+        for cap in caps:
+            width = cap[3].width() + CAP_STRAP + CAP_GAP
+            if shelf and used + width > void_right:
+                shelves.append((shelf, used))
+                shelf, used = [], 0.0
+            shelf.append(cap)
+            used += width
+        shelves.append((shelf, used))
 
-            # top plate: TopMetal1 over the MIM with 0.65 um to spare (MIM.e), out to the right of the
-            # Metal5 plate, down a TopVia1 to a Metal5 island and a Via4 onto its link
-            top_link = bottom_link + TRACK_PITCH
-            island_x = plate.right + 1.5
-            strap = mim.bottom - 0.65
-            kit.rect(self.top, "TopMetal1", mim.left - 0.65, strap, mim.right + 0.65, mim.top + 0.65)
-            kit.rect(self.top, "TopMetal1", mim.right, strap, island_x + 1.0, strap + 1.8)
-            kit.rect(self.top, "TopVia1", island_x - 0.21, strap + 0.69, island_x + 0.21, strap + 1.11)
-            kit.rect(self.top, "Metal5", island_x - 0.4, top_link - 0.3, island_x + 0.4, strap + 1.3)
-            kit.rect(self.top, "Via4", island_x - 0.095, top_link - 0.095, island_x + 0.095, top_link + 0.095)
-            self.cap_links.append((top_net, island_x, top_link))
-            x = island_x + 3.2
-            top = max(top, plate.top)
-        self.caps_right = x
-        print(f"drivers: {len(caps)} capacitors, {x:.1f} um long")
-        return top + ROW_GAP
+        # stack the shelves up from y = 0 while they fit, the rest down from below the rows
+        up, down = 0.0, -ROW_GAP
+        self.caps_right = 0.0
+        for shelf, used in shelves:
+            links = 2 * len(shelf) * TRACK_PITCH
+            height = 1.0 + links + 1.2 + max(cap[3].height() for cap in shelf) + 1.0
+            if up + height <= void_top and used <= void_right:
+                base, up = up, up + height + 1.0
+            else:
+                down -= height + 1.0
+                base = down
+            x = 0.0
+            for index, cap in enumerate(shelf):
+                x = self.draw_capacitor(cap, x, base + 1.0 + 2 * index * TRACK_PITCH, base + 1.0 + links + 1.2)
+            self.caps_right = max(self.caps_right, x)
+        print(f"drivers: {len(caps)} capacitors on {len(shelves)} shelves, lowest at {min(0.0, down):.1f} um")
+
+    def draw_capacitor(self, cap, x, link_y, plate_y):
+        """Place one MIM with its plate's left at x and bottom at plate_y; returns the next x."""
+        name, pins, cell, plate = cap
+        dx, dy = x - plate.left, plate_y - plate.bottom
+        kit.place(self.top, cell, dx, dy)
+        mim = kit.bounds(cell, "MIM", 0, dx, dy)
+        plate = kit.bounds(cell, "Metal5", 0, dx, dy)
+        top_net, bottom_net = pins[0], pins[1]
+
+        # bottom plate: a Metal5 tab down to a Via4 onto its Metal4 link
+        tab_x = plate.left + 0.5
+        kit.rect(self.top, "Metal5", tab_x - 0.3, link_y - 0.3, tab_x + 0.3, plate.bottom + 0.1)
+        kit.rect(self.top, "Via4", tab_x - 0.095, link_y - 0.095, tab_x + 0.095, link_y + 0.095)
+        self.cap_links.append((bottom_net, tab_x, link_y))
+
+        # top plate: TopMetal1 over the MIM with 0.65 um to spare (MIM.e), out to the right of the
+        # Metal5 plate, down a TopVia1 to a Metal5 island and a Via4 onto its link
+        top_link = link_y + TRACK_PITCH
+        island_x = plate.right + 1.5
+        strap = mim.bottom - 0.65
+        kit.rect(self.top, "TopMetal1", mim.left - 0.65, strap, mim.right + 0.65, mim.top + 0.65)
+        kit.rect(self.top, "TopMetal1", mim.right, strap, island_x + 1.0, strap + 1.8)
+        kit.rect(self.top, "TopVia1", island_x - 0.21, strap + 0.69, island_x + 0.21, strap + 1.11)
+        kit.rect(self.top, "Metal5", island_x - 0.4, top_link - 0.3, island_x + 0.4, strap + 1.3)
+        kit.rect(self.top, "Via4", island_x - 0.095, top_link - 0.095, island_x + 0.095, top_link + 0.095)
+        self.cap_links.append((top_net, island_x, top_link))
+        return plate.right + CAP_STRAP + CAP_GAP
 
     # spines
 
@@ -368,7 +400,7 @@ class Drivers:
         caps_right = max((x for _, x, _ in self.cap_links), default=0.0) + 1.0
         first = max(rows_right, caps_right) + 2.0
         spine_x = {net: first + index * TRACK_PITCH for index, net in enumerate(order)}
-        bottom_edge = -1.0
+        bottom_edge = min([0.0] + [link_y for _, _, link_y in self.cap_links]) - 1.0
         top_edge = max(max(channel.values(), default=0.0) for channel in self.channels.values()) + 1.0
         for net, reaches in nets.items():
             sx = spine_x[net]
@@ -428,9 +460,8 @@ class Drivers:
 print("drivers: measuring the rows")
 first = Drivers()
 first.draw()
-longest = max([span[1] for span in first.row_spans.values()] + [first.caps_right])
+longest = max(span[1] for span in first.row_spans.values())
 offsets = {row: longest - span[1] for row, span in first.row_spans.items()}
-offsets["caps"] = longest - first.caps_right
 print("drivers: drawing")
 drivers = Drivers(offsets)
 drivers.draw()
