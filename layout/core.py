@@ -65,6 +65,8 @@ RAIL_WIDTH = 1.0
 RAIL_PITCH = 2.0
 LINE = 0.26               # Metal1 line width of the bias wiring
 STRIP = 0.25              # finger Metal1 and Metal2 strip width
+END_VIAS = 3              # Via1 cuts at the bus end of each finger
+END_LENGTH = 0.1 + END_VIAS * 0.41 + 0.05  # Metal2 over the active at that end
 STRAP = 1.8               # height of a capacitor strap into its bus
 
 
@@ -173,12 +175,16 @@ class Core:
         centers = [strip.bbox().center().x for strip in strips if strip.bbox().height() > 4.0]
         if len(centers) != int(parameters["ng"]) + 1:
             raise SystemExit(f"core: {name} has {len(centers)} finger strips")
-        for center in centers:
+        # Each finger rises to Metal2 only at the end that faces its bus, so source and drain
+        # strips on Metal2 never run side by side over the active (their coupling bypassed the off stacks).
+        for index, center in enumerate(centers):
             kit.rect(self.top, "Metal1", center - STRIP / 2, active.bottom, center + STRIP / 2, active.top)
-            via_y = active.bottom + 0.1
-            while via_y + 0.19 <= active.top - 0.1 + 1e-6:
+            for via in range(END_VIAS):
+                if index % 2 == 0:
+                    via_y = active.top - 0.1 - 0.19 - via * 0.41
+                else:
+                    via_y = active.bottom + 0.1 + via * 0.41
                 kit.rect(self.top, "Via1", center - 0.095, via_y, center + 0.095, via_y + 0.19)
-                via_y += 0.41
 
         # join the gates below the active and contact them at the left end
         gate_reach = 0.85 if high_voltage else 0.55
@@ -284,10 +290,12 @@ class Core:
         # source fingers of the device below rise into the bus; drain fingers of the device above drop
         if below is not None:
             for center in strips[below][0::2]:
-                kit.rect(self.top, "Metal2", center - STRIP / 2, self.row_y[below][2], center + STRIP / 2, bottom + 0.1)
+                kit.rect(self.top, "Metal2", center - STRIP / 2, self.row_y[below][3] - END_LENGTH,
+                         center + STRIP / 2, bottom + 0.1)
         if above is not None:
             for center in strips[above][1::2]:
-                kit.rect(self.top, "Metal2", center - STRIP / 2, top - 0.1, center + STRIP / 2, self.row_y[above][3])
+                kit.rect(self.top, "Metal2", center - STRIP / 2, top - 0.1, center + STRIP / 2,
+                         self.row_y[above][2] + END_LENGTH)
 
         # bias resistor of the RF node on the left, or the VSS bus out to its rail
         middle = (bottom + top) / 2

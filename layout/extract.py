@@ -482,6 +482,12 @@ class PathGeometry:
         cuts = (self.regions["Via1"] & strips).count()
         contacts = (self.regions["Cont"] & (self.regions["Metal1"] & active).interacting(strips)).count()
         parts["fingers"] = finger_resistance(SHEET["Metal2"], inside, outside, width, count)
+        # Metal1 carries what the fingers gather beyond the end that Metal2 covers
+        fingers = (self.regions["Metal1"] & active).interacting(strips)
+        length = max(max(polygon.bbox().width(), polygon.bbox().height()) for polygon in fingers.each()) * um
+        width_1 = min(min(polygon.bbox().width(), polygon.bbox().height()) for polygon in fingers.each()) * um
+        if length > inside + 0.01:
+            parts["Metal1"] = finger_resistance(SHEET["Metal1"], length - inside, 0.0, width_1, fingers.count())
         parts["Via1"] = array_resistance(CUT["Via1"], cuts)
         parts["Cont"] = array_resistance(CUT["Cont"], contacts)
         if port:
