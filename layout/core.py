@@ -170,7 +170,7 @@ class Core:
             raise SystemExit(f"core: isolbox of {name} is {outer.width()} x {outer.height()} um")
         hole_left = outer.left + 1.05
 
-        # widen the finger Metal1 for a Via1 column
+        # widen the finger Metal1 for its Via1 cuts
         strips = sorted(kit.shapes_of(cell, "Metal1", 0, x, y), key=lambda shape: shape.bbox().center().x)
         centers = [strip.bbox().center().x for strip in strips if strip.bbox().height() > 4.0]
         if len(centers) != int(parameters["ng"]) + 1:
