@@ -40,11 +40,14 @@ def simulated_netlist(folder):
 def macro_nets(others, macro):
     """Flat names of the gate lines and VGH of one instance of the macro."""
     cores = [call for call in others if call.subcircuit == "ottis_core" and call.name.startswith(f"{macro}.")]
-    rails = [call for call in find_instances(others, "ottis_vgh") if call.name.startswith(f"{macro}.")]
+    rails = [call.nets[1] for call in find_instances(others, "ottis_vgh") if call.name.startswith(f"{macro}.")]
+    # An extracted ottis_drv is flat: its rail is its own net vgh.
+    if not rails:
+        rails = [f"{call.name}.vgh" for call in find_instances(others, "ottis_drv") if call.name.startswith(f"{macro}.")]
     if len(cores) != 1 or len(rails) != 1:
         raise MeasurementError(f"{macro} holds {len(cores)} cores and {len(rails)} VGH rails, not one each")
     gtx, grx, gstx, gsrx = cores[0].nets[3:7]
-    return {"gtx": gtx, "grx": grx, "gstx": gstx, "gsrx": gsrx, "vgh": rails[0].nets[1], "vdd": cores[0].nets[7]}
+    return {"gtx": gtx, "grx": grx, "gstx": gstx, "gsrx": gsrx, "vgh": rails[0], "vdd": cores[0].nets[7]}
 
 
 def gate_error(voltages, nets, mode, gates=("gtx", "grx", "gstx", "gsrx")):

@@ -7,9 +7,10 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from measure import MeasurementError
-from measure.bench import gate_error, rail_started
+from measure.bench import gate_error, macro_nets, rail_started
+from measure.netlist import read_netlist
 from measure.edges import delay, single_edge
 from measure.spectrum import mean_between
 
@@ -97,3 +98,22 @@ def test_delay_without_a_crossing_fails():
         delay(time, trigger, 0.6, True, garbled, 0.6, True)
     with pytest.raises(MeasurementError):
         delay(time[:-1], trigger, 0.6, True, trigger, 0.6, True)
+
+
+@pytest.mark.parametrize("case", ["macro_schematic.sp", "macro_extracted.sp"])
+def test_macro_nets_find_vgh(case):
+    # the rail is the same flat net whether ottis_vgh is a block or the drivers are flat
+    print(f"macro nets of {case}")
+    _, others = read_netlist([CASES / case])
+    nets = macro_nets(others, "xdut")
+    assert nets["vgh"] == "xdut.xdrv.vgh"
+    assert nets["gsrx"] == "xdut.gsrx"
+
+
+def test_macro_without_drivers_fails(tmp_path):
+    netlist = tmp_path / "core_only.sp"
+    lines = (CASES / "macro_schematic.sp").read_text().splitlines()
+    netlist.write_text("\n".join(line for line in lines if not line.startswith("XDRV")) + "\n")
+    _, others = read_netlist([netlist])
+    with pytest.raises(MeasurementError):
+        macro_nets(others, "xdut")
