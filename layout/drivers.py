@@ -391,15 +391,38 @@ class Drivers:
             nets.setdefault(net, []).append((row, side, min(xs), max(xs)))
         for net, x, link_y in self.cap_links:
             nets.setdefault(net, [])
-        inner = sorted(net for net in nets if net not in RIGHT_PORTS)
-        order = inner + [net for net in RIGHT_PORTS if net in nets]
+
+        # a net that stays in one channel takes a track between its own terminals only
+        linked = {net for net, _, _ in self.cap_links}
+        for net in [net for net, reaches in nets.items() if len(reaches) == 1 and net not in linked
+                    and net not in RIGHT_PORTS + BOTTOM_PORTS]:
+            row, side, low, high = nets.pop(net)[0]
+            ty = self.channels[(row, side)][net]
+            kit.rect(self.top, "Metal2", low - PAD / 2, ty - TRACK_WIDTH / 2, high + PAD / 2, ty + TRACK_WIDTH / 2)
         missing = [net for net in RIGHT_PORTS + BOTTOM_PORTS if net not in nets]
         if missing:
             fail(f"drivers: ports {missing} reach no device")
+
+        # a block's own net gets its spine just right of its last terminal, clear of the other spines
+        spine_x = {}
+        placed = []
+        for net in sorted((net for net in nets if "/" in net), key=lambda net: max(r[3] for r in nets[net])):
+            ys = [self.channels[(row, side)][net] for row, side, _, _ in nets[net]]
+            ys += [ly for link_net, _, ly in self.cap_links if link_net == net]
+            low_y, high_y = min(ys) - 1.0, max(ys) + 1.0
+            x = max(high for _, _, _, high in nets[net]) + 0.6
+            while any(abs(x - other) < TRACK_PITCH and low_y < top and high_y > bottom for other, bottom, top in placed):
+                x += TRACK_PITCH
+            placed.append((x, low_y, high_y))
+            spine_x[net] = x
+
+        # the shared nets and ports take the column right of the rows
+        order = sorted(net for net in nets if net not in RIGHT_PORTS and net not in spine_x)
+        order += [net for net in RIGHT_PORTS if net in nets]
         rows_right = max(span[1] for span in self.row_spans.values())
         caps_right = max((x for _, x, _ in self.cap_links), default=0.0) + 1.0
-        first = max(rows_right, caps_right) + 2.0
-        spine_x = {net: first + index * TRACK_PITCH for index, net in enumerate(order)}
+        first = max([rows_right, caps_right] + [x for x, _, _ in placed]) + 2.0
+        spine_x.update({net: first + index * TRACK_PITCH for index, net in enumerate(order)})
         bottom_edge = min([0.0] + [link_y for _, _, link_y in self.cap_links]) - 1.0
         top_edge = max(max(channel.values(), default=0.0) for channel in self.channels.values()) + 1.0
         for net, reaches in nets.items():
@@ -418,8 +441,6 @@ class Drivers:
                 ys.append(bottom_edge)
             if net in RIGHT_PORTS:
                 ys += [bottom_edge, top_edge]
-            if len(ys) < 2 and net not in RIGHT_PORTS + BOTTOM_PORTS:
-                continue
             kit.rect(self.top, "Metal3", sx - TRACK_WIDTH / 2, min(ys) - 0.2, sx + TRACK_WIDTH / 2, max(ys) + 0.2)
             for row, side, low, high in reaches:
                 ty = self.channels[(row, side)][net]
@@ -429,7 +450,7 @@ class Drivers:
             if net in BOTTOM_PORTS:
                 kit.label(self.top, "Metal3", net, sx, bottom_edge + 0.5)
         self.right_edge = first + len(order) * TRACK_PITCH
-        print(f"drivers: {len(order)} spines, cell {self.right_edge:.1f} um wide")
+        print(f"drivers: {len(placed)} block spines, {len(order)} shared spines, cell {self.right_edge:.1f} um wide")
 
     # wells and implants
 
