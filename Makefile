@@ -37,11 +37,20 @@ rules:
 
 # draw the macro and build its own extracted netlists
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_LAYOUT := $(or $(PYTHON_EXE),python3)
 CORE_RF := ANT,TX,RX,mid_rx,mid_stx
+TOP_RF := ANT,TX,RX,xcore_mid_rx,xcore_mid_stx
+TOP_SCHEMATIC := ip/ottis.spice ip/ottis_core.spice ip/ottis_drv.spice ip/ottis_ctrl.spice ip/ottis_ls.spice ip/ottis_vgh.spice
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
-	$(or $(PYTHON_EXE),python3) layout/extract.py --cell ottis_core --gds build/gds/ottis_core.gds \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/drivers.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/top.py
+	$(PYTHON_LAYOUT) layout/extract.py --cell ottis_core --gds build/gds/ottis_core.gds \
 		--schematic ip/ottis_core.spice --rf $(CORE_RF) --output build/extracted/ottis_core.spice
+	mkdir -p build/extract
+	cat $(TOP_SCHEMATIC) > build/extract/ottis.schematic.spice
+	$(PYTHON_LAYOUT) layout/extract.py --cell ottis --gds build/gds/ottis.gds \
+		--schematic build/extract/ottis.schematic.spice --rf $(TOP_RF) --output build/extracted/ottis.spice
 
 # run the whole sign-off
 signoff:

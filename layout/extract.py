@@ -127,6 +127,19 @@ def join_wells(lvs, circuit, wells):
         log(f"joined the nBuLay of {well['device']} to its ring contact net")
 
 
+def short_taps(circuit):
+    """Join the two nets of every ptap1 and ntap1 and drop the tap, since the schematic draws no taps."""
+    taps = [device for device in circuit.each_device() if device.device_class().name.lower() in ("ptap1", "ntap1")]
+    for device in taps:
+        first, second = [device.net_for_terminal(terminal.id())
+                         for terminal in device.device_class().terminal_definitions()]
+        circuit.remove_device(device)
+        if first is not None and second is not None and first.cluster_id != second.cluster_id:
+            circuit.join_nets(first, second)
+    if taps:
+        log(f"took {len(taps)} substrate and well taps as wires")
+
+
 class SchematicReader(db.NetlistSpiceReaderDelegate):
     """Reads the kit's devices, called as subcircuits in the schematic, as devices of the deck's classes."""
 
@@ -251,6 +264,15 @@ def finger_count(fingers, name):
         if key in fingers:
             return fingers[key]
     raise ExtractionError(f"{name} has no finger count in the schematic")
+
+
+def flat_name(name, spelling, prefix=""):
+    """Schematic spelling of a net or device name; a flattened path a.b.c becomes xa_xb_c, as signoff writes it."""
+    *path, last = name.split(".")
+    last = spelling.get(prefix + last.upper(), prefix + last)
+    if not path:
+        return last
+    return "_".join([spelling.get("X" + part.upper(), "X" + part).lower() for part in path] + [last.lower()])
 
 
 def schematic_spelling(path):
@@ -576,6 +598,7 @@ def extract(arguments):
     if circuit is None:
         raise ExtractionError(f"the deck extracted no circuit {cell}")
     join_wells(lvs, circuit, wells)
+    short_taps(circuit)
     cross = compare(layout_netlist, reference, cell)
     log("the layout matches the schematic")
 
@@ -585,17 +608,20 @@ def extract(arguments):
     spelling = schematic_spelling(arguments.schematic)
     for net_pair in cross.each_net_pair(pair):
         name = net_pair.second().name
-        net_name[net_pair.first().cluster_id] = spelling.get(name.upper(), name)
+        net_name[net_pair.first().cluster_id] = flat_name(name, spelling)
     device_name = {}
+    schematic_device = {}
     for device_pair in cross.each_device_pair(pair):
         name = device_pair.second().name
-        device_name[device_pair.first().id()] = spelling.get("X" + name.upper(), "X" + name)[1:]
+        device_name[device_pair.first().id()] = flat_name(name, spelling, "X")
+        schematic_device[device_pair.first().id()] = name
     schematic_circuit = pair.second()
     ports = [net_name[pin_net.cluster_id] for pin_net in
              [pair.first().net_for_pin(pin.id()) for pin in pair.first().each_pin()]]
     order = [spelling.get(schematic_circuit.net_for_pin(pin.id()).name.upper()) for pin in schematic_circuit.each_pin()]
-    if sorted(order) != sorted(ports):
-        raise ExtractionError(f"the layout's ports {ports} are not the schematic's {order}")
+    # labels of the drawn children count as pins of a flat layout, so only the schematic's ports must be there
+    if not set(order) <= set(ports):
+        raise ExtractionError(f"the layout's ports {ports} do not hold the schematic's {order}")
     ports = order
     fingers = schematic_sizes(arguments.schematic)
     for net in circuit.each_net():
@@ -641,18 +667,18 @@ def extract(arguments):
                     nodes[role] = node
                     detail = ", ".join(f"{key} {part:.3f}" for key, part in parts.items())
                     log(f"  {name} {role} on {net.name}: {value:.3f} ohm ({detail})")
-            lines.append(f"X{name} {nodes['D']} {names['G']} {nodes['S']} {names['B']} {kind} "
+            lines.append(f"{name} {nodes['D']} {names['G']} {nodes['S']} {names['B']} {kind} "
                          f"w={write_value(parameters['W'])}u l={write_value(parameters['L'])}u "
-                         f"ng={finger_count(fingers, name)}")
+                         f"ng={finger_count(fingers, schematic_device[device.id()])}")
         elif kind == "rhigh":
-            lines.append(f"X{name} {' '.join(names.values())} rhigh w={write_value(parameters['w'])}u "
+            lines.append(f"{name} {' '.join(names.values())} rhigh w={write_value(parameters['w'])}u "
                          f"l={write_value(parameters['l'])}u b=0")
         elif kind == "isolbox":
             width, length = box_from_area(parameters["a"], parameters["p"])
-            lines.append(f"X{name} {names['S']} {names['I']} {names['Bn']} isolbox "
+            lines.append(f"{name} {names['S']} {names['I']} {names['Bn']} isolbox "
                          f"w={write_value(width)}u l={write_value(length)}u")
         elif kind == "cap_cmim":
-            lines.append(f"X{name} {' '.join(names.values())} cap_cmim w={write_value(parameters['w'])}u "
+            lines.append(f"{name} {' '.join(names.values())} cap_cmim w={write_value(parameters['w'])}u "
                          f"l={write_value(parameters['l'])}u")
         else:
             raise ExtractionError(f"device {name} of kind {kind} cannot be written")
