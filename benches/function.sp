@@ -1,5 +1,4 @@
 * OTTIS function from power-up: both supply orders, every mode, VDD lost in TX
-.include $ROOT/ip/ottis_drv.spice
 .include $ROOT/ip/ottis.spice
 
 * timing

@@ -1,5 +1,4 @@
 * OTTIS quiescent current in each control state
-.include $ROOT/ip/ottis_drv.spice
 .include $ROOT/ip/ottis.spice
 
 * state length; states are isolate (both low), TX, RX, isolate (both high)

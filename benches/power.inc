@@ -1,6 +1,5 @@
 * OTTIS power handling, shared text of the power benches
 * The including deck sets pin_large (dBm) and hold (s).
-.include $ROOT/ip/ottis_drv.spice
 .include $ROOT/ip/ottis.spice
 
 * source power and timing

@@ -1,5 +1,4 @@
 * OTTIS receive path: S-parameters and noise figure
-.include $ROOT/ip/ottis_drv.spice
 .include $ROOT/ip/ottis.spice
 
 * supplies

@@ -1,5 +1,4 @@
 * OTTIS bias settling after mode changes
-.include $ROOT/ip/ottis_drv.spice
 .include $ROOT/ip/ottis.spice
 
 * timing

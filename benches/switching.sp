@@ -1,5 +1,4 @@
 * OTTIS mode changes with RF envelopes
-.include $ROOT/ip/ottis_drv.spice
 .include $ROOT/ip/ottis.spice
 
 * Three runs share this netlist, set by alterparam:

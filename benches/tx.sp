@@ -1,5 +1,4 @@
 * OTTIS transmit path: loss and isolation
-.include $ROOT/ip/ottis_drv.spice
 .include $ROOT/ip/ottis.spice
 
 * supplies

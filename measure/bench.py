@@ -40,6 +40,8 @@ def simulated_netlist(folder):
 def macro_nets(others, macro):
     """Flat names of the gate lines and VGH of one instance of the macro."""
     cores = [call for call in others if call.subcircuit == "ottis_core" and call.name.startswith(f"{macro}.")]
+    if not cores:
+        return flat_macro_nets(others, macro)
     rails = [call.nets[1] for call in find_instances(others, "ottis_vgh") if call.name.startswith(f"{macro}.")]
     # An extracted ottis_drv is flat: its rail is its own net vgh.
     if not rails:
@@ -48,6 +50,19 @@ def macro_nets(others, macro):
         raise MeasurementError(f"{macro} holds {len(cores)} cores and {len(rails)} VGH rails, not one each")
     gtx, grx, gstx, gsrx = cores[0].nets[3:7]
     return {"gtx": gtx, "grx": grx, "gstx": gstx, "gsrx": gsrx, "vgh": rails[0], "vdd": cores[0].nets[7]}
+
+
+def flat_macro_nets(others, macro):
+    """Gate lines and VGH of an extracted, flat ottis, whose inner nets keep the schematic's names."""
+    tops = [call for call in others if call.name == macro and call.subcircuit == "ottis"]
+    inner = [call for call in others if call.name.startswith(f"{macro}.")
+             and call.subcircuit in ("ottis_core", "ottis_drv", "ottis_vgh")]
+    if len(tops) != 1 or inner:
+        raise MeasurementError(f"{macro} is neither a schematic macro with one core nor one flat extracted ottis")
+    nets = {gate: f"{macro}.{gate}" for gate in ("gtx", "grx", "gstx", "gsrx")}
+    nets["vgh"] = f"{macro}.xdrv_vgh"
+    nets["vdd"] = tops[0].nets[5]
+    return nets
 
 
 def gate_error(voltages, nets, mode, gates=("gtx", "grx", "gstx", "gsrx")):

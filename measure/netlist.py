@@ -41,6 +41,7 @@ class Device:
     model: str
     nets: list
     parameters: dict
+    wires: list = None
 
     @property
     def kind(self):
@@ -53,6 +54,12 @@ class Device:
     @property
     def terminals(self):
         drain, gate, source, bulk = self.nets[:4]
+        return {"d": drain, "g": gate, "s": source, "b": bulk}
+
+    @property
+    def wire_terminals(self):
+        """Terminals on the wiring's nets, before any extracted series resistance (NET__* is NET)."""
+        drain, gate, source, bulk = (self.wires or self.nets)[:4]
         return {"d": drain, "g": gate, "s": source, "b": bulk}
 
 
@@ -161,7 +168,8 @@ def flatten(subcircuits, top):
         if instance.subcircuit in TRANSISTOR_MODELS:
             if len(nets) != 4:
                 raise MeasurementError(f"{path} has {len(nets)} terminals, not 4")
-            transistors.append(Device(path, instance.subcircuit, nets, instance.parameters))
+            wires = [_flat_net(net.split("__", 1)[0], prefix, mapping) for net in instance.nets]
+            transistors.append(Device(path, instance.subcircuit, nets, instance.parameters, wires))
         elif instance.subcircuit in subcircuits:
             definition = subcircuits[instance.subcircuit]
             if len(nets) != len(definition.ports):

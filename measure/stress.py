@@ -88,10 +88,11 @@ def stack_share(devices, waves, end_a, end_b):
     """Largest share of the peak swing across a two-device stack held by one device.
 
     The stack is found from the netlist: lv channels from end_a to a middle
-    net and from there to end_b. 0.5 is an even split.
+    net and from there to end_b, on the wiring's nets where an extraction put
+    series resistance at the terminals. 0.5 is an even split.
     """
     def channel(device):
-        return {device.terminals["d"], device.terminals["s"]}
+        return {device.wire_terminals["d"], device.wire_terminals["s"]}
 
     from_a = {net for device in devices for net in channel(device) if end_a in channel(device)} - {end_a}
     from_b = {net for device in devices for net in channel(device) if end_b in channel(device)} - {end_b}

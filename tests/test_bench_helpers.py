@@ -110,6 +110,20 @@ def test_macro_nets_find_vgh(case):
     assert nets["gsrx"] == "xdut.gsrx"
 
 
+def test_macro_nets_of_a_flat_macro():
+    # an extracted top cell keeps the schematic's net names, with paths joined by "_"
+    _, others = read_netlist([CASES / "macro_flat.sp"])
+    nets = macro_nets(others, "xdut")
+    assert nets == {"gtx": "xdut.gtx", "grx": "xdut.grx", "gstx": "xdut.gstx", "gsrx": "xdut.gsrx",
+                    "vgh": "xdut.xdrv_vgh", "vdd": "vdd"}
+
+
+def test_macro_of_another_name_fails():
+    _, others = read_netlist([CASES / "macro_flat.sp"])
+    with pytest.raises(MeasurementError):
+        macro_nets(others, "xother")
+
+
 def test_macro_without_drivers_fails(tmp_path):
     netlist = tmp_path / "core_only.sp"
     lines = (CASES / "macro_schematic.sp").read_text().splitlines()

@@ -93,3 +93,19 @@ def test_stress_figures_need_both_classes():
     devices, waves = lv_pair(1.1, 1.3)
     with pytest.raises(MeasurementError, match="no hv transistor"):
         stress_figures(devices, waves)
+
+
+def test_stack_share_through_extracted_terminals(tmp_path):
+    # series resistance at each terminal (NET__device) must not hide the stack's middle net
+    netlist = tmp_path / "flat.sp"
+    netlist.write_text(".subckt top ANT RX\n"
+                       "xm1 ANT__xm1 g mid__xm1 b sg13_lv_nmos w=1u l=0.13u\n"
+                       "xm2 mid__xm2 g RX__xm2 b sg13_lv_nmos w=1u l=0.13u\n"
+                       "r1 ANT ANT__xm1 0.3\nr2 mid mid__xm1 0.2\nr3 mid mid__xm2 0.2\nr4 RX RX__xm2 0.3\n"
+                       ".ends\nxdut ant rx top\n")
+    devices, _ = read_netlist([netlist])
+    assert sorted(device.wire_terminals["s"] for device in devices) == ["rx", "xdut.mid"]
+    time = np.linspace(0, 1e-9, 201)
+    carrier = np.sin(2 * np.pi * 2.4e9 * time)
+    waves = {"ant": 0.8 * carrier, "xdut.mid": 0.6 * carrier, "rx": 0 * carrier}
+    assert stack_share(devices, waves, "ant", "rx") == pytest.approx(0.75, abs=1e-3)
