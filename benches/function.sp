@@ -41,10 +41,13 @@ xdut ant tx rx txen rxen vdd vddh 0 ottis
 .control
 set num_threads=1
 
+* A 1 ns step let the transient stop with "timestep too small" on an isolbox
+* diode while VDD falls at some crossings; 0.2 ns ran through at each of them.
+
 * VDD first
 save v(ant) v(rx) v(tx) v(pa) v(antenna) v(txen) v(rxen) v(vdd) v(vddh)
 + v(xdut.gtx) v(xdut.grx) v(xdut.gstx) v(xdut.gsrx) v(xdut.xdrv.vgh)
-tran 1n $&tstop
+tran 0.2n $&tstop
 write vdd_first.raw
 
 * VDDH first
@@ -52,7 +55,7 @@ alterparam vddfirst=0
 reset
 save v(ant) v(rx) v(tx) v(pa) v(antenna) v(txen) v(rxen) v(vdd) v(vddh)
 + v(xdut.gtx) v(xdut.grx) v(xdut.gstx) v(xdut.gsrx) v(xdut.xdrv.vgh)
-tran 1n $&tstop
+tran 0.2n $&tstop
 write vddh_first.raw
 .endc
 .end
