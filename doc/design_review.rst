@@ -86,7 +86,8 @@ Findings on the plan
      - power and power14 are separate decks, the power bench holds the bias for
        5 time constants from the operating point, the mismatch row runs one
        switching deck at one corner, and circuit faults aim at the rx and tx rows.
-     - CPU time of each bench, recorded in doc/first_run.md from the first full run
+     - CPU time of each bench, recorded in doc/first_run.md (schematic) and
+       doc/extracted_run.md (extracted macro)
      - yes
    * - 7
      - Switching and settling at ss_cold. rhigh at wcs and -40 C is 1.45 times
@@ -96,8 +97,9 @@ Findings on the plan
      - Gate, body and bias resistors as budgeted. Each bench's settling window
        is 5 time constants at its corner.
      - switching bench at ss_cold; comp12_db after 5 and after 10 time
-       constants
-     - partly: the 5-against-10 time constant comparison is not built yet
+       constants and the 1% settling of the mid node, bodies and wells at
+       ss_cold, from `make settling`, recorded in doc/crossings.md
+     - yes
    * - 8
      - Isolation. M_SRX at 50/0.45 um is 26 to 50 ohm, and the worst corner is
        ss_hot, where VGH is lowest.
@@ -114,8 +116,9 @@ Findings on the plan
      - ss_hot uses rhigh at bcs. The bleed of ottis_vgh is a long hv NMOS with
        no resistor. The crossings run once outside CI. The mismatch row is on
        the level shifters. The power bench prints stack_share.
-     - crossing runs in doc/design_notes.md; stack_share at ff_hot
-     - partly: the crossing runs are not done yet
+     - crossing runs from `make crossings`, recorded in doc/crossings.md;
+       stack_share at ff_hot
+     - yes
    * - 10
      - A reverse gate bias for the off RX arm behind 10 pF blocks settles through
        50 kohm in about 500 ns, ten times the switching limit.
@@ -144,16 +147,19 @@ Cases from the second review
      - The extracted netlist of the RF path gets the series resistance of its
        fingers, contacts, via stacks and metal, computed from the drawn
        geometry at each corner.
-     - rx, tx and power benches on the extracted core
-     - no: the layout is not drawn yet (signoff/pending)
+     - make layout prints the resistance of each RF terminal; rx, tx and power
+       benches on the extracted macro (doc/extracted_run.md)
+     - yes
    * - 2
      - Only the two leaf layouts get DRC, LVS and extraction. A top cell that
        swaps gstx and gsrx, or misses a strap, passes every bench because the
        benches join the leaves through the correct schematic.
      - DRC and LVS on the top cell ottis as well, and its extracted netlist,
        joining wires included, in the whole-macro benches.
-     - signoff drc and lvs on ottis
-     - no: the layout is not drawn yet (signoff/pending)
+     - signoff drc on ottis (signoff/ottis_layout.toml); the layout-against-
+       schematic match of make layout, which stands in for signoff's LVS
+       (signoff/pending), and the planted fault tests/faults/top_gate_swap.patch
+     - yes
    * - 3
      - A level shifter that never flips passes the switching rows, because the
        time is taken to within 0.5 dB of the run's own final value. A stuck
@@ -173,3 +179,88 @@ Cases from the second review
        a small carrier; its 12 dBm part mutes the PA from the TX-to-RX edge.
      - switching bench
      - yes
+
+Review of the first circuit, and of the layout and model plan
+--------------------------------------------------------------
+
+The first circuit was read netlist by netlist and its switching, function and
+idle waveforms at tt were read. The layout and model plan was then worked
+through with short ngspice runs on copies. Cases 15 to 17 bear on the model,
+which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 11
+     - VGH is a microamp rail. At tt it sags from 2.36 V to 1.98 V when the TX
+       shunt gates switch on and needs about 1 us to recover, and the switching
+       bench made its first edge where VGH was 88% of settled, so isolation
+       just after a switch to TX was not measured.
+     - major
+     - The switching runs start from the operating point and stop if VGH
+       drifts before the edge. The isolation 50 ns after the RX-to-TX edge is
+       held within 3 dB of the settled isolation of the same deck. The
+       diode-connected rail meets it (0.5 dB at most on the schematic), so no
+       active rail was built.
+     - switching bench, row iso_after_tx_edge, every corner
+     - yes
+   * - 12
+     - The review table said the reviewers worked cases "by hand", and the
+       README rested a limit on "a hand estimate".
+     - minor
+     - Both now say what was done: cases worked through the plan on paper, and
+       an estimate from the on-resistance and the source voltage.
+     - reading of this page and the README
+     - yes
+   * - 13
+     - A fresh machine needed three commands (pip install, make typical, make
+       test).
+     - minor
+     - make typical and make test install the packages of requirements.txt
+       first.
+     - .ci/run in a fresh clone with an empty HOME
+     - yes
+   * - 14
+     - signoff refuses to extract a cell that holds an isolbox, so no bench
+       could run on an extracted core or top cell, and about 6 ohm of RF path
+       resistance would take NF past 1.6 dB at ss_hot.
+     - blocker
+     - layout/extract.py builds the own extracted netlists of ottis_core and
+       ottis: devices from the kit's KLayout LVS deck with fingers merged, the
+       isolated wells from the layout script, wiring capacitance from Magic,
+       and the RF path's series resistance from the drawn geometry at the
+       device terminals.
+     - pex of signoff/ottis_core_layout.toml and signoff/ottis_layout.toml;
+       every bench of signoff/ottis.toml on the extracted top cell
+     - yes
+   * - 15
+     - A netlist with one device per finger runs transients 4.3 times slower,
+       which with the model bench's 12, 14 and 16 dBm points would take CI
+       to about 36 minutes before DRC, LVS and faults.
+     - major
+     - The own extracted netlist writes each device once with its fingers
+       merged. The model's transistor points are left to the model's issue.
+     - CPU time per bench on the extracted macro, doc/extracted_run.md
+     - partly: the model bench is not built yet
+   * - 16
+     - Compression at 12 dBm is 0.02 to 0.17 dB, so a model that predicts none
+       meets model_agreement everywhere.
+     - major
+     - An own row holds model against transistors at 16 dBm at ff_hot.
+     - model bench at ff_hot
+     - no: the model is not built yet (signoff/pending)
+   * - 17
+     - A fault aimed at model_agreement cannot fail, since the model takes its
+       tables from the same faulted circuit.
+     - major
+     - A short model bench prints the model's small-signal figures, and the
+       second circuit fault aims at an own row there.
+     - the fault stage of signoff run
+     - no: the model is not built yet (signoff/pending)

@@ -1,22 +1,4 @@
-"""ottis_core layout
-
-Draws the switch core with the kit's PCells and writes build/gds/ottis_core.gds.
-Run from the project's root:
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
-
-Floor plan (y up): the six switches lie in one column, each in its isolbox,
-with the RF buses between them, so each device sits in line along its path:
-
-    VSS bus / M_SRX / RX bus / M_RX2 / mid_rx bus / M_RX1 / ANT bus /
-    M_TX / TX bus / M_STX1 / mid_stx bus / M_STX2 / VSS bus   (top to bottom)
-
-Each bus is a Metal2 to TopMetal2 stack that takes the source fingers of the
-device below it and the drain fingers of the device above it. ANT, TX and RX
-leave on TopMetal2 at the right edge; the balance capacitors sit beside
-their devices on the right. Gate, body, well and bias resistors lie on the
-left, and the rails VSS, VDD, GTX, GRX, GSTX and GSRX run up the left edge.
-Device sizes are read from ip/ottis_core.spice, so the drawing keeps them.
-"""
+"""ottis_core layout"""
 
 import json
 import os

@@ -1,23 +1,4 @@
-"""ottis_drv layout
-
-Draws the gate drivers (ottis_ctrl, two ottis_ls and ottis_vgh, wired as in
-ip/ottis_drv.spice) with the kit's PCells and writes build/gds/ottis_drv.gds.
-Run from the project's root:
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/drivers.py
-
-Floor plan (y up): the devices sit in rows by kind (lv NMOS, lv PMOS, rhigh,
-hv NMOS, hv PMOS in the VGH well, hv PMOS in the VDDH well), right-aligned.
-Each row has a channel of Metal2 tracks below it for sources, drains and taps,
-and one above it for gates. A net that stays in one channel is a track between
-its terminals; a block's own net has a Metal3 spine just right of its last
-terminal; the nets shared between blocks and the ports have spines in the
-column right of the rows. The MIM capacitors fill the room left of the shorter
-lv rows, and the rest lie below the rows, each joined to its spines on Metal4.
-The outputs GTX, GRX, GSTX, GSRX and the rails VDD and VSS are the last spines,
-on the right edge, where the core's rails sit beside them; TXEN, RXEN and VDDH
-leave at the bottom edge. Sizes and wiring are read from the netlists in ip/,
-so the drawing keeps them. The level shifters' pairs are drawn mirrored.
-"""
+"""ottis_drv layout"""
 
 import os
 import re

@@ -1,22 +1,4 @@
-"""Own extraction of a drawn cell
-
-Builds the simulation netlist of a drawn cell that signoff cannot extract
-because it holds isolboxes:
-
-- devices and nets from the kit's KLayout LVS deck, matched to the schematic so
-  that every net and device keeps its schematic name; each transistor is written
-  once with its fingers merged (ng=);
-- the isolated wells joined to their ring contacts, from the layout script's
-  wells file, because the deck leaves an isolbox's nBuLay terminal unconnected;
-- wiring capacitance from Magic on the same GDS, labelled with the matched names;
-- series resistance of the RF path (finger metal, contacts, vias, via stacks and
-  straps) from the drawn geometry, as resistors at the device terminals.
-
-Usage, from the project's root:
-    python3 layout/extract.py --cell ottis_core --gds build/gds/ottis_core.gds \\
-        --schematic ip/ottis_core.spice --rf ANT,TX,RX,mid_rx,mid_stx \\
-        --output build/extracted/ottis_core.spice
-"""
+"""Own extraction of a drawn cell"""
 
 import argparse
 import json

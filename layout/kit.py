@@ -1,9 +1,4 @@
-"""SG13G2 drawing helpers
-
-Small helpers shared by the layout scripts: layers, rectangles, labels, the
-kit's PCells and via arrays. Coordinates are in um; the database unit is 1 nm.
-Run under `klayout -zz -r` with KLAYOUT_PATH set to the kit's klayout folder.
-"""
+"""SG13G2 drawing helpers"""
 
 import klayout.db as db
 

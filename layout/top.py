@@ -1,11 +1,4 @@
-"""ottis top cell layout
-
-Places ottis_drv and ottis_core side by side, joins the drivers' right-edge
-spines to the core's left-edge rails and labels the macro's ports, then writes
-build/gds/ottis.gds and the isolated wells of the core as placed.
-Run from the project's root, after layout/core.py and layout/drivers.py:
-    klayout -zz -r layout/top.py
-"""
+"""ottis top cell layout"""
 
 import json
 import os

@@ -54,6 +54,76 @@ pulls GTX and GRX down, and they sit at 0.20 to 0.22 V at ss_cold (0.01 V at
 ff_hot). At 0.22 V M_TX measures about 10 Mohm, so the series arms stay off and
 the function bench's isolate check holds. No fix is taken.
 
+**Switching bench measured an unsettled VGH.** The first edge came 300 ns after
+the supply ramp, where VGH was 88% of its settled value, so the shunts ran weak
+and isolation just after a switch to TX was not measured. The switching runs
+now start from the operating point with the supplies on, and stop if VGH moves
+by more than 2 mV in the 20 ns before the edge. The row iso_after_tx_edge holds
+the isolation 50 ns after the RX-to-TX edge against the settled isolation of
+the same deck. The diode-connected rail still sags (2.36 V to 2.18 V at tt), but
+the isolation 50 ns after the edge is within 0.5 dB of settled at every corner
+on the schematic, so the rail was not replaced. An hv NMOS source follower was
+considered and not built, because at ff_hot it loses about 0.9 V to body effect
+and its gate would sit near 3.6 V, over the 3.0 V gate rating.
+
+**Level shifters over the hv rating at the edges.** With the rail settled, the
+switching bench showed 3.14 V at ss_cold (XMD, gate to drain) and 3.22 V at
+ff_hot (XMI1P, gate to drain). A 100 ps falling command injects channel charge
+that pulls the latch nodes A and B to -0.49 V, and the large gate of XMX2 pulls
+the floating node X to -0.4 V. The fix is half-size shorted dummies on A and B,
+a 24 fF MIM on X and weak 0.15/1.5 um pull-downs on the shift commands, which
+keep the peaks at 2.83 V or less. The shunts now turn on about 3 ns later.
+
+**A dead VGH could pass the function bench.** A shunt gate at 0 V read as being
+at its rail, and the other throw was still 28 dB down. A mode now counts only
+while VGH is at least half of VDDH. With the rail's diode removed on a copy,
+modes_ok reads 0.
+
+**Function bench stopped on an isolbox diode.** At some crossings the transient
+stopped with "timestep too small" on the TX isolbox while VDD was removed in TX
+mode. The step control, not the circuit, was at fault: the same deck passed at
+-39 C. The bench now steps at 0.2 ns at most.
+
+## Layout
+
+**No room for a body tap in the lv isolboxes.** The schematic's isolbox sizes
+leave too little room at the device ends for the 1.24 um deep-well enclosure.
+Each lv device sits 1.64 um above its box edge, with the tap strip above the
+fingers. The schematic sizes stand.
+
+**Missing well-ring contacts.** Each isolated well's ring needs a contact within
+6 um of every point (LU.d). Contact pairs now sit at most 9 um apart along the
+top and bottom of each ring.
+
+**Capacitor straps too close.** A TopMetal1 notch came within 0.6 um of a MIM
+edge, and two neighbouring straps were 1.6 um apart against 1.64 um. TopMetal1
+now covers each MIM with 0.65 um to spare, and the straps are 1.8 um.
+
+**Finger wiring coupled across the off stacks.** Metal2 over every finger put
+110 fF across each RX device, and isolation at ss_hot fell from 36.6 dB to
+30.0 dB. Each finger now goes up to Metal2 only at the end that faces its bus,
+which leaves 53 fF and 32.8 dB, with NF unchanged.
+
+**Driver wiring overstressed an lv device.** The first floor plan of ottis_drv
+gave 1.26 pF of wiring, with 29 fF between the latch nodes A and B and 4.8 fF
+from TN1 to TXB, which took XMTDP2 to 1.61 V at ff_hot. Nets that serve one
+block now run on spines beside it and single-channel nets stay short: 0.75 pF,
+and an lv peak of 1.49 V.
+
+**The kit's LVS deck left the isolated wells floating.** It extracts each
+isolbox with its nBuLay terminal unconnected, because ring contacts under the
+diode marker do not count as well taps, and its own comparison reads the
+schematic as empty. layout/extract.py joins each well to the net on its ring
+contact, from the well positions that the layout script writes, and matches
+the layout to the schematic itself.
+
+**Taps and joined rails in the top cell.** The kit's deck extracts ptap1 and
+ntap1 as two-terminal devices, which the schematic does not draw, and the top
+cell's first straps took the core's VSS rail together with the VSS bus that it
+joins, which put Via3 arrays over the core's own vias (V3.a, M4.c1). The
+extraction now takes taps as wires, as signoff's LVS does, and the top cell
+finds each rail's width across its label and its length along it.
+
 ## Whole macro
 
 **M_STX1's body junction is forward-biased at power.** In the power bench its
