@@ -155,6 +155,8 @@ def main():
 
     # picture the top cell
     view = lay.LayoutView()
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
     view.load_layout(str(OUTPUT))
     view.max_hier()
     view.zoom_fit()
