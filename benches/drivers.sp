@@ -2,9 +2,9 @@
 * ottis_drv with its control decode, level shifters and VGH rail, starting settled
 * in RX mode from the operating point; TXEN rises and RXEN falls at 20 ns.
 
-* loads standing in for the core's gate lines: TX gate 0.35 pF, RX gates 0.85 pF,
-* TX shunt gates 0.7 pF, RX shunt gate 0.27 pF (100 of the 260 um of TX shunt)
-.param cgtx=0.35p cgrx=0.85p cgstx=0.7p cgsrx=0.27p
+* The core's schematic is the drivers' load, since the layout configuration of
+* ottis_drv lists the drivers alone; its RF ports are terminated in 50 ohm.
+.include $ROOT/ip/ottis_core.spice
 .param tedge=20n
 
 * supplies, on from the start
@@ -18,10 +18,10 @@ rtxen txen_source txen 50
 rrxen rxen_source rxen 50
 
 xdut txen rxen gtx grx gstx gsrx vdd vddh 0 ottis_drv
-cgtx gtx 0 {cgtx}
-cgrx grx 0 {cgrx}
-cgstx gstx 0 {cgstx}
-cgsrx gsrx 0 {cgsrx}
+xcore ant tx rx gtx grx gstx gsrx vdd 0 ottis_core
+rant ant 0 50
+rtx tx 0 50
+rrx rx 0 50
 
 .control
 set num_threads=1
