@@ -15,7 +15,7 @@ test: python
 	python3 -m pytest -v tests
 
 # run every bench at one corner and print the table
-typical: python
+typical: python layout
 	@for bench in $(BENCHES); do \
 		echo "make: $$bench at $(CORNER)"; \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
