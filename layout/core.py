@@ -55,7 +55,7 @@ STRAP = 1.8               # height of a capacitor strap into its bus
 def read_schematic(path):
     """Instances of the ottis_core subcircuit: name -> (nets, model, parameters)."""
     if not path.is_file():
-        raise SystemExit(f"core: schematic {path} is missing")
+        kit.fail(f"core: schematic {path} is missing")
     devices = {}
     inside = False
     for line in path.read_text().splitlines():
@@ -74,7 +74,7 @@ def read_schematic(path):
         plain = [word for word in words[1:] if "=" not in word]
         devices[words[0][1:].upper()] = (plain[:-1], plain[-1], parameters)
     if not devices:
-        raise SystemExit(f"core: no devices found in {path}")
+        kit.fail(f"core: no devices found in {path}")
     return devices
 
 
@@ -82,7 +82,7 @@ def microns(text):
     """Value of a size such as '5.1u' in um."""
     match = re.fullmatch(r"([0-9.eE+-]+)u", text)
     if not match:
-        raise SystemExit(f"core: size {text} is not in um")
+        kit.fail(f"core: size {text} is not in um")
     return float(match.group(1))
 
 
@@ -119,7 +119,7 @@ class Core:
         pads = sorted(kit.shapes_of(cell, "Metal1", 90, x, y_place), key=lambda shape: shape.bbox().left)
         left, right = pads[0].bbox(), pads[-1].bbox()
         if len(pads) != 2 or right.left - left.right < length - 0.01:
-            raise SystemExit(f"core: {name} heads are not where expected")
+            kit.fail(f"core: {name} heads are not where expected")
         return left, right
 
     def draw_switch(self, name, y0):
@@ -149,19 +149,20 @@ class Core:
         kit.place(self.top, isolbox, x_box, y_box, 90)
         outer = kit.bounds(isolbox, "NWell", 90, x_box, y_box)
         if abs(outer.width() - box_width) > 0.01 or abs(outer.height() - box_height) > 0.01:
-            raise SystemExit(f"core: isolbox of {name} is {outer.width()} x {outer.height()} um")
+            kit.fail(f"core: isolbox of {name} is {outer.width()} x {outer.height()} um")
         hole_left = outer.left + 1.05
 
         # widen the finger Metal1 for its Via1 cuts
         strips = sorted(kit.shapes_of(cell, "Metal1", 0, x, y), key=lambda shape: shape.bbox().center().x)
-        centers = [strip.bbox().center().x for strip in strips if strip.bbox().height() > 4.0]
+        finger = microns(parameters["w"]) / int(parameters["ng"])
+        centers = [strip.bbox().center().x for strip in strips if strip.bbox().height() > 0.8 * finger]
         if len(centers) != int(parameters["ng"]) + 1:
-            raise SystemExit(f"core: {name} has {len(centers)} finger strips")
+            kit.fail(f"core: {name} has {len(centers)} finger strips")
         # Each finger rises to Metal2 only at the end that faces its bus, so source and drain
         # strips on Metal2 never run side by side over the active (their coupling bypassed the off stacks).
         for index, center in enumerate(centers):
             kit.rect(self.top, "Metal1", center - STRIP / 2, active.bottom, center + STRIP / 2, active.top)
-            for via in range(END_VIAS):
+            for via in range(max(1, min(END_VIAS, int((finger - 0.2 + 0.22) // 0.41)))):
                 if index % 2 == 0:
                     via_y = active.top - 0.1 - 0.19 - via * 0.41
                 else:
@@ -315,7 +316,7 @@ class Core:
             for net, layer in ((top_net, "TopMetal1"), (bottom_net, "Metal5")):
                 key = lower if self.band_net(lower) == net else upper
                 if self.band_net(key) != net:
-                    raise SystemExit(f"core: {name} plate {net} has no neighbouring bus")
+                    kit.fail(f"core: {name} plate {net} has no neighbouring bus")
                 x1, y1, x2, y2 = self.bus_band[key]
                 # strap only the near 2 um of the bus, so straps of neighbouring caps stay apart
                 if key == upper:

@@ -53,17 +53,11 @@ GATE_RISE = 0.45          # poly from a finger's top to its contact bar
 BAR = 0.36                # poly contact bar height and least width
 
 
-def fail(message):
-    """Stop with a message; KLayout drops the text of a bare SystemExit."""
-    print(message, file=sys.stderr, flush=True)
-    sys.exit(1)
-
-
 def microns(text):
     """Value of a SPICE length such as 2u or 500n, in um."""
     match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([unp]?)", text.strip().lower())
     if not match:
-        fail(f"drivers: cannot read the size '{text}'")
+        kit.fail(f"drivers: cannot read the size '{text}'")
     scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "": 1e6}[match.group(2)]
     return float(match.group(1)) * scale
 
@@ -98,7 +92,7 @@ def flatten(subcircuits, name, nets, prefix, devices):
         if model in subcircuits:
             flatten(subcircuits, model, pins, f"{prefix}{positional[0]}/", devices)
         elif model == "cparasitic":
-            fail(f"drivers: {prefix}{positional[0]} is an estimated wire load; a drawn cell has none")
+            kit.fail(f"drivers: {prefix}{positional[0]} is an estimated wire load; a drawn cell has none")
         else:
             devices.append((f"{prefix}{positional[0]}", model, pins, parameters))
     return devices
@@ -189,7 +183,7 @@ class Drivers:
         # sources and drains: Metal1 strips from the outside in, source first
         strips = sorted(placed("Metal1"), key=lambda box: box.left, reverse=mirrored)
         if len(strips) != fingers + 1:
-            fail(f"drivers: {name} has {len(strips)} strips for {fingers} fingers")
+            kit.fail(f"drivers: {name} has {len(strips)} strips for {fingers} fingers")
         for index, strip in enumerate(strips):
             net = source if index % 2 == 0 else drain
             self.terminals.append(("below", (strip.left + strip.right) / 2, net, strip.bottom, 0.16))
@@ -218,7 +212,7 @@ class Drivers:
         kit.place(self.top, cell, dx, dy, 90)
         pads = sorted((box.bbox() for box in kit.shapes_of(cell, "Metal1", 90, dx, dy)), key=lambda box: box.left)
         if len(pads) != 2:
-            fail(f"drivers: {name} has {len(pads)} contact pads, not two")
+            kit.fail(f"drivers: {name} has {len(pads)} contact pads, not two")
         # rotated by 90 degrees the PCell's first pad (its bottom end) lies on the right
         for pad, net in ((pads[1], pins[0]), (pads[0], pins[1])):
             self.terminals.append(("below", (pad.left + pad.right) / 2, net, pad.bottom, pad.width()))
@@ -385,7 +379,7 @@ class Drivers:
             kit.rect(self.top, "Metal2", low - PAD / 2, ty - TRACK_WIDTH / 2, high + PAD / 2, ty + TRACK_WIDTH / 2)
         missing = [net for net in RIGHT_PORTS + BOTTOM_PORTS if net not in nets]
         if missing:
-            fail(f"drivers: ports {missing} reach no device")
+            kit.fail(f"drivers: ports {missing} reach no device")
 
         # a block's own net gets its spine just right of its last terminal, clear of the other spines
         spine_x = {}

@@ -1,8 +1,20 @@
 """SG13G2 drawing helpers"""
 
+import sys
+
 import klayout.db as db
 
 GRID = 0.005
+
+
+def fail(message):
+    """Stop with a message and a non-zero exit.
+
+    Under klayout -zz a SystemExit that carries text exits with status 0 and
+    prints nothing, so a failed drawing would leave a stale GDS behind.
+    """
+    print(message, file=sys.stderr, flush=True)
+    sys.exit(1)
 
 # layer numbers (drawing, pin and text purposes)
 LAYERS = {

@@ -31,20 +31,15 @@ STRAP_WIDTH = {"VSS": 1.2, "VDD": 1.2}
 GATE_STRAP_WIDTH = 0.6
 
 
-def fail(message):
-    print(f"top: {message}", file=sys.stderr, flush=True)
-    sys.exit(1)
-
-
 def read_cell(layout, name):
     """Copy a drawn cell, with its children, from its own GDS into this layout."""
     path = GDS / f"{name}.gds"
     if not path.is_file():
-        fail(f"{path} is missing; draw {name} first")
+        kit.fail(f"top: {path} is missing; draw {name} first")
     source = db.Layout()
     source.read(str(path))
     if not source.has_cell(name):
-        fail(f"{path} holds no cell {name}")
+        kit.fail(f"top: {path} holds no cell {name}")
     cell = layout.create_cell(name)
     cell.copy_tree(source.cell(name))
     return cell
@@ -80,7 +75,7 @@ def rail_under(cell, net, point, dx, dy):
             if box.contains(point):
                 pieces[name] = box
     if len(pieces) != 2:
-        fail(f"no Metal3 under the {net} label of {cell.name}")
+        kit.fail(f"top: no Metal3 under the {net} label of {cell.name}")
     across, along = pieces["across"], pieces["along"]
     return db.DBox(across.left + 0.002, along.bottom + 0.002, across.right - 0.002, along.top - 0.002).moved(dx, dy)
 
@@ -113,7 +108,7 @@ def main():
     rails = {}
     for net in JOINED:
         if net not in driver_labels or net not in core_labels:
-            fail(f"{net} is not labelled on Metal3 in both cells")
+            kit.fail(f"top: {net} is not labelled on Metal3 in both cells")
         rails[net] = (rail_under(drivers, net, driver_labels[net], 0.0, 0.0),
                       rail_under(core, net, core_labels[net], core_x, core_y))
     bottom = max(max(left.bottom, right.bottom) for left, right in rails.values())
@@ -123,7 +118,7 @@ def main():
         width = STRAP_WIDTH.get(net, GATE_STRAP_WIDTH)
         y += width / 2
         if y + width / 2 > top_edge:
-            fail("the rails do not overlap far enough for every strap")
+            kit.fail("top: the rails do not overlap far enough for every strap")
         left, right = rails[net]
         join(top, net, left, right, y, width)
         if net in ("VDD", "VSS"):
@@ -137,7 +132,7 @@ def main():
             kit.label(top, "TopMetal2", net, point.x + core_x, point.y + core_y)
     for net in DRIVER_PORTS:
         if net not in driver_labels:
-            fail(f"{net} is not labelled on Metal3 in ottis_drv")
+            kit.fail(f"top: {net} is not labelled on Metal3 in ottis_drv")
         point = driver_labels[net]
         kit.label(top, "Metal3", net, point.x, point.y)
 

@@ -124,6 +124,18 @@ joins, which put Via3 arrays over the core's own vias (V3.a, M4.c1). The
 extraction now takes taps as wires, as signoff's LVS does, and the top cell
 finds each rail's width across its label and its length along it.
 
+**Drawing errors passed silently.** Under klayout -zz a SystemExit that carries
+text exits with status 0 and prints nothing, so a layout script that stopped
+left the previous GDS in place and make layout went on. The layout scripts now
+stop through one helper that prints the message and exits with status 1.
+
+**The planted stack width fault stopped reaching the benches.** Once every bench
+ran on the extracted macro, a schematic slip no longer changed what was
+simulated, and signoff refused the extraction as not matching the faulted
+schematic. The fault now rebuilds the layout, and it was changed from a width
+slip, which the core's drawing cannot realize at its isolbox size, to a gate
+resistor of M_RX2 tied to GTX, which the drawing follows.
+
 ## Whole macro
 
 **M_STX1's body junction is forward-biased at power.** In the power bench its
