@@ -29,7 +29,7 @@ model_agreement, whose bench does not exist yet.
 | switching_gates (own) | switching.shunt_gate_error_v | at most 0.1 V | 0.0005 | 0.0004 | 0.0008 | 0.0005 |
 | vgh_max (own) | function.vgh_v | at most 2.9 V | 2.33 | 2.53 | 2.04 | 2.70 |
 
-The planted fault tests/faults/rx_stack_width.patch failed nf_rx, as it must.
+The planted fault of that run, a width slip on M_RX2, failed nf_rx, as it must. It was later replaced by a gate line slip, once the benches ran on the extracted macro (doc/design_notes.md).
 
 The iq row is judged at tt alone. The idle bench was also run at the other
 corners with `signoff sim signoff/ottis.toml idle --corner CORNER`: 2.12 uA at
