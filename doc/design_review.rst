@@ -209,7 +209,8 @@ which is not built yet.
        held within 3 dB of the settled isolation of the same deck. The
        diode-connected rail meets it (0.5 dB at most on the schematic), so no
        active rail was built.
-     - switching bench, row iso_after_tx_edge, every corner
+     - switching bench, row iso_after_tx_edge, every corner; -0.85 dB at
+       worst on the extracted macro (doc/extracted_run.md)
      - yes
    * - 12
      - The review table said the reviewers worked cases "by hand", and the
@@ -247,7 +248,8 @@ which is not built yet.
      - major
      - The own extracted netlist writes each device once with its fingers
        merged. The model's transistor points are left to the model's issue.
-     - CPU time per bench on the extracted macro, doc/extracted_run.md
+     - CPU time per bench on the extracted macro, doc/extracted_run.md (CI
+       run of commit c84fba6: 449 s of wall time in all)
      - partly: the model bench is not built yet
    * - 16
      - Compression at 12 dBm is 0.02 to 0.17 dB, so a model that predicts none

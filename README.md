@@ -31,52 +31,77 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
         VSS
 ```
 
-## Results at typical
+![OTTIS top cell](doc/layout_ottis.png)
 
-Every figure below comes from the schematic netlists of all blocks, simulated by
-`make typical` (`signoff sim` of each bench at tt: 1.2 V, 3.3 V, 27 C). No block
-is drawn yet, so no figure comes from an extracted layout or from a model.
+The picture shows the top cell as drawn: the gate drivers (ottis_drv) on the
+left and the switch core (ottis_core) on the right, with ANT, TX and RX leaving
+the core's right edge on TopMetal2. The top cell is 224.4 um by 161.1 um, an
+area of 36,154 um2 (signoff's ottis.area_um2). layout/top.py makes the picture.
 
-| Figure | Bench | Limit | tt |
-|---|---|---|---|
-| ANT to RX noise figure at 2.4 GHz | rx.nf_db | at most 1.6 dB | 0.55 dB |
-| ANT to RX insertion loss | rx.il_db | | 0.54 dB |
-| ANT return loss in RX mode (stretch) | rx.rl_ant_db | at least 10 dB | 21.8 dB |
-| TX to ANT insertion loss | tx.il_db | at most 1.5 dB | 0.42 dB |
-| TX to RX isolation in TX mode | tx.iso_db | at least 20 dB | 39.2 dB |
-| Compression at 12 dBm | power.comp12_db | at most 1 dB | 0.02 dB |
-| Compression at 14 dBm (stretch) | power14.comp14_db | at most 1 dB | 0.10 dB |
-| Peak lv device voltage at 12 dBm | power.vpeak_lv_v | at most 1.6 V | 1.30 V |
-| Peak hv device voltage at 12 dBm | power.vpeak_hv_v | at most 3.0 V | 2.41 V |
-| Off RX stack share at 12 dBm | power.stack_share | | 0.50 |
-| RX to TX switching time | switching.t_to_tx_ns | at most 50 ns | 11.7 ns |
-| TX to RX switching time | switching.t_to_rx_ns | at most 50 ns | 9.7 ns |
-| Peak at RX through both edges, 12 dBm on TX | switching.rx_peak_v | | 27 mV |
-| Quiescent current, worst control state | idle.iq_ua | at most 10 uA | 1.57 uA |
-| Working modes (TX, RX) | function.modes_ok | at least 2 | 2 |
-| VGH in TX mode | function.vgh_v | at most 2.9 V | 2.33 V |
+## Results
 
-The first full run at every corner is recorded in doc/first_run.md.
+Every figure below is the worst over the four corners of the specification.
+The extracted figures come from the CI run (`.ci/run`, which runs `signoff run
+signoff/ottis.toml`) of commit c84fba6, on the own extracted netlist of the
+drawn top cell, joining straps included. The schematic figures come from
+`signoff sim signoff/ottis.toml BENCH --schematic` over the same corners at
+commit 017d518, on the schematics of all blocks. No figure comes from a model
+yet. doc/extracted_run.md gives every corner and each bench's run time.
+
+| Corner | Process | VDD | VDDH | Temperature | rhigh and MIM |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 3.3 V | 27 C | typical |
+| ss_cold | ss | 1.08 V | 3.63 V | -40 C | wcs |
+| ss_hot | ss | 1.08 V | 2.97 V | 105 C | rhigh bcs, MIM wcs |
+| ff_hot | ff | 1.32 V | 3.63 V | 105 C | bcs |
+
+| Figure | Row | Limit | Extracted, worst | Schematic, worst |
+|---|---|---|---|---|
+| ANT to RX noise figure at 2.4 GHz | nf_rx | at most 1.6 dB | 1.10 dB (ss_hot) | 0.99 dB (ss_hot) |
+| TX to ANT insertion loss | il_tx | at most 1.5 dB | 0.66 dB (ss_hot) | 0.58 dB (ss_hot) |
+| TX to RX isolation in TX mode | iso_tx_rx | at least 20 dB | 32.8 dB (ss_hot) | 36.6 dB (ss_hot) |
+| Compression at 12 dBm | comp_12dbm | at most 1 dB | 0.161 dB (ff_hot) | 0.167 dB (ff_hot) |
+| Peak lv device voltage at 12 dBm | stress_lv | at most 1.6 V | 1.44 V (ff_hot) | 1.44 V (ff_hot) |
+| Peak hv device voltage at 12 dBm | stress_hv | at most 3.0 V | 2.82 V (ff_hot) | 2.83 V (ff_hot) |
+| RX to TX switching time | t_to_tx | at most 50 ns | 24.4 ns (ss_cold) | 19.7 ns (ss_cold) |
+| TX to RX switching time | t_to_rx | at most 50 ns | 20.7 ns (ss_cold) | 16.3 ns (ss_cold) |
+| Isolation 50 ns after a switch to TX, against settled | iso_after_tx_edge (own) | at least -3 dB | -0.85 dB (ff_hot) | -0.52 dB (ff_hot) |
+| Final envelope against power-up level | switching_final (own) | at most 0.5 dB | 0.0010 dB (ss_hot) | 0.0006 dB (ss_hot) |
+| Shunt gates against their rails | switching_gates (own) | at most 0.1 V | 0.0006 V (ff_hot) | 0.0004 V (ff_hot) |
+| Quiescent current, worst control state | iq | at most 10 uA at tt | 1.58 uA (tt) | 1.57 uA (tt) |
+| Working modes (TX, RX) | function | at least 2 | 2 (every corner) | 2 (every corner) |
+| VGH in TX mode | vgh_max (own) | at most 2.9 V | 2.66 V (ff_hot) | 2.69 V (ff_hot) |
+| Compression at 14 dBm (stretch) | comp_14dbm | at most 1 dB | 0.344 dB (ff_hot) | 0.355 dB (ff_hot) |
+| ANT return loss in RX mode (stretch) | rl_ant_rx | at least 10 dB | 20.0 dB (ss_hot) | 23.0 dB (ss_hot) |
+| TX to RX time, 10 mismatch samples at ss_cold | t_to_rx_mismatch | at most 50 ns | 20.7 to 21.7 ns | |
+
+The rows marked own are the project's, in signoff/ottis.toml. The drawn cells
+add one row each: the core's TX loss alone (core_il_tx), the delay from TXEN to
+the RX shunt gate with the core's schematic as load (drivers_gsrx), and the
+top cell's TX loss (top_il_tx).
 
 ## Quick start
 
-Set up the Python packages, then run every bench at the typical corner and
-print the table above:
+On a fresh machine with the tools below, two commands do all the set-up. The
+first installs the Python packages of requirements.txt, draws and extracts the
+macro, runs every bench at the typical corner on the extracted top cell and
+prints its table. The second installs the same packages and runs the tests.
 
 ```
-python3 -m pip install -r requirements.txt
 make typical
-```
-
-Run the measurement tests:
-
-```
 make test
 ```
 
-`make signoff` runs the whole sign-off at every corner, as CI does (`.ci/run`).
+| Target | What it does |
+|---|---|
+| make layout | draws ottis_core, ottis_drv and the top cell ottis into build/gds/, writes doc/layout_ottis.png and the own extracted netlists into build/extracted/ |
+| make rules | measures LU.b and the wide-line spacing rules on the three GDS files |
+| make signoff | the whole sign-off of signoff/ottis.toml at every corner; CI also runs the three layout configurations |
+| make crossings | the shortest benches at the crossings of process, supply, temperature and passives, outside CI, recorded in doc/crossings.md |
+| make settling | compression after 5 and 10 time constants and the 1% settling of the bias nodes at ss_cold, outside CI, recorded in doc/crossings.md |
+
 Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are not
-met yet are listed, with their reasons, in `signoff/pending`.
+met or not built yet are listed, with their reasons, in `signoff/pending`.
 
 ## Ports
 
@@ -112,23 +137,64 @@ estimate from the on-resistance of the TX shunts and the source voltage puts
 about 3.2 V across the gates of the on TX shunts at ff_hot, over their 3.0 V
 rating. That case is not simulated.
 
+## Layout
+
+One Python script for each cell draws it with klayout.db and the kit's PCells,
+taking device sizes and rails from the netlists in ip/. layout/kit.py holds the
+few drawing helpers that they share.
+
+| Cell | Script | Size | Sign-off configuration |
+|---|---|---|---|
+| ottis_core | layout/core.py | 93.2 um x 78.5 um | signoff/ottis_core_layout.toml |
+| ottis_drv | layout/drivers.py | 127.2 um x 161.1 um | signoff/ottis_drv_layout.toml |
+| ottis | layout/top.py | 224.4 um x 161.1 um | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
+
+In the core the six switches sit in one column, each in its own isolbox and
+ring, with the RF buses between them, so each device lies in line along its
+path: M_SRX, M_RX2, M_RX1, M_TX, M_STX1 and M_STX2 from the top. Each bus runs
+from Metal2 to TopMetal2 with via arrays. The balance capacitors sit beside
+their devices, and the gate, body and well resistors lie on the left, where the
+rails VSS, VDD, GTX, GRX, GSTX and GSRX run on Metal3. The drivers place their
+devices in rows by kind, with the level shifters' pairs drawn mirrored. The top
+cell joins the drivers' right-edge spines to the core's rails with Metal4
+straps and labels every port on metal.
+
+signoff cannot extract a cell that holds an isolbox, so `make layout` builds the
+own extracted netlists of ottis_core and ottis with layout/extract.py. The
+devices and nets come from the kit's KLayout LVS deck, each transistor written
+once with its fingers merged. Each isolated well is joined to its ring contact
+from the well positions that the layout script writes, the wiring capacitance
+comes from Magic, and the series resistance of the RF path (finger metal,
+contacts, via stacks and straps) goes in as resistors at the device terminals.
+The script stops unless the layout matches the schematic in device kinds,
+wiring and sizes within 1%.
+
+signoff's LVS cannot read the isolbox in a schematic, so the LVS of ottis_core
+and ottis stands in signoff/pending with the reason, and the match in
+layout/extract.py stands in for it. ottis_drv holds no isolbox and passes
+signoff's LVS. DRC is clean in the kit's KLayout deck for all three cells.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit per block: ottis_core, ottis_ctrl, ottis_ls, ottis_vgh, ottis_drv and the top level ottis |
-| benches/ | ngspice decks and their post scripts: rx, tx, power, power14, switching, idle, function |
+| layout/ | the layout scripts, the own extraction and the kit rule measurements |
+| benches/ | ngspice decks and their post scripts: rx, tx, power, power14, switching, idle, function, the drawn cells' core_tx and drivers, and power_long and settling for make settling |
 | measure/ | the Python measurement code used by the post scripts |
-| tests/ | pytest tests of the measurement code and netlist rules, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, and the record of the first full run with each bench's run time |
+| crossings/ | the crossing corners and the script behind make crossings and make settling |
+| tests/ | pytest tests of the measurement, layout and extraction code, with their inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits, the corners of the drawn cells and the pending list |
+| doc/ | design review, design notes, the crossings record, the records of the first and the extracted runs, and the layout picture |
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every bench |
-| IHP SG13G2 kit 0.3.0 in $PDK_ROOT | device models |
-| signoff | sign-off: corners, limits and faults; only SIGNOFF PASS is signed off |
-| Python 3 with scikit-rf, NumPy, matplotlib and pytest | post-processing and tests |
+| IHP SG13G2 kit 0.3.0 in $PDK_ROOT | device models, PCells, the KLayout DRC and LVS decks |
+| KLayout with its Python module | drawing, DRC, the own extraction and the kit rule measurements |
+| Magic and Netgen | wiring capacitance and signoff's LVS |
+| signoff | sign-off: corners, limits, DRC, LVS and faults; only SIGNOFF PASS is signed off |
+| Python 3 with scikit-rf, NumPy, SciPy, klayout and pytest | post-processing and tests |
 | GNU make, patch | build and planted faults |
