@@ -17,14 +17,14 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
 LVS_SCRIPT = KIT / "klayout" / "tech" / "lvs" / "run_lvs.py"
 MAGIC_RC = KIT / "magic" / "ihp-sg13g2.magicrc"
 
-# GDS layers read for the RF path (drawing purpose)
-GDS_LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
-LABEL_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
-                "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
+sys.path.insert(0, str(ROOT / "layout"))
+import kit  # noqa: E402
+
+# GDS layers read for the RF path (drawing purpose), and the metals' net labels
+GDS_LAYERS = {name: kit.LAYERS[name] for name in
+              ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+               "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")}
+LABEL_LAYERS = {metal: (kit.LAYERS[metal][0], kit.TEXT_PURPOSE) for metal in kit.METALS}
 
 
 class ExtractionError(Exception):
