@@ -116,7 +116,7 @@ def short_taps(circuit):
         first, second = [device.net_for_terminal(terminal.id())
                          for terminal in device.device_class().terminal_definitions()]
         circuit.remove_device(device)
-        if first is not None and second is not None and first.cluster_id != second.cluster_id:
+        if first is not None and second is not None and first.expanded_name() != second.expanded_name():
             circuit.join_nets(first, second)
     if taps:
         log(f"took {len(taps)} substrate and well taps as wires")

@@ -90,3 +90,49 @@ def test_command_exits_non_zero_on_a_missing_gds(tmp_path):
     assert result.returncode != 0
     assert "missing" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_flat_names_follow_signoff():
+    # a path a.b.c of the flattened schematic becomes xa_xb_c; a name with no path keeps its spelling
+    spelling = {"XCORE": "XCORE", "MID_RX": "mid_rx", "XM_RX1": "XM_RX1", "VSS": "VSS", "XDRV": "XDRV",
+                "XVGH": "XVGH", "XMD": "XMD"}
+    print("flat names of nets and devices")
+    assert extract.flat_name("CORE.MID_RX", spelling) == "xcore_mid_rx"
+    assert extract.flat_name("CORE.M_RX1", spelling, "X") == "xcore_xm_rx1"
+    assert extract.flat_name("DRV.VGH.MD", spelling, "X") == "xdrv_xvgh_xmd"
+    assert extract.flat_name("M_RX1", spelling, "X") == "XM_RX1"
+    assert extract.flat_name("VSS", spelling) == "VSS"
+
+
+def tap_circuit():
+    netlist = db.Netlist()
+    circuit = db.Circuit()
+    circuit.name = "cell"
+    netlist.add(circuit)
+    tap = db.DeviceClassResistor()
+    tap.name = "ptap1"
+    netlist.add(tap)
+    resistor = db.DeviceClassResistor()
+    resistor.name = "rhigh"
+    netlist.add(resistor)
+    nets = {}
+    for name in ("VSS", "sub", "a"):
+        nets[name] = circuit.create_net(name)
+    for device_class, first, second in ((tap, "VSS", "sub"), (resistor, "a", "sub")):
+        device = circuit.create_device(device_class)
+        device.connect_terminal(device_class.terminal_id("A"), nets[first])
+        device.connect_terminal(device_class.terminal_id("B"), nets[second])
+    return netlist, circuit
+
+
+def test_taps_become_wires():
+    # a ptap1 between VSS and the substrate joins them, and other devices stay
+    _, circuit = tap_circuit()
+    extract.short_taps(circuit)
+    kinds = [device.device_class().name for device in circuit.each_device()]
+    assert kinds == ["rhigh"]
+    resistor = next(circuit.each_device())
+    ends = [resistor.net_for_terminal(terminal.id()) for terminal in resistor.device_class().terminal_definitions()]
+    assert len(list(circuit.each_net())) == 2
+    assert {ends[0].expanded_name(), ends[1].expanded_name()} == {"a", ends[1].expanded_name()}
+    assert "VSS" in ends[1].expanded_name() and "sub" in ends[1].expanded_name()
