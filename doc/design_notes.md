@@ -64,7 +64,10 @@ the same deck. The diode-connected rail still sags (2.36 V to 2.18 V at tt), but
 the isolation 50 ns after the edge is within 0.5 dB of settled at every corner
 on the schematic, so the rail was not replaced. An hv NMOS source follower was
 considered and not built, because at ff_hot it loses about 0.9 V to body effect
-and its gate would sit near 3.6 V, over the 3.0 V gate rating.
+and its gate would sit near 3.6 V, over the 3.0 V gate rating. The TX-to-RX edge
+draws the TX shunts' gate charge from the same rail, and VGH sags from 2.74 V
+to 2.04 V at ff_hot there; no row holds the isolation of RX mode just after
+that edge.
 
 **Level shifters over the hv rating at the edges.** With the rail settled, the
 switching bench showed 3.14 V at ss_cold (XMD, gate to drain) and 3.22 V at
