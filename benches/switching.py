@@ -40,7 +40,7 @@ def level(waves, node, source, start, stop):
 
 
 def timing(waves, nets, before_path, after_path, mode, rising_txen):
-    """Gain of one path before the edge; settling, final gain and shunt gate error of another after it.
+    """Gain of one path before the edge; settling, final gain and shunt gate error of another after it, and the edge.
 
     Each path is (node, carrier source).
     """
@@ -71,15 +71,7 @@ def timing(waves, nets, before_path, after_path, mode, rising_txen):
 
     # shunt gates at the end of the window
     error, gate = gate_error(lambda net: mean_between(time, waves[net], time[-1] - 2e-9, time[-1]), nets, mode, SHUNTS)
-    return before, final, settle, error
-
-
-def isolation_after(waves, delay):
-    """TX to RX isolation from the envelopes a delay after the RX to TX edge."""
-    time = waves["time"]
-    vdd = mean_between(time, waves["vdd"], time[-1] - FINAL, time[-1])
-    edge = single_edge(time, waves["txen"], vdd / 2, rising=True)
-    return isolation_at(time, waves["rx"], waves["pa"], FREQUENCY, edge + 5e-9, edge + WINDOW, edge + delay), edge
+    return before, final, settle, error, edge
 
 
 def measure_switching():
@@ -91,15 +83,17 @@ def measure_switching():
 
     # timing with small carriers
     to_tx = transient(folder / "to_tx.raw")
-    rx_reference, tx_final, t_to_tx, tx_gate_error = timing(to_tx, nets, ("rx", "antenna"), ("ant", "pa"), "tx", True)
+    rx_reference, tx_final, t_to_tx, tx_gate_error, tx_edge = timing(
+        to_tx, nets, ("rx", "antenna"), ("ant", "pa"), "tx", True)
     to_rx = transient(folder / "to_rx.raw")
-    tx_reference, rx_final, t_to_rx, rx_gate_error = timing(to_rx, nets, ("ant", "pa"), ("rx", "antenna"), "rx", False)
-    edge = single_edge(to_rx["time"], to_rx["txen"], to_rx["vdd"][-1] / 2, rising=False)
-    tx_isolation = level(to_rx, "rx", "pa", edge + REFERENCE[0], edge + REFERENCE[1])
+    tx_reference, rx_final, t_to_rx, rx_gate_error, rx_edge = timing(
+        to_rx, nets, ("ant", "pa"), ("rx", "antenna"), "rx", False)
+    tx_isolation = level(to_rx, "rx", "pa", rx_edge + REFERENCE[0], rx_edge + REFERENCE[1])
 
     # TX to RX isolation 50 ns after the RX to TX edge, against the settled TX mode before the TX to RX edge
-    iso_after, edge = isolation_after(to_tx, ISOLATION_DELAY)
-    vgh_after = value_at(to_tx["time"], to_tx[nets["vgh"]], edge + ISOLATION_DELAY)
+    when = tx_edge + ISOLATION_DELAY
+    iso_after = isolation_at(to_tx["time"], to_tx["rx"], to_tx["pa"], FREQUENCY, tx_edge + 5e-9, tx_edge + WINDOW, when)
+    vgh_after = value_at(to_tx["time"], to_tx[nets["vgh"]], when)
     iso_settled = isolation_db(tx_isolation, 1.0)
     print(f"TX to RX isolation {iso_after:.2f} dB 50 ns after the RX to TX edge (VGH {vgh_after:.3f} V), "
           f"{iso_settled:.2f} dB settled", flush=True)
