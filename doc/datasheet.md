@@ -1,0 +1,257 @@
+# OTTIS datasheet
+
+OTTIS is a single-pole double-throw transmit/receive switch hard macro for the
+2.4 GHz front end of a low-power transceiver on IHP SG13G2. It has no
+inductor. The antenna port ANT connects either to TX, which a power amplifier
+drives at up to 12 dBm, or to RX, the input of the low-noise amplifier. You
+place it as one drawn cell, ottis, and drive it with two 1.2 V control inputs.
+
+The switch is a hybrid-shunt SPDT. Thin-oxide sg13_lv NMOS form the series
+arms (M_TX on the TX arm, the stack M_RX1 and M_RX2 on the RX arm), and
+thick-oxide sg13_hv NMOS form the shunts (the stack M_STX1 and M_STX2 on TX,
+M_SRX on RX). Every gate, body and deep n-well is tied through its own rhigh
+resistor, so it follows the channel at 2.4 GHz. A 1.2 V decode with
+make-after-break delays drives the series gates, and two 1.2-to-3.3 V level
+shifters on a rail VGH below VDDH drive the shunt gates.
+
+```
+            VDD 1.2 V             VDDH 3.3 V
+               |                      |
+TXEN --+   +------------+  commands  +----------+  VGH  +-----------+
+RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
+           +------------+            | (x2)     |       +-----------+
+             | GTX  GRX              +----------+
+             |                         | GSTX  GSRX
+             v                         v
+   TX ---[M_TX lv]---+---[M_RX1 lv]---[M_RX2 lv]---+--- RX
+         |           |                              |
+   [M_STX1 hv]      ANT                         [M_SRX hv]
+   [M_STX2 hv]                                      |
+         |                                         VSS
+        VSS
+```
+
+![OTTIS top cell](layout_ottis.png)
+
+The top cell is 224.4 um by 161.1 um, an area of 36,154 um2. The gate drivers
+(ottis_drv) sit on the left and the switch core (ottis_core) on the right. ANT,
+TX and RX leave the core's right edge on TopMetal2, and every port is labelled
+on metal in the top cell.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| ANT | inout | RF, 0 V DC | antenna, 50 ohm |
+| TX | input | RF, 0 V DC | from the power amplifier, 50 ohm |
+| RX | output | RF, 0 V DC | to the low-noise amplifier, 50 ohm |
+| TXEN | input | 1.2 V CMOS | high selects TX |
+| RXEN | input | 1.2 V CMOS | high selects RX |
+| VDD | supply | 1.2 V | control, deep n-well bias |
+| VDDH | supply | 3.3 V | shunt gate drive |
+| VSS | ground | | RF and circuit ground |
+
+The RF ports sit at 0 V DC and need no blocking capacitor. Every RF node has a
+DC path to VSS through rhigh.
+
+## Modes
+
+| TXEN | RXEN | Mode | M_TX | M_RX1, M_RX2 | M_STX1, M_STX2 | M_SRX | Shown by |
+|---|---|---|---|---|---|---|---|
+| 1 | 0 | TX | on | off | off | on | function, tx, power, switching |
+| 0 | 1 | RX | off | on | on | off | function, rx, switching |
+| 0 | 0 | isolate | off | off | on | on | function |
+| 1 | 1 | isolate | off | off | on | on | function |
+
+| Supply state | TXEN, RXEN | Mode | Shown by |
+|---|---|---|---|
+| power-up, VDD before VDDH | both low | isolate | function |
+| power-up, VDDH before VDD | both low | isolate | function |
+| power-up with either input high | | not simulated | none |
+| VDD removed in TX mode, VDDH on | TXEN high | isolate | function |
+| VDD never applied, VDDH on | any | not simulated | none |
+| VDDH absent, VDD on | any | not simulated | none |
+
+The function bench powers the macro up with both inputs low, in each supply
+order, then steps through isolate, TX, RX, isolate with both inputs high and TX,
+and finally removes VDD in TX mode. In each state it sends a tone through each
+path and counts a mode as working when the through path loses under 3 dB and
+the other throw is at least 20 dB below it. It prints isolate_ok for the
+isolate states, the VDD-removed state included, and no row holds that figure.
+After VDD is removed, nothing pulls the series gates low, and they float at
+0.01 to 0.22 V, where M_TX still measures about 10 Mohm.
+
+Every mode change passes through a state with both series arms off. The series
+arm that turns off is released at once, and the one that turns on waits for an
+rhigh and MIM delay that tracks its gate RC (make after break). The shunt gates
+move several nanoseconds after the edge. The table gives the crossings after
+the TXEN edge in the switching run of sim 082d10a (tt), at half of VDD for the
+series gates and at 1.0 V for the shunt gates.
+
+| Edge | GTX | GRX | GSTX | GSRX |
+|---|---|---|---|---|
+| RX to TX | rises at 9.6 ns | falls at 0.45 ns | falls at 11.3 ns | rises at 9.9 ns |
+| TX to RX | falls at 0.39 ns | rises at 7.5 ns | rises at 11.7 ns | falls at 9.0 ns |
+
+On the switch to RX, the TX shunts turn on about 4 ns after the RX arm, so the
+TX node is left unshunted while the RX arm conducts. Mute the power amplifier
+before TXEN falls.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| VDD | 1.08 to 1.32 V |
+| VDDH | 2.97 to 3.63 V, with VGH at most 2.9 V |
+| Junction temperature | -40 to 105 C |
+| Source and load impedance | 50 ohm at ANT, TX and RX |
+| TX drive | at most 12 dBm available power at 2.4 GHz, in settled TX mode only |
+| Control edges | 100 ps through 50 ohm in every bench |
+
+Every figure below is taken at four corners:
+
+| Corner | Process | VDD | VDDH | Temperature | rhigh and MIM |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 3.3 V | 27 C | typical |
+| ss_cold | ss | 1.08 V | 3.63 V | -40 C | wcs |
+| ss_hot | ss | 1.08 V | 2.97 V | 105 C | rhigh bcs, MIM wcs |
+| ff_hot | ff | 1.32 V | 3.63 V | 105 C | bcs |
+
+## Results
+
+RF figures are at 2.4 GHz with 50 ohm ports. The Source column says what was
+simulated: the own extracted netlist of the drawn top cell (extracted), the
+schematic, or the Python model. The Run column names the run that made each
+figure:
+
+| Run | Command | Commit |
+|---|---|---|
+| CI c84fba6 | `.ci/run`, recorded in doc/extracted_run.md | c84fba6 |
+| sim 082d10a | `signoff sim signoff/ottis.toml rx tx --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, and `signoff sim signoff/ottis.toml switching --corner tt --samples 0` | 082d10a |
+
+Both ran on the extracted top cell. The rx and tx figures of sim 082d10a equal
+those of CI c84fba6 to the digits printed.
+
+| Figure | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| ANT to RX noise figure (dB) | nf_rx | at most 1.6 | 0.641 | 0.497 | 1.098 | 0.959 | extracted | CI c84fba6 |
+| TX to ANT insertion loss (dB) | il_tx | at most 1.5 | 0.483 | 0.473 | 0.659 | 0.576 | extracted | CI c84fba6 |
+| TX to RX isolation in TX mode (dB) | iso_tx_rx | at least 20 | 35.2 | 36.7 | 32.8 | 34.9 | extracted | CI c84fba6 |
+| Compression at 12 dBm (dB) | comp_12dbm | at most 1 | 0.022 | 0.009 | 0.048 | 0.161 | extracted | CI c84fba6 |
+| Peak lv device voltage at 12 dBm (V) | stress_lv | at most 1.6 | 1.300 | 1.166 | 1.269 | 1.441 | extracted | CI c84fba6 |
+| Peak hv device voltage at 12 dBm (V) | stress_hv | at most 3.0 | 2.411 | 2.578 | 2.228 | 2.821 | extracted | CI c84fba6 |
+| RX to TX switching time (ns) | t_to_tx | at most 50 | 14.9 | 24.4 | 13.2 | 9.8 | extracted | CI c84fba6 |
+| TX to RX switching time (ns) | t_to_rx | at most 50 | 12.6 | 20.7 | 11.5 | 8.4 | extracted | CI c84fba6 |
+| TX to RX time, 10 mismatch samples (ns) | t_to_rx_mismatch | at most 50 | | 20.7 to 21.7 | | | extracted | CI c84fba6 |
+| Quiescent current, worst control state (uA) | iq | at most 10 at tt | 1.58 | not run | not run | not run | extracted | CI c84fba6 |
+| Working modes (TX, RX) | function_tt, function | at least 2 | 2 | 2 | 2 | 2 | extracted | CI c84fba6 |
+| VGH in TX mode (V) | vgh_max (own) | at most 2.9 | 2.30 | 2.50 | 2.00 | 2.66 | extracted | CI c84fba6 |
+| Isolation 50 ns after a switch to TX, against settled (dB) | iso_after_tx_edge (own) | at least -3 | -0.70 | -0.58 | -0.72 | -0.85 | extracted | CI c84fba6 |
+| Final envelope against power-up level (dB) | switching_final (own) | at most 0.5 | 0.0007 | 0.0005 | 0.0010 | 0.0007 | extracted | CI c84fba6 |
+| Shunt gates against their rails (V) | switching_gates (own) | at most 0.1 | 0.0005 | 0.0004 | 0.0005 | 0.0006 | extracted | CI c84fba6 |
+| Compression at 14 dBm (dB) | comp_14dbm (stretch) | at most 1 | 0.098 | 0.022 | 0.160 | 0.344 | extracted | CI c84fba6 |
+| ANT return loss in RX mode (dB) | rl_ant_rx (stretch) | at least 10 | 20.3 | 20.1 | 20.0 | 20.6 | extracted | CI c84fba6 |
+| ANT to RX insertion loss (dB) | none | | 0.637 | 0.632 | 0.863 | 0.755 | extracted | sim 082d10a |
+| ANT to TX isolation in RX mode (dB) | none | | 28.7 | 30.0 | 26.5 | 28.3 | extracted | sim 082d10a |
+| ANT return loss in TX mode (dB) | none | | 20.7 | 20.4 | 20.4 | 21.0 | extracted | sim 082d10a |
+| TX return loss in TX mode (dB) | none | | 20.7 | 20.4 | 20.4 | 21.1 | extracted | sim 082d10a |
+| Model TX to ANT insertion loss (dB) | model_il_tx (own) | at most 1.5 | not run | not run | not run | not run | model | |
+| Model minus transistors, compression at 12 dBm (dB) | model_agreement | at most 0.3 | not run | not run | not run | not run | model | |
+| Model minus transistors, compression at 16 dBm (dB) | model_agreement_16 (own) | at most 0.3 | | | | not run | model | |
+
+The rows marked own are the project's, in signoff/ottis.toml; the others are
+the specification's. A stretch row is printed and gates nothing. A row marked
+none is a figure that the rx or tx bench prints and no row holds. The model
+benches had not run when these tables were written.
+
+## Plots
+
+doc/plots.py writes every plot below from the run folders of `signoff sim`,
+and each plot names its run in its title. The small-signal plots show tt and
+the corner that is worst at 2.4 GHz, which is ss_hot for every curve in sim
+082d10a.
+
+![Insertion loss](plot_insertion_loss.png)
+
+![Isolation](plot_isolation.png)
+
+![Return loss](plot_return_loss.png)
+
+![Noise figure](plot_noise_figure.png)
+
+The switching plot shows both edges at tt with small carriers: the gain of the
+path that turns on (and of TX to RX after the switch to TX), and the four gate
+lines with VGH. The dotted line marks the bench's own switching time.
+
+![Switching](plot_switching.png)
+
+The compression plot (plot_compression.png) and the harmonics plot
+(plot_harmonics.png) need the model bench and are not in this edition.
+
+To make the plots again, run the benches into one folder per group and pass the
+folders to the script:
+
+```
+signoff sim signoff/ottis.toml rx tx model_small model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/plots/sp -j 2
+signoff sim signoff/ottis.toml switching --corner tt --samples 0 --out build/plots/switching
+python3 doc/plots.py build/plots/sp build/plots/switching --run "signoff sim at <commit>"
+```
+
+With `--without-model` the script leaves out the model's curves and the
+compression and harmonics plots. It stops with a message on any missing or
+unreadable input.
+
+## Operating limits
+
+Drive TX at power only in settled TX mode, that is from 50 ns after TXEN rises
+until TXEN falls. The power and power14 benches apply power only in settled TX
+mode. The switching bench also holds 12 dBm on TX through a switch from RX to
+TX, with the source muted at the TX to RX edge, and prints the peak device
+voltages there (1.39 V lv and 2.45 V hv at tt in sim 082d10a), but no
+row holds them. With 12 dBm on TX in RX or isolate mode, an estimate from the
+on-resistance of the TX shunts and the source voltage puts about 3.2 V across
+the gates of the on TX shunts at ff_hot, over their 3.0 V rating. That case is
+not simulated.
+
+14 dBm is checked for compression only. No row holds device voltages above
+12 dBm, so 12 dBm is the rated maximum. No bench applies power at ANT or RX, so
+the receive path is rated at small signal only.
+
+With VDD removed and VDDH on, the macro falls to isolate and stays there. The
+series gates then float near ground rather than being driven, so isolation in
+this state rests on the off resistance of M_TX at 0.01 to 0.22 V of gate
+voltage.
+
+VGH supplies the gate charge of the shunts that switch on, so it sags at each
+edge and recovers in about 1 us. In the switching run of sim 082d10a (tt) it
+falls from 2.36 V to 2.05 V after the switch to TX and to 1.88 V after the
+switch to RX. Isolation 50 ns after a switch to TX is held by
+iso_after_tx_edge. No row holds the isolation of RX mode just after the switch
+to RX.
+
+## Model coverage
+
+The Python model of the switch predicts loss, noise, isolation and return loss
+against frequency, the compression curve and the second and third harmonics
+at ANT. It takes its inputs from block simulations at the same corner: the
+arms' on-resistance against gate voltage, their off-capacitance against drain
+voltage, and the core's S-parameters. It is checked against the transistors on
+compression at 12 dBm at every corner (model_agreement) and at 16 dBm at ff_hot
+(model_agreement_16), and its TX loss is held to the specification's limit
+(model_il_tx). The model_small bench puts its small-signal figures beside the
+core's S-parameters, and the model bench puts its harmonics at 12 dBm beside
+the transistors'. No limit holds the harmonics.
+
+The model does not cover mode changes, power-up, the VDD-absent state, device
+voltages, mismatch or large signals at ANT. Those figures come from the
+transistor benches only.
+
+## Logic
+
+OTTIS contains no logic block. The decode (two inverters, two NOR gates, two
+NAND enables, the output drivers and the rhigh and MIM make delays) is
+transistor-level in ottis_ctrl and is simulated as transistors in every bench.
+It has no clock and holds no state besides the level shifters' latches. The
+make delays are analog, built from the kit's rhigh and MIM so that they track
+the core's gate RC over corners, which a standard-cell flow cannot represent.
+No RTL, logic bench, reset test or OpenROAD flow exists for this reason.
