@@ -492,19 +492,38 @@ class Runner:
 # reading the results
 
 def read_levels(path):
-    """Gate-line levels and VGH of each mode; fails unless each line sits at its rail."""
+    """Gate-line levels and VGH of each mode, and each mode's largest distance from its commanded rails.
+
+    A line between rails (a metastable shifter after a failed operating point) fails. A line
+    on the wrong rail is recorded, not refused: the model takes the levels as they are, so a
+    slip in the drivers shows in its figures.
+    """
     plot = find_plot(read_raw(path), "operating point")
     levels = {}
+    errors = {}
     for mode in ("tx", "rx"):
         nets = {gate: f"x{mode}.{gate}" for gate in ("gtx", "grx", "gstx", "gsrx")}
         nets["vgh"] = f"x{mode}.xdrv_vgh"
         nets["vdd"] = "vdd"
-        error, gate = gate_error(lambda net: float(np.real(plot[net][0])), nets, mode)
+        voltage = {name: float(np.real(plot[net][0])) for name, net in nets.items()}
+
+        # refuse a line between rails
+        rails = (0.0, voltage["vdd"], voltage["vgh"])
+        for gate in ("gtx", "grx", "gstx", "gsrx"):
+            distance = min(abs(voltage[gate] - rail) for rail in rails)
+            if distance > LEVEL_TOLERANCE:
+                raise MeasurementError(f"{mode.upper()} mode: gate {gate} at {voltage[gate]:.3f} V "
+                                       f"is {distance:.3f} V from every rail")
+
+        # record the distance from the commanded rails
+        error, gate = gate_error(lambda name: voltage[name], {name: name for name in nets}, mode)
         if error > LEVEL_TOLERANCE:
-            raise MeasurementError(f"{mode.upper()} mode: gate {gate} is {error:.3f} V from its rail")
-        levels[mode] = {line: float(np.real(plot[f"x{mode}.{line.lower()}"][0])) for line in GATE_LINES}
-        levels[mode]["VGH"] = float(np.real(plot[f"x{mode}.xdrv_vgh"][0]))
-    return levels
+            print(f"characterise: {mode.upper()} mode: gate {gate} is {error:.3f} V from its commanded rail",
+                  flush=True)
+        errors[mode] = error
+        levels[mode] = {line: voltage[line.lower()] for line in GATE_LINES}
+        levels[mode]["VGH"] = voltage["vgh"]
+    return levels, errors
 
 
 def complex_pair(value):
@@ -631,7 +650,7 @@ def characterise(header, netlist, folder, corner_info):
     decks = folder / "characterisation"
     runner = Runner(decks, header)
     runner.run("levels", levels_deck(header, netlist), ["levels.raw"])
-    levels = read_levels(decks / "levels.raw")
+    levels, level_errors = read_levels(decks / "levels.raw")
     log("levels: " + ", ".join(f"{mode} {line} {value:.3f}" for mode in levels
                                 for line, value in levels[mode].items()))
 
@@ -644,7 +663,7 @@ def characterise(header, netlist, folder, corner_info):
 
     tables = {"format": FORMAT}
     tables.update({key: corner_info[key] for key in ("corner", "process", "temperature_c", "vdd_v", "vddh_v")})
-    tables.update({"netlist": str(netlist), "levels_v": levels, "arms": arm_tables, "elements": element_table,
+    tables.update({"netlist": str(netlist), "levels_v": levels, "level_errors_v": level_errors, "arms": arm_tables, "elements": element_table,
                    "sparameters": sparameters, "ngspice_cpu_s": runner.cpu_seconds})
     # write then rename, so that a reader never sees half a file
     partial = folder / "tables.json.partial"

@@ -237,10 +237,20 @@ def test_garbled_or_empty_output_fails(made_up_run, tmp_path, name):
             ch.read_arm_results(tmp_path, arms, elements, gates, drains, 211)
 
 
-def test_wrong_mode_at_the_operating_point_fails(tmp_path):
+def test_wrong_rail_at_the_operating_point_is_recorded(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(cells_text().replace("egsrx GSRX 0 TXEN 0 2", "egsrx GSRX 0 RXEN 0 2"))
-    with pytest.raises(MeasurementError, match="TX mode"):
+    tables = ch.characterise(KIT, cells, tmp_path / "run", CORNER)
+    assert tables["levels_v"]["tx"]["GSRX"] == pytest.approx(0.0, abs=1e-3)
+    assert tables["levels_v"]["rx"]["GSRX"] == pytest.approx(2.4, abs=1e-3)
+    assert tables["level_errors_v"]["tx"] == pytest.approx(2.4, abs=1e-3)
+    assert tables["level_errors_v"]["rx"] == pytest.approx(2.4, abs=1e-3)
+
+
+def test_line_between_rails_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells_text().replace("egsrx GSRX 0 TXEN 0 2", "egsrx GSRX 0 TXEN 0 0.7"))
+    with pytest.raises(MeasurementError, match="TX mode: gate gsrx .* from every rail"):
         ch.characterise(KIT, cells, tmp_path / "run", CORNER)
 
 
