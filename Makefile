@@ -4,7 +4,7 @@ CONFIG := signoff/ottis.toml
 BENCHES := rx tx power power14 switching idle function
 CORNER ?= tt
 
-.PHONY: test typical signoff clean crossings settling rules python layout
+.PHONY: test typical signoff clean crossings settling rules python layout model_curve plots
 
 # install the Python packages
 python:
@@ -30,6 +30,18 @@ crossings:
 # compare 5 and 10 time constants of bias settling at ss_cold, outside CI
 settling:
 	python3 crossings/crossings.py settling
+
+# run the model bench with transistor points at 12, 14 and 16 dBm at every corner, outside CI
+CORNERS := tt,ss_cold,ss_hot,ff_hot
+model_curve: python layout
+	OTTIS_TRANSISTOR_POWERS=12,14,16 signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 \
+		--out build/model_curve -j 4
+
+# make the datasheet's plots from one run of the benches that they show
+plots: python layout
+	OTTIS_TRANSISTOR_POWERS=12,14,16 signoff sim $(CONFIG) rx tx model_small model --corner $(CORNERS) --samples 0 --out build/plots/sp -j 4
+	signoff sim $(CONFIG) switching --corner tt --samples 0 --out build/plots/switching
+	python3 doc/plots.py build/plots/sp build/plots/switching --run "signoff sim at $$(git rev-parse --short HEAD)"
 
 # measure LU.b and the wide-line spacing rules on the drawn GDS
 rules:
