@@ -158,3 +158,29 @@ r3_cmc model warns "voltage is greater than specified by vmax" once for many
 rhigh instances, during the first operating-point iterations. xrd_ant, which
 holds 0 V at DC, warns as well, so the warnings come from the solver's trial
 voltages and not from the circuit. They are left as they are.
+
+**The shunts move several nanoseconds after the series gates.** In the
+switching run at tt on the extracted macro (`signoff sim signoff/ottis.toml
+switching --corner tt` at 082d10a), on the switch to RX, GTX falls at 0.39 ns
+and GRX rises at 7.5 ns, but GSTX reaches 1.0 V only at 11.7 ns, so the TX node
+is unshunted for about 4 ns while the RX arm conducts. On the switch to TX, GTX
+rises at 9.6 ns and GSTX falls at 11.3 ns. The likely cause is the level
+shifters' delay behind the weak 0.15/1.5 um command pull-downs; it was not
+isolated. No fix is taken: the power amplifier must be muted before TXEN
+falls, and the datasheet says so.
+
+## Model
+
+**The model's characterisation refused a drivers' slip that it must show.** Its
+operating-point step first failed whenever a gate line was off its commanded
+rail. That hid from the model a copied level-shifter command, which puts GSTX
+at VGH in TX mode. The step now fails only on a line between rails (a
+metastable shifter), and records a line on the wrong rail, so the model sees
+the TX shunts on and its TX loss reads 4.9 dB at tt.
+
+**Three slips in the first characterisation script.** A channel terminal on
+VSS was merged into ground, so the on-resistance of stx2 and srx came out
+empty; the device line now keeps its own source node. A resistor with VSS as
+an end and as its bulk was shorted when copied; its terminals are now renamed
+by position. `set appendwrite=false` still turns appending on in ngspice;
+`unset appendwrite` is used.
