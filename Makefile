@@ -37,11 +37,12 @@ model_curve: python layout
 	OTTIS_TRANSISTOR_POWERS=12,14,16 signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 \
 		--out build/model_curve -j 4
 
-# make the datasheet's plots from one run of the benches that they show
-plots: python layout
-	OTTIS_TRANSISTOR_POWERS=12,14,16 signoff sim $(CONFIG) rx tx model_small model --corner $(CORNERS) --samples 0 --out build/plots/sp -j 4
+# make the datasheet's plots from the model curve run and one run of the other benches
+plots: model_curve
+	signoff sim $(CONFIG) rx tx model_small --corner $(CORNERS) --samples 0 --out build/plots/sp -j 4
 	signoff sim $(CONFIG) switching --corner tt --samples 0 --out build/plots/switching
-	python3 doc/plots.py build/plots/sp build/plots/switching --run "signoff sim at $$(git rev-parse --short HEAD)"
+	python3 doc/plots.py build/plots/sp build/model_curve build/plots/switching \
+		--run "signoff sim at $$(git rev-parse --short HEAD)"
 
 # measure LU.b and the wide-line spacing rules on the drawn GDS
 rules:

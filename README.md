@@ -99,9 +99,15 @@ make test
 | make signoff | the whole sign-off of signoff/ottis.toml at every corner; CI also runs the three layout configurations |
 | make crossings | the shortest benches at the crossings of process, supply, temperature and passives, outside CI, recorded in doc/crossings.md |
 | make settling | compression after 5 and 10 time constants and the 1% settling of the bias nodes at ss_cold, outside CI, recorded in doc/crossings.md |
+| make model_curve | the model bench with transistor points at 12, 14 and 16 dBm at every corner, outside CI, recorded in doc/model_run.md |
+| make plots | runs the benches that the datasheet's plots show and writes the plots into doc/ with doc/plots.py |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are not
 met or not built yet are listed, with their reasons, in `signoff/pending`.
+
+You place the macro from its datasheet, [doc/datasheet.md](doc/datasheet.md):
+ports, modes, operating conditions and limits, and every figure at each corner
+with its source and run.
 
 ## Ports
 
@@ -182,10 +188,11 @@ signoff's LVS. DRC is clean in the kit's KLayout deck for all three cells.
 | layout/ | the layout scripts, the own extraction and the kit rule measurements |
 | benches/ | ngspice decks and their post scripts: rx, tx, power, power14, switching, idle, function, the drawn cells' core_tx and drivers, and power_long and settling for make settling |
 | measure/ | the Python measurement code used by the post scripts |
+| model/ | the Python model of the switch, its characterisation runs and the transistor runs that it is compared with |
 | crossings/ | the crossing corners and the script behind make crossings and make settling |
 | tests/ | pytest tests of the measurement, layout and extraction code, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits, the corners of the drawn cells and the pending list |
-| doc/ | design review, design notes, the crossings record, the records of the first and the extracted runs, and the layout picture |
+| doc/ | the datasheet and its plots with their generators (plots.py, results.py), design review, design notes, the crossings record, the records of the first, the extracted and the model runs, and the layout picture |
 
 ## Tools
 
