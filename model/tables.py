@@ -167,15 +167,20 @@ def _complex_matrix(data, key, where, shape):
     return array[..., 0] + 1j * array[..., 1]
 
 
+def _two_nets(data, key, where):
+    """Two net names, folded to the core's names."""
+    nets = _get(data, key, where)
+    if not isinstance(nets, list) or len(nets) != 2 or not all(isinstance(n, str) and n for n in nets):
+        raise ModelError(f"tables: {where}{key} is not two net names")
+    return tuple(fold_net(n) for n in nets)
+
+
 def _arm(name, data, levels):
     where = f"arms.{name}."
     kind = _string(data, "kind", where)
     if kind not in ("lv", "hv"):
         raise ModelError(f"tables: {where}kind is {kind!r}, not lv or hv")
-    terminals = _get(data, "terminals", where)
-    if not isinstance(terminals, list) or len(terminals) != 2 or not all(isinstance(t, str) and t for t in terminals):
-        raise ModelError(f"tables: {where}terminals is not two net names")
-    terminals = tuple(fold_net(t) for t in terminals)
+    terminals = _two_nets(data, "terminals", where)
     if terminals[0] == terminals[1]:
         raise ModelError(f"tables: {where}terminals join the same net {terminals[0]}")
     gate_line = _string(data, "gate_line", where).upper()
@@ -290,13 +295,11 @@ def parse(data, source="tables.json"):
         kind = _string(item, "kind", where)
         if kind not in ("resistor", "capacitor"):
             raise ModelError(f"tables: {where}kind is {kind!r}, not resistor or capacitor")
-        nodes = _get(item, "nodes", where)
-        if not isinstance(nodes, list) or len(nodes) != 2 or not all(isinstance(n, str) and n for n in nodes):
-            raise ModelError(f"tables: {where}nodes is not two net names")
+        nodes = _two_nets(item, "nodes", where)
         value = _number(item, "value", where)
         if value <= 0:
             raise ModelError(f"tables: {where}value of {kind} {item.get('name')} is {value}, not positive")
-        elements.append(Element(_string(item, "name", where), kind, tuple(fold_net(n) for n in nodes), value))
+        elements.append(Element(_string(item, "name", where), kind, nodes, value))
 
     # core S-parameters of each mode
     sparameters_data = _get(data, "sparameters", "")
