@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from measure.bench import gate_error  # noqa: E402
+from measure.bench import MODES, gate_error  # noqa: E402
 from measure.compression import compression_db  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.ngspice import find_plot, read_raw  # noqa: E402
@@ -85,13 +85,38 @@ def window(path):
     return time_axis, waves
 
 
-def check_tx_mode(time_axis, waves, name):
+def gate_means(time_axis, waves):
+    """Mean of each gate line, VGH and VDD over a run's window."""
     nets = {gate: f"xdut.{gate}" for gate in ("gtx", "grx", "gstx", "gsrx")}
     nets.update({"vgh": "xdut.xdrv_vgh", "vdd": "vdd"})
-    error, gate = gate_error(lambda net: mean_between(time_axis, waves[net], time_axis[0], time_axis[-1]),
-                             nets, "tx")
+    return {name: mean_between(time_axis, waves[net], time_axis[0], time_axis[-1]) for name, net in nets.items()}
+
+
+def check_tx_mode(time_axis, waves, name):
+    """Fail unless every gate line sits within GATE_TOLERANCE of its TX rail (the small-signal run)."""
+    means = gate_means(time_axis, waves)
+    error, gate = gate_error(lambda net: means[net], {key: key for key in means}, "tx")
     if error > GATE_TOLERANCE:
         raise MeasurementError(f"{name}: gate {gate} is {error:.3f} V from its TX rail")
+
+
+def gate_drift(time_axis, waves, name):
+    """Largest shift of a gate line from its TX rail at power, and its gate; fails if TX mode is lost.
+
+    At power the off switches conduct on the signal's peaks and pump their gate lines through the gate
+    resistors, so a mean shift of tens of millivolts is part of the compression being measured. Only a
+    gate line nearer another rail than its own means the macro left TX mode.
+    """
+    means = gate_means(time_axis, waves)
+    rails = {"0": 0.0, "vdd": means["vdd"], "vgh": means["vgh"]}
+    worst = (-1.0, "")
+    for gate, rail in MODES["tx"].items():
+        error = abs(means[gate] - rails[rail])
+        nearest = min(rails, key=lambda other: abs(means[gate] - rails[other]))
+        if error > abs(means[gate] - rails[nearest]):
+            raise MeasurementError(f"{name}: gate {gate} is nearer the {nearest} rail than its TX rail")
+        worst = max(worst, (error, gate))
+    return worst
 
 
 def tones(time_axis, waves, harmonics=1):
@@ -116,11 +141,12 @@ def measure(folder, powers_dbm):
     check_tx_mode(time_axis, waves, "reference run")
     (small_out,), small_in = tones(time_axis, waves)
     results = {"reference_dbm": REFERENCE_DBM, "reference_waveform": waveform_name(REFERENCE_DBM),
-               "powers_dbm": list(powers_dbm), "compression_db": {}, "ant_peak_v": {}, "waveforms": {}}
+               "powers_dbm": list(powers_dbm), "compression_db": {}, "ant_peak_v": {}, "waveforms": {},
+               "gate_drift_v": {}}
     for power in powers_dbm:
         name = waveform_name(power)
         time_axis, waves = window(folder / name)
-        check_tx_mode(time_axis, waves, f"{power:g} dBm run")
+        drift, gate = gate_drift(time_axis, waves, f"{power:g} dBm run")
         ant, large_in = tones(time_axis, waves, harmonics=3)
         expected = np.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10))
         if abs(abs(large_in) / expected - 1) > 0.01:
@@ -129,9 +155,11 @@ def measure(folder, powers_dbm):
         results["compression_db"][key] = compression_db(small_out, small_in, ant[0], large_in)
         results["ant_peak_v"][key] = float(abs(ant[0]))
         results["waveforms"][key] = name
+        results["gate_drift_v"][key] = {"gate": gate, "volts": drift}
         if power == HARMONIC_DBM:
             results.update(harmonics_dbc(ant))
-        log(f"{power:g} dBm: ANT {abs(ant[0]):.3f} V peak, compression {results['compression_db'][key]:.3f} dB")
+        log(f"{power:g} dBm: ANT {abs(ant[0]):.3f} V peak, compression {results['compression_db'][key]:.3f} dB, "
+            f"{gate} {drift * 1e3:.0f} mV off its rail")
     return results
 
 

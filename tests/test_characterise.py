@@ -282,14 +282,14 @@ def write_raw(path, time_axis, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
-def made_up_run_file(path, power_dbm, gain, h2_dbc=-200.0, h3_dbc=-200.0, gsrx=2.4, periods=10.5):
+def made_up_run_file(path, power_dbm, gain, h2_dbc=-200.0, h3_dbc=-200.0, gsrx=2.4, periods=10.5, grx=0.0):
     frequency = tr.FREQUENCY
     time_axis = np.arange(0, periods / frequency, 2e-12)
     amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10))
     phase = 2 * np.pi * frequency * time_axis
     ant = gain * amplitude * (np.sin(phase + 0.3) + 10 ** (h2_dbc / 20) * np.sin(2 * phase)
                               + 10 ** (h3_dbc / 20) * np.sin(3 * phase))
-    write_raw(path, time_axis, {"ant": ant, "pa": amplitude * np.sin(phase), "xdut.gtx": 1.2, "xdut.grx": 0.0,
+    write_raw(path, time_axis, {"ant": ant, "pa": amplitude * np.sin(phase), "xdut.gtx": 1.2, "xdut.grx": grx,
                                 "xdut.gstx": 0.0, "xdut.gsrx": gsrx, "xdut.xdrv_vgh": 2.4, "vdd": 1.2})
 
 
@@ -315,7 +315,25 @@ def test_expansion_reads_negative(tmp_path):
 def test_run_out_of_tx_mode_fails(tmp_path):
     made_up_run_file(tmp_path / tr.waveform_name(-10), -10, 0.5)
     made_up_run_file(tmp_path / tr.waveform_name(12), 12, 0.5, gsrx=0.0)
-    with pytest.raises(MeasurementError, match="TX rail"):
+    with pytest.raises(MeasurementError, match="gsrx is nearer the 0 rail"):
+        tr.measure(tmp_path, [12])
+
+
+def test_gate_drift_at_power_is_recorded(tmp_path):
+    made_up_run_file(tmp_path / tr.waveform_name(-10), -10, 0.5)
+    made_up_run_file(tmp_path / tr.waveform_name(12), 12, 0.5, gsrx=2.3)
+    made_up_run_file(tmp_path / tr.waveform_name(16), 16, 0.5, grx=0.2)
+    results = tr.measure(tmp_path, [12, 16])
+    assert results["gate_drift_v"]["12"]["gate"] == "gsrx"
+    assert results["gate_drift_v"]["12"]["volts"] == pytest.approx(0.1, abs=1e-6)
+    assert results["gate_drift_v"]["16"]["gate"] == "grx"
+    assert results["gate_drift_v"]["16"]["volts"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_gate_off_its_rail_in_the_reference_run_fails(tmp_path):
+    made_up_run_file(tmp_path / tr.waveform_name(-10), -10, 0.5, grx=0.067)
+    made_up_run_file(tmp_path / tr.waveform_name(12), 12, 0.5)
+    with pytest.raises(MeasurementError, match="reference run: gate grx is 0.067 V from its TX rail"):
         tr.measure(tmp_path, [12])
 
 
