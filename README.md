@@ -180,13 +180,49 @@ and ottis stands in signoff/pending with the reason, and the match in
 layout/extract.py stands in for it. ottis_drv holds no isolbox and passes
 signoff's LVS. DRC is clean in the kit's KLayout deck for all three cells.
 
+## Model
+
+model/ holds a Python model of the switch that reads like its equations. Each
+arm is a channel current from its on-resistance against gate-source voltage, an
+off charge from its off-capacitance against drain-source voltage, its gate
+capacitance behind the gate resistor and, where the tables hold it, its body
+behind the body resistor and the isolbox. The balance capacitors, the bias
+resistors and the extracted wiring capacitance join them. model/solve.py finds
+the periodic steady state at 2.4 GHz by shooting, and the same circuit gives
+the small-signal S-parameters from 0.1 to 6 GHz.
+
+Every input comes from ngspice runs at the same corner in the same bench
+(model/characterise.py): Ron against Vgs, Coff against Vds and the gate
+capacitance of each arm as drawn and extracted, the kit's rhigh and MIM values,
+the gate-line levels from the macro's operating point, and the extracted core's
+S-parameters. Nothing is fitted to the transistor compression that the model is
+compared with.
+
+| Bench | What it runs | Figures | Rows |
+|---|---|---|---|
+| model_small | characterisation, then the model in TX and RX mode | il_tx_db, il_rx_db, iso_db, nf_db, rl_ant_tx_db, rl_ant_rx_db, and the same from the core's S-parameters (core_*) | model_il_tx (own) |
+| model | characterisation, the model's compression curve from 0 dBm to past its 1 dB point, and the extracted macro's compression at 12 dBm (and 16 dBm at ff_hot) | comp12_db, p1db_dbm, h2_dbc, h3_dbc, comp12_transistor_db, comp12_error_db, and the 16 dBm figures at ff_hot | model_agreement, model_agreement_16 (own) |
+
+`make model_curve` runs the model bench with transistor points at 12, 14 and
+16 dBm at every corner; doc/model_run.md records it with each bench's CPU time.
+
+## Logic
+
+OTTIS has no logic block. The decode of TXEN and RXEN is transistor-level in
+ottis_ctrl: inverters, NOR and NAND gates and output drivers, with make delays
+built from the kit's rhigh and MIM so that they track the core's gate RC over
+the corners. It has no clock and no state besides the level shifters' latches,
+and a standard-cell flow cannot hold its analog delays. So there is no RTL, no
+OpenROAD flow and no logic bench; every bench simulates the decode as
+transistors.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit per block: ottis_core, ottis_ctrl, ottis_ls, ottis_vgh, ottis_drv and the top level ottis |
 | layout/ | the layout scripts, the own extraction and the kit rule measurements |
-| benches/ | ngspice decks and their post scripts: rx, tx, power, power14, switching, idle, function, the drawn cells' core_tx and drivers, and power_long and settling for make settling |
+| benches/ | ngspice decks and their post scripts: rx, tx, power, power14, switching, idle, function, the drawn cells' core_tx and drivers, and power_long and settling for make settling; the model benches model_small.py and model.py |
 | measure/ | the Python measurement code used by the post scripts |
 | model/ | the Python model of the switch, its characterisation runs and the transistor runs that it is compared with |
 | crossings/ | the crossing corners and the script behind make crossings and make settling |
