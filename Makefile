@@ -42,7 +42,7 @@ plots: model_curve
 	signoff sim $(CONFIG) rx tx model_small --corner $(CORNERS) --samples 0 --out build/plots/sp -j 4
 	signoff sim $(CONFIG) switching --corner tt --samples 0 --out build/plots/switching
 	python3 doc/plots.py build/plots/sp build/model_curve build/plots/switching \
-		--run "signoff sim at $$(git rev-parse --short HEAD)"
+		--run "signoff sim and make model_curve at $$(git rev-parse --short HEAD)"
 
 # measure LU.b and the wide-line spacing rules on the drawn GDS
 rules:

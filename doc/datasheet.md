@@ -166,10 +166,12 @@ benches had not run when these tables were written.
 
 ## Plots
 
-doc/plots.py writes every plot below from the run folders of `signoff sim`,
-and each plot names its run in its title. The small-signal plots show tt and
-the corner that is worst at 2.4 GHz, which is ss_hot for every curve in sim
-082d10a.
+doc/plots.py writes every plot below, and each plot names its run: the
+commands of `make plots` at commit ac25d95, which are `make model_curve`,
+`signoff sim signoff/ottis.toml rx tx model_small` at the four corners and the
+switching bench at tt. The small-signal plots show the extracted top cell and the model
+at tt and at the corner that is worst at 2.4 GHz, which is ss_hot for every
+curve.
 
 ![Insertion loss](plot_insertion_loss.png)
 
@@ -185,21 +187,21 @@ lines with VGH. The dotted line marks the bench's own switching time.
 
 ![Switching](plot_switching.png)
 
-The compression plot (plot_compression.png) and the harmonics plot
-(plot_harmonics.png) need the model bench and are not in this edition.
+The compression plot shows the model's curve at each corner from 0 dBm to past
+its 1 dB point, with the transistor points of the extracted macro at 12, 14
+and 16 dBm. The model predicts less compression than the transistors
+everywhere, by 0.26 dB at most (16 dBm, ss_hot); doc/model_run.md gives each
+point and the reason.
 
-To make the plots again, run the benches into one folder per group and pass the
-folders to the script:
+![Compression](plot_compression.png)
 
-```
-signoff sim signoff/ottis.toml rx tx model_small model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/plots/sp -j 2
-signoff sim signoff/ottis.toml switching --corner tt --samples 0 --out build/plots/switching
-python3 doc/plots.py build/plots/sp build/plots/switching --run "signoff sim at <commit>"
-```
+![Harmonics at 12 dBm](plot_harmonics.png)
 
-With `--without-model` the script leaves out the model's curves and the
-compression and harmonics plots. It stops with a message on any missing or
-unreadable input.
+To make the plots again, run `make plots`. It runs the benches into
+build/plots/ and build/model_curve/ and passes the folders to the script. With
+`--without-model` the script leaves out the model's curves and the compression
+and harmonics plots. It stops with a message on any missing or unreadable
+input.
 
 ## Operating limits
 
