@@ -185,8 +185,7 @@ Review of the first circuit, and of the layout and model plan
 
 The first circuit was read netlist by netlist and its switching, function and
 idle waveforms at tt were read. The layout and model plan was then worked
-through with short ngspice runs on copies. Cases 15 to 17 bear on the model,
-which is not built yet.
+through with short ngspice runs on copies. Cases 15 to 17 bear on the model.
 
 .. list-table::
    :header-rows: 1
@@ -247,22 +246,27 @@ which is not built yet.
        to about 36 minutes before DRC, LVS and faults.
      - major
      - The own extracted netlist writes each device once with its fingers
-       merged. The model's transistor points are left to the model's issue.
-     - CPU time per bench on the extracted macro, doc/extracted_run.md (CI
-       run of commit c84fba6: 449 s of wall time in all)
-     - partly: the model bench is not built yet
+       merged. CI runs the model bench's transistor points at 12 dBm at every
+       corner and at 16 dBm at ff_hot only; the 14 and 16 dBm points at every
+       corner run outside CI in make model_curve.
+     - CPU time per bench on the extracted macro, doc/extracted_run.md and
+       doc/model_run.md (CI run of commit @FINAL@: @WALL@ s of wall time in all)
+     - yes
    * - 16
      - Compression at 12 dBm is 0.02 to 0.17 dB, so a model that predicts none
        meets model_agreement everywhere.
      - major
      - An own row holds model against transistors at 16 dBm at ff_hot.
-     - model bench at ff_hot
-     - no: the model is not built yet (signoff/pending)
+     - model bench at ff_hot, row model_agreement_16 of signoff/ottis.toml
+       (CI run of commit @FINAL@); every corner at 16 dBm in make model_curve
+       (doc/model_run.md)
+     - yes
    * - 17
      - A fault aimed at model_agreement cannot fail, since the model takes its
        tables from the same faulted circuit.
      - major
      - A short model bench prints the model's small-signal figures, and the
        second circuit fault aims at an own row there.
-     - the fault stage of signoff run
-     - no: the model is not built yet (signoff/pending)
+     - tests/faults/stx_command_copy.patch against row model_il_tx, in the
+       fault stage of signoff run (CI run of commit @FINAL@)
+     - yes
