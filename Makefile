@@ -54,15 +54,21 @@ PYTHON_LAYOUT := $(or $(PYTHON_EXE),python3)
 CORE_RF := ANT,TX,RX,mid_rx,mid_stx
 TOP_RF := ANT,TX,RX,xcore_mid_rx,xcore_mid_stx
 TOP_SCHEMATIC := ip/ottis.spice ip/ottis_core.spice ip/ottis_drv.spice ip/ottis_ctrl.spice ip/ottis_ls.spice ip/ottis_vgh.spice
+# The kit's PCell library writes each preprocessed module to $TMPDIR under a
+# fixed name and deletes it after loading, so two layout builds at once (the
+# planted faults run in parallel) break each other unless each has its own.
+LAYOUT_TMP := $(abspath build/tmp)
+LAYOUT_ENV := KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$(LAYOUT_TMP)
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/drivers.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/top.py
-	$(PYTHON_LAYOUT) layout/extract.py --cell ottis_core --gds build/gds/ottis_core.gds \
+	mkdir -p $(LAYOUT_TMP)
+	$(LAYOUT_ENV) klayout -zz -r layout/core.py
+	$(LAYOUT_ENV) klayout -zz -r layout/drivers.py
+	$(LAYOUT_ENV) klayout -zz -r layout/top.py
+	TMPDIR=$(LAYOUT_TMP) $(PYTHON_LAYOUT) layout/extract.py --cell ottis_core --gds build/gds/ottis_core.gds \
 		--schematic ip/ottis_core.spice --rf $(CORE_RF) --output build/extracted/ottis_core.spice
 	mkdir -p build/extract
 	cat $(TOP_SCHEMATIC) > build/extract/ottis.schematic.spice
-	$(PYTHON_LAYOUT) layout/extract.py --cell ottis --gds build/gds/ottis.gds \
+	TMPDIR=$(LAYOUT_TMP) $(PYTHON_LAYOUT) layout/extract.py --cell ottis --gds build/gds/ottis.gds \
 		--schematic build/extract/ottis.schematic.spice --rf $(TOP_RF) --output build/extracted/ottis.spice
 
 # run the whole sign-off

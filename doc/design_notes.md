@@ -194,3 +194,14 @@ being measured, not a lost mode. The 50 mV check now applies to the -10 dBm
 reference run, and each power run records its largest gate-line shift in
 transistors.json and fails only when a gate line sits nearer another rail than
 its own.
+
+## Build
+
+**A planted fault's layout build failed at random.** In a CI run, the rebuild
+of tests/faults/rx2_gate_line.patch stopped in layout/drivers.py with "PCell
+ptap1 of SG13_dev could not be made", and the kit's traceback named a module
+file that exists. The kit's PCell library writes each preprocessed module to
+the temporary folder under a fixed name, loads it and deletes it, and
+signoff rebuilds the two planted faults of signoff/ottis.toml at once, so one
+build deleted the other's file. make layout now gives the layout scripts and
+the extraction a temporary folder of their own, build/tmp.
