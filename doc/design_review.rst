@@ -250,7 +250,7 @@ through with short ngspice runs on copies. Cases 15 to 17 bear on the model.
        corner and at 16 dBm at ff_hot only; the 14 and 16 dBm points at every
        corner run outside CI in make model_curve.
      - CPU time per bench on the extracted macro, doc/extracted_run.md and
-       doc/model_run.md (CI run of commit @FINAL@: @WALL@ s of wall time in all)
+       doc/model_run.md (CI run of commit 35ce94d: 695 s of wall time in all)
      - yes
    * - 16
      - Compression at 12 dBm is 0.02 to 0.17 dB, so a model that predicts none
@@ -258,7 +258,7 @@ through with short ngspice runs on copies. Cases 15 to 17 bear on the model.
      - major
      - An own row holds model against transistors at 16 dBm at ff_hot.
      - model bench at ff_hot, row model_agreement_16 of signoff/ottis.toml
-       (CI run of commit @FINAL@); every corner at 16 dBm in make model_curve
+       (CI run of commit 35ce94d); every corner at 16 dBm in make model_curve
        (doc/model_run.md)
      - yes
    * - 17
@@ -268,5 +268,5 @@ through with short ngspice runs on copies. Cases 15 to 17 bear on the model.
      - A short model bench prints the model's small-signal figures, and the
        second circuit fault aims at an own row there.
      - tests/faults/stx_command_copy.patch against row model_il_tx, in the
-       fault stage of signoff run (CI run of commit @FINAL@)
+       fault stage of signoff run (CI run of commit 35ce94d)
      - yes

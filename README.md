@@ -41,12 +41,14 @@ area of 36,154 um2 (signoff's ottis.area_um2). layout/top.py makes the picture.
 ## Results
 
 Every figure below is the worst over the four corners of the specification.
-The extracted figures come from the CI run (`.ci/run`, which runs `signoff run
-signoff/ottis.toml`) of commit c84fba6, on the own extracted netlist of the
-drawn top cell, joining straps included. The schematic figures come from
-`signoff sim signoff/ottis.toml BENCH --schematic` over the same corners at
-commit 017d518, on the schematics of all blocks. No figure comes from a model
-yet. doc/extracted_run.md gives every corner and each bench's run time.
+The extracted figures come from the CI run (`.ci/run`, which runs `signoff
+run signoff/ottis.toml`) of commit 35ce94d, on the own extracted netlist of
+the drawn top cell, joining straps included. The model rows of the same run
+take the Python model, built from the arm tables and core S-parameters of each
+corner, against those transistors. The schematic figures come from `signoff sim
+signoff/ottis.toml BENCH --schematic` over the same corners at commit 017d518,
+on the schematics of all blocks. The datasheet gives every corner, and
+doc/extracted_run.md and doc/model_run.md each bench's run time.
 
 | Corner | Process | VDD | VDDH | Temperature | rhigh and MIM |
 |---|---|---|---|---|---|
@@ -55,7 +57,7 @@ yet. doc/extracted_run.md gives every corner and each bench's run time.
 | ss_hot | ss | 1.08 V | 2.97 V | 105 C | rhigh bcs, MIM wcs |
 | ff_hot | ff | 1.32 V | 3.63 V | 105 C | bcs |
 
-| Figure | Row | Limit | Extracted, worst | Schematic, worst |
+| Figure | Row | Limit | Extracted or model, worst | Schematic, worst |
 |---|---|---|---|---|
 | ANT to RX noise figure at 2.4 GHz | nf_rx | at most 1.6 dB | 1.10 dB (ss_hot) | 0.99 dB (ss_hot) |
 | TX to ANT insertion loss | il_tx | at most 1.5 dB | 0.66 dB (ss_hot) | 0.58 dB (ss_hot) |
@@ -74,6 +76,9 @@ yet. doc/extracted_run.md gives every corner and each bench's run time.
 | Compression at 14 dBm (stretch) | comp_14dbm | at most 1 dB | 0.344 dB (ff_hot) | 0.355 dB (ff_hot) |
 | ANT return loss in RX mode (stretch) | rl_ant_rx | at least 10 dB | 20.0 dB (ss_hot) | 23.0 dB (ss_hot) |
 | TX to RX time, 10 mismatch samples at ss_cold | t_to_rx_mismatch | at most 50 ns | 20.7 to 21.7 ns | |
+| Model TX to ANT insertion loss | model_il_tx (own) | at most 1.5 dB | 0.69 dB (ss_hot) | |
+| Model minus transistors, compression at 12 dBm | model_agreement | at most 0.3 dB | 0.067 dB (ff_hot) | |
+| Model minus transistors, compression at 16 dBm, ff_hot only | model_agreement_16 (own) | at most 0.3 dB | 0.159 dB (ff_hot) | |
 
 The rows marked own are the project's, in signoff/ottis.toml. The drawn cells
 add one row each: the core's TX loss alone (core_il_tx), the delay from TXEN to

@@ -1,7 +1,9 @@
 # Model run
 
 This page records the model benches: the full transistor comparison of
-`make model_curve`, and the CPU time of both model benches in CI. The model
+`make model_curve`, and the CPU time of both model benches in the CI run of
+commit 35ce94d (`.ci/run` in a fresh clone with an empty HOME, exit 0,
+SIGNOFF PASS for ottis, 695 s of wall time in all). The model
 and its inputs are described in the README (Model).
 
 ## Compression curve against the transistors
@@ -21,7 +23,8 @@ magnitude of the difference, in dB.
 
 The limit of model_agreement (12 dBm) and of model_agreement_16 (16 dBm) is
 0.3 dB. Every point meets it. The transistor figures at 12 and 14 dBm equal
-those of the power and power14 benches at each corner to the digits printed.
+those of the power and power14 benches in CI 35ce94d at each corner to the
+digits printed.
 
 Harmonics at ANT at 12 dBm, model and transistors, in dBc:
 
@@ -64,8 +67,22 @@ the arm's off admittance as measured, and prints a note.
 
 ## CPU time per corner
 
-Each model bench runs its own characterisation at its corner: levels.sp,
-arms.sp and sparameters.sp (7.5 CPU s at tt), and bodies.sp for the model bench
-(1.4 to 2.1 CPU s). The model curve from 0 dBm to past the 1 dB point takes 16
-CPU s of Python. In make model_curve the transistor deck (reference run and
-three powers) took 197 to 202 CPU s at each corner.
+CPU time of each model bench in CI 35ce94d, from its log: the characterisation
+decks (levels.sp, arms.sp and sparameters.sp, then bodies.sp), the Python
+model, and the transistor deck of the model bench (the -10 dBm reference and
+12 dBm, and 16 dBm at ff_hot). Wall time is from the bench's command to its
+last log line, with at most 8 runs on the 8 cores.
+
+| Bench | Part | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| model_small | characterisation, ngspice | 8.8 s | 7.7 s | 5.0 s | 8.8 s |
+| model_small | model | 0.5 s | 0.3 s | 0.4 s | 0.5 s |
+| model_small | wall | 10 s | 9 s | 6 s | 10 s |
+| model | characterisation, ngspice | 8.9 s | 7.5 s | 4.7 s | 9.2 s |
+| model | model curve | 16.7 s | 15.3 s | 15.8 s | 15.5 s |
+| model | transistors, ngspice | 87.3 s | 90.7 s | 92.8 s | 137.2 s |
+| model | wall | 114 s | 114 s | 115 s | 163 s |
+
+The spec stage of signoff/ottis.toml, both model benches included, took 468 s
+of wall time in that run. In make model_curve the transistor deck with three
+powers took 197 to 202 CPU s at each corner.
