@@ -86,16 +86,20 @@ def window(path):
 
 
 def gate_means(time_axis, waves):
-    """Mean of each gate line, VGH and VDD over a run's window."""
+    """Mean of each gate line, VGH and VDD over a run's window, by name."""
     nets = {gate: f"xdut.{gate}" for gate in ("gtx", "grx", "gstx", "gsrx")}
     nets.update({"vgh": "xdut.xdrv_vgh", "vdd": "vdd"})
     return {name: mean_between(time_axis, waves[net], time_axis[0], time_axis[-1]) for name, net in nets.items()}
 
 
+def tx_error(means):
+    """Largest distance of a gate line from its TX rail, and its gate."""
+    return gate_error(lambda name: means[name], {name: name for name in means}, "tx")
+
+
 def check_tx_mode(time_axis, waves, name):
     """Fail unless every gate line sits within GATE_TOLERANCE of its TX rail (the small-signal run)."""
-    means = gate_means(time_axis, waves)
-    error, gate = gate_error(lambda net: means[net], {key: key for key in means}, "tx")
+    error, gate = tx_error(gate_means(time_axis, waves))
     if error > GATE_TOLERANCE:
         raise MeasurementError(f"{name}: gate {gate} is {error:.3f} V from its TX rail")
 
@@ -109,14 +113,11 @@ def gate_drift(time_axis, waves, name):
     """
     means = gate_means(time_axis, waves)
     rails = {"0": 0.0, "vdd": means["vdd"], "vgh": means["vgh"]}
-    worst = (-1.0, "")
     for gate, rail in MODES["tx"].items():
-        error = abs(means[gate] - rails[rail])
         nearest = min(rails, key=lambda other: abs(means[gate] - rails[other]))
-        if error > abs(means[gate] - rails[nearest]):
+        if abs(means[gate] - rails[rail]) > abs(means[gate] - rails[nearest]):
             raise MeasurementError(f"{name}: gate {gate} is nearer the {nearest} rail than its TX rail")
-        worst = max(worst, (error, gate))
-    return worst
+    return tx_error(means)
 
 
 def tones(time_axis, waves, harmonics=1):
