@@ -36,7 +36,7 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 The picture shows the top cell as drawn: the gate drivers (ottis_drv) on the
 left and the switch core (ottis_core) on the right, with ANT, TX and RX leaving
 the core's right edge on TopMetal2. The top cell is 224.4 um by 161.1 um, an
-area of 36,154 um2 (signoff's ottis.area_um2). layout/top.py makes the picture.
+area of 36,154 um2 (signoff's ottis.area_um2, drawn layout, CI 35ce94d). layout/top.py makes the picture.
 
 ## Results
 

@@ -33,7 +33,7 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 
 ![OTTIS top cell](layout_ottis.png)
 
-The top cell is 224.4 um by 161.1 um, an area of 36,154 um2. The gate drivers
+The top cell is 224.4 um by 161.1 um, an area of 36,154 um2 (signoff's ottis.area_um2 on the drawn layout in CI 35ce94d). The gate drivers
 (ottis_drv) sit on the left and the switch core (ottis_core) on the right. ANT,
 TX and RX leave the core's right edge on TopMetal2, and every port is labelled
 on metal in the top cell.
