@@ -4,7 +4,7 @@ CONFIG := signoff/ottis.toml
 BENCHES := rx tx power power14 switching idle function
 CORNER ?= tt
 
-.PHONY: test typical signoff clean crossings settling rules python layout model_curve plots
+.PHONY: test typical signoff clean crossings settling rules python layout model_curve plots antenna power_curve
 
 # install the Python packages
 python:
@@ -30,6 +30,14 @@ crossings:
 # compare 5 and 10 time constants of bias settling at ss_cold, outside CI
 settling:
 	python3 crossings/crossings.py settling
+
+# sweep a 3:1 antenna over eight phases at every corner, outside CI
+antenna: python layout
+	python3 sweeps/sweeps.py antenna -j 4
+
+# run the power bench from 12 dBm to each corner's 1 dB point or first rating, outside CI
+power_curve: python layout
+	python3 sweeps/sweeps.py power_curve -j 4
 
 # run the model bench with transistor points at 12, 14 and 16 dBm at every corner, outside CI
 CORNERS := tt,ss_cold,ss_hot,ff_hot

@@ -13,7 +13,7 @@ from measure.compression import compression_db
 from measure.netlist import find_instances
 from measure.ngspice import find_plot, read_raw
 from measure.spectrum import fundamental, mean_between
-from measure.stress import junction_forward_peak, stack_share, stress_figures
+from measure.stress import rating_figures, stack_share
 
 FREQUENCY = 2.4e9
 PERIODS = 10
@@ -60,18 +60,13 @@ def measure_power():
     print(f"available power {power_dbm:.2f} dBm, ANT {large_out:.3f} V peak", flush=True)
     figures[f"comp{round(power_dbm)}_db"] = compression_db(small_out, small_in, large_out, large_in)
 
-    # peak terminal voltages of every transistor
-    figures.update(stress_figures(devices, large))
+    # peak terminal voltages of every transistor, junctions and deep n-wells
+    boxes = [box for box in find_instances(others, "isolbox") if box.name.startswith("xdut.")]
+    figures.update(rating_figures(devices, boxes, large))
 
     # off RX stack, found between ANT and RX
     lv_devices = [device for device in devices if device.kind == "lv"]
     figures["stack_share"] = stack_share(lv_devices, large, "ant", "rx")
-
-    # bulk junctions, including the isolation boxes
-    boxes = [box for box in find_instances(others, "isolbox") if box.name.startswith("xdut.")]
-    junction = junction_forward_peak(devices, boxes, large)
-    print(f"largest forward bias: {junction.device} {junction.pair}", flush=True)
-    figures["junction_forward_v"] = junction.value
 
     return figures
 

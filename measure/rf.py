@@ -30,3 +30,10 @@ def loss_db(network, frequency, to, source):
 def return_loss_db(network, frequency, port):
     """Return loss at one port, positive dB (10 dB is an S11 of -10 dB)."""
     return loss_db(network, frequency, port, port)
+
+
+def power_dbm(amplitude, resistance=50.0):
+    """Power of a sine of peak amplitude (V) across a resistance, in dBm."""
+    if not (np.isfinite(amplitude) and amplitude > 0) or resistance <= 0:
+        raise MeasurementError(f"amplitude {amplitude} V or resistance {resistance} ohm gives no power")
+    return 10 * np.log10(amplitude**2 / (2 * resistance) / 1e-3)

@@ -105,3 +105,32 @@ def stack_share(devices, waves, end_a, end_b):
     if swing_a + swing_b <= 0:
         raise MeasurementError("no swing across the stack")
     return max(swing_a, swing_b) / (swing_a + swing_b)
+
+
+def deep_well_range(isolation_boxes, waves):
+    """Lowest and highest voltage of each isolation box's deep n-well, by box name."""
+    if not isolation_boxes:
+        raise MeasurementError("no isolation boxes to scan")
+    levels = {}
+    for box in isolation_boxes:
+        deep = net_wave(waves, box.nets[1])
+        levels[box.name] = (float(np.min(deep)), float(np.max(deep)))
+    return levels
+
+
+def rating_figures(devices, isolation_boxes, waves, prefix=""):
+    """Device stress figures, with the junction forward bias and the deep n-wells printed beside them.
+
+    Returns vpeak_lv_v, vpeak_hv_v and junction_forward_v, each name led by prefix.
+    """
+    figures = {f"{prefix}{name}": value for name, value in stress_figures(devices, waves).items()}
+
+    # bulk and isolation junctions
+    junction = junction_forward_peak(devices, isolation_boxes, waves)
+    print(f"largest forward bias: {junction.device} {junction.pair} {junction.value:.3f} V", flush=True)
+    figures[f"{prefix}junction_forward_v"] = junction.value
+
+    # deep n-well of each isolated well
+    for name, (low, high) in deep_well_range(isolation_boxes, waves).items():
+        print(f"deep n-well of {name}: {low:.3f} to {high:.3f} V", flush=True)
+    return figures

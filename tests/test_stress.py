@@ -5,9 +5,10 @@ import pytest
 
 from conftest import CASES, run_ngspice
 from measure import MeasurementError
-from measure.netlist import Device, parse_netlist, flatten, read_netlist
+from measure.netlist import Device, Instance, parse_netlist, flatten, read_netlist
 from measure.ngspice import read_raw
-from measure.stress import junction_forward_peak, stack_share, stress_figures, worst_stress
+from measure.stress import (deep_well_range, junction_forward_peak, rating_figures, stack_share, stress_figures,
+                            worst_stress)
 
 
 def chain_waves(tmp_path):
@@ -109,3 +110,44 @@ def test_stack_share_through_extracted_terminals(tmp_path):
     carrier = np.sin(2 * np.pi * 2.4e9 * time)
     waves = {"ant": 0.8 * carrier, "xdut.mid": 0.6 * carrier, "rx": 0 * carrier}
     assert stack_share(devices, waves, "ant", "rx") == pytest.approx(0.75, abs=1e-3)
+
+
+def box_waves():
+    time = np.linspace(0, 1e-9, 101)
+    carrier = np.sin(2 * np.pi * 2.4e9 * time)
+    waves = {"body1": 0.2 * carrier, "well1": 1.2 + 0.1 * carrier, "body2": 0.5 * carrier, "well2": 0.3 - 0.2 * carrier}
+    boxes = [Instance("xd1", ["body1", "well1", "0"], "isolbox"), Instance("xd2", ["body2", "well2", "0"], "isolbox")]
+    return boxes, waves
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_deep_well_range_per_box(order):
+    boxes, waves = box_waves()
+    levels = deep_well_range(boxes[::order], waves)
+    assert levels["xd1"] == pytest.approx((1.1, 1.3), abs=1e-3)
+    assert levels["xd2"] == pytest.approx((0.1, 0.5), abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rating_figures_take_worst_junction(order):
+    boxes, waves = box_waves()
+    # each device's channel and bulk move together, so only its gate is stressed
+    time = np.linspace(0, 1e-9, 101)
+    carrier = np.sin(2 * np.pi * 2.4e9 * time)
+    waves.update({"low": 1.3 * carrier, "high": 2.0 * carrier, "g": 0 * carrier})
+    devices = [Device("xlv", "sg13_lv_nmos", ["low", "g", "low", "low"], {}),
+               Device("xhv", "sg13_hv_nmos", ["high", "g", "high", "high"], {})]
+    figures = rating_figures(devices, boxes[::order], waves, prefix="hot_")
+    assert figures["hot_vpeak_lv_v"] == pytest.approx(1.3, abs=0.01)
+    assert figures["hot_vpeak_hv_v"] == pytest.approx(2.0, abs=0.01)
+    # body2 peaks at 0.5 V against well2 at 0.3 - 0.2 = 0.1 V
+    assert figures["hot_junction_forward_v"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_deep_well_range_needs_boxes_and_nets():
+    boxes, waves = box_waves()
+    with pytest.raises(MeasurementError):
+        deep_well_range([], waves)
+    del waves["well2"]
+    with pytest.raises(MeasurementError, match="no waveform"):
+        deep_well_range(boxes, waves)
