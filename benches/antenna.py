@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
+from measure.bench import gate_error, macro_nets, main, mode_drift, run_folder, simulated_netlist
 from measure.compression import compression_db
 from measure.netlist import find_instances
 from measure.ngspice import find_plot, read_raw
@@ -45,11 +45,15 @@ def measure_antenna():
     devices = [device for device in devices if device.path.startswith("xdut.")]
     boxes = [box for box in find_instances(others, "isolbox") if box.name.startswith("xdut.")]
 
-    small_time, _, _, small = window(folder / "small.raw")
-    large_time, large_waves, start, large = window(folder / "large.raw")
-    error, gate = gate_error(lambda net: mean_between(large_time, large_waves[net], start, large_time[-1]), nets, "tx")
+    # TX mode: each gate line on its rail in the small run, and nearest it at power
+    small_time, small_waves, small_start, small = window(folder / "small.raw")
+    error, gate = gate_error(lambda net: mean_between(small_time, small_waves[net], small_start, small_time[-1]),
+                             nets, "tx")
     if error > GATE_TOLERANCE:
-        raise MeasurementError(f"large run: gate {gate} is {error:.3f} V from its TX rail")
+        raise MeasurementError(f"small run: gate {gate} is {error:.3f} V from its TX rail")
+    large_time, large_waves, start, large = window(folder / "large.raw")
+    drift, gate = mode_drift(lambda net: mean_between(large_time, large_waves[net], start, large_time[-1]), nets, "tx")
+    print(f"largest gate line shift at power: {gate} {drift * 1e3:.0f} mV", flush=True)
 
     # power into the load (its L and C take none), and what reaches RX
     available = power_dbm(abs(large["pa"]) / 2)

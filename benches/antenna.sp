@@ -48,7 +48,8 @@ xdut ant tx rx txen rxen vdd vddh 0 ottis
 set num_threads=1
 
 * small-signal run from the operating point, once the gate and load ringing has passed
-save v(ant) v(tx) v(pa) v(rx) i(lantenna)
+save v(ant) v(tx) v(pa) v(rx) i(lantenna) v(vdd) v(xdut.gtx) v(xdut.grx) v(xdut.gstx) v(xdut.gsrx)
++ v(xdut.xdrv.vgh)
 tran 6p $&small_stop $&small_start 6p
 write small.raw
 

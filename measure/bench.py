@@ -77,6 +77,22 @@ def gate_error(voltages, nets, mode, gates=("gtx", "grx", "gstx", "gsrx")):
     return worst
 
 
+def mode_drift(voltages, nets, mode):
+    """Largest shift of a gate line from its rail at power, and its gate; fails if the mode is lost.
+
+    At power the off switches conduct on the signal's peaks and pump their gate lines through the gate
+    resistors, so a mean shift of tens of millivolts is part of what is measured. Only a gate line
+    nearer another rail than its own means the macro left the mode.
+    """
+    rails = {"0": 0.0, "vdd": voltages(nets["vdd"]), "vgh": voltages(nets["vgh"])}
+    for gate, rail in MODES[mode].items():
+        level = voltages(nets[gate])
+        nearest = min(rails, key=lambda other: abs(level - rails[other]))
+        if abs(level - rails[rail]) > abs(level - rails[nearest]):
+            raise MeasurementError(f"gate {gate} is nearer the {nearest} rail than its {mode.upper()} rail")
+    return gate_error(voltages, nets, mode)
+
+
 def rail_started(vgh, vddh, share=0.5):
     """Whether VGH has come up: at least a share of VDDH, and not above it."""
     if not (math.isfinite(vgh) and math.isfinite(vddh)) or vddh <= 0:

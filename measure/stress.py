@@ -107,21 +107,13 @@ def stack_share(devices, waves, end_a, end_b):
     return max(swing_a, swing_b) / (swing_a + swing_b)
 
 
-def deep_well_range(isolation_boxes, waves):
-    """Lowest and highest voltage of each isolation box's deep n-well, by box name."""
-    if not isolation_boxes:
-        raise MeasurementError("no isolation boxes to scan")
-    levels = {}
-    for box in isolation_boxes:
-        deep = net_wave(waves, box.nets[1])
-        levels[box.name] = (float(np.min(deep)), float(np.max(deep)))
-    return levels
-
-
 def rating_figures(devices, isolation_boxes, waves, prefix=""):
     """Device stress figures, with the junction forward bias and the deep n-wells printed beside them.
 
-    Returns vpeak_lv_v, vpeak_hv_v and junction_forward_v, each name led by prefix.
+    Returns vpeak_lv_v, vpeak_hv_v, junction_forward_v (any bulk or isolation junction) and
+    well_forward_v (a deep n-well below the substrate), each name led by prefix. The kit's isolbox
+    model is made for reverse bias, and ngspice stops with "timestep too small" once a deep n-well
+    to substrate junction conducts, so the sweeps stop at well_forward_v.
     """
     figures = {f"{prefix}{name}": value for name, value in stress_figures(devices, waves).items()}
 
@@ -130,7 +122,16 @@ def rating_figures(devices, isolation_boxes, waves, prefix=""):
     print(f"largest forward bias: {junction.device} {junction.pair} {junction.value:.3f} V", flush=True)
     figures[f"{prefix}junction_forward_v"] = junction.value
 
-    # deep n-well of each isolated well
-    for name, (low, high) in deep_well_range(isolation_boxes, waves).items():
-        print(f"deep n-well of {name}: {low:.3f} to {high:.3f} V", flush=True)
+    # deep n-well of each isolated well, and its junction to the substrate
+    worst = Peak(-np.inf, "", "sub-dnw")
+    for box in isolation_boxes:
+        low, high = float(np.min(net_wave(waves, box.nets[1]))), float(np.max(net_wave(waves, box.nets[1])))
+        print(f"deep n-well of {box.name}: {low:.3f} to {high:.3f} V", flush=True)
+        forward = float(np.max(net_wave(waves, box.nets[2]) - net_wave(waves, box.nets[1])))
+        if forward > worst.value:
+            worst = Peak(forward, box.name, "sub-dnw")
+    if not isolation_boxes:
+        raise MeasurementError("no isolation boxes to scan")
+    print(f"largest deep n-well to substrate forward bias: {worst.device} {worst.value:.3f} V", flush=True)
+    figures[f"{prefix}well_forward_v"] = worst.value
     return figures

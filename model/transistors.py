@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from measure.bench import MODES, gate_error  # noqa: E402
+from measure.bench import gate_error, mode_drift  # noqa: E402
 from measure.compression import compression_db  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.ngspice import find_plot, read_raw  # noqa: E402
@@ -105,19 +105,12 @@ def check_tx_mode(time_axis, waves, name):
 
 
 def gate_drift(time_axis, waves, name):
-    """Largest shift of a gate line from its TX rail at power, and its gate; fails if TX mode is lost.
-
-    At power the off switches conduct on the signal's peaks and pump their gate lines through the gate
-    resistors, so a mean shift of tens of millivolts is part of the compression being measured. Only a
-    gate line nearer another rail than its own means the macro left TX mode.
-    """
+    """Largest shift of a gate line from its TX rail at power, and its gate; fails if TX mode is lost."""
     means = gate_means(time_axis, waves)
-    rails = {"0": 0.0, "vdd": means["vdd"], "vgh": means["vgh"]}
-    for gate, rail in MODES["tx"].items():
-        nearest = min(rails, key=lambda other: abs(means[gate] - rails[other]))
-        if abs(means[gate] - rails[rail]) > abs(means[gate] - rails[nearest]):
-            raise MeasurementError(f"{name}: gate {gate} is nearer the {nearest} rail than its TX rail")
-    return tx_error(means)
+    try:
+        return mode_drift(lambda gate: means[gate], {gate: gate for gate in means}, "tx")
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: {error}") from error
 
 
 def tones(time_axis, waves, harmonics=1):

@@ -9,7 +9,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, rail_started
+from measure.bench import gate_error, macro_nets, mode_drift, rail_started
 from measure.netlist import read_netlist
 from measure.edges import delay, single_edge
 from measure.spectrum import mean_between
@@ -30,6 +30,21 @@ def test_gates_in_the_wrong_mode():
     assert gate in ("gstx", "gsrx")
     error, gate = gate_error(TX_VOLTAGES.get, NETS, "rx", ("gtx", "grx"))
     assert (error, gate) == (pytest.approx(1.2), "gtx")
+
+
+@pytest.mark.parametrize("shift, gate", [(0.15, "grx"), (-0.3, "gsrx")])
+def test_mode_drift_at_power(shift, gate):
+    # a pumped gate line that stays nearest its own rail is a drift, not a lost mode
+    voltages = dict(TX_VOLTAGES)
+    voltages[NETS[gate]] += shift
+    error, worst = mode_drift(voltages.get, NETS, "tx")
+    assert (error, worst) == (pytest.approx(abs(shift)), gate)
+
+
+def test_mode_drift_fails_when_the_mode_is_lost():
+    voltages = dict(TX_VOLTAGES, g2=0.8)
+    with pytest.raises(MeasurementError, match="grx is nearer the vdd rail"):
+        mode_drift(voltages.get, NETS, "tx")
 
 
 def test_rail_started():
@@ -63,7 +78,7 @@ def test_mean_of_a_known_wave():
         mean_between(time, current, 1.5e-6, 3e-6)
 
 
-@pytest.mark.parametrize("bench", ["rx", "tx", "power", "switching", "idle", "function", "drivers"])
+@pytest.mark.parametrize("bench", ["rx", "tx", "power", "switching", "idle", "function", "drivers", "wrong_mode", "antenna"])
 def test_post_script_fails_without_data(tmp_path, bench):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=ROOT, env=environment,

@@ -7,8 +7,7 @@ from conftest import CASES, run_ngspice
 from measure import MeasurementError
 from measure.netlist import Device, Instance, parse_netlist, flatten, read_netlist
 from measure.ngspice import read_raw
-from measure.stress import (deep_well_range, junction_forward_peak, rating_figures, stack_share, stress_figures,
-                            worst_stress)
+from measure.stress import junction_forward_peak, rating_figures, stack_share, stress_figures, worst_stress
 
 
 def chain_waves(tmp_path):
@@ -121,14 +120,6 @@ def box_waves():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_deep_well_range_per_box(order):
-    boxes, waves = box_waves()
-    levels = deep_well_range(boxes[::order], waves)
-    assert levels["xd1"] == pytest.approx((1.1, 1.3), abs=1e-3)
-    assert levels["xd2"] == pytest.approx((0.1, 0.5), abs=1e-3)
-
-
-@pytest.mark.parametrize("order", [1, -1])
 def test_rating_figures_take_worst_junction(order):
     boxes, waves = box_waves()
     # each device's channel and bulk move together, so only its gate is stressed
@@ -142,12 +133,25 @@ def test_rating_figures_take_worst_junction(order):
     assert figures["hot_vpeak_hv_v"] == pytest.approx(2.0, abs=0.01)
     # body2 peaks at 0.5 V against well2 at 0.3 - 0.2 = 0.1 V
     assert figures["hot_junction_forward_v"] == pytest.approx(0.4, abs=0.01)
+    # well2 dips to 0.1 V, so the substrate stays 0.1 V reverse; well1 never nears it
+    assert figures["hot_well_forward_v"] == pytest.approx(-0.1, abs=0.01)
 
 
-def test_deep_well_range_needs_boxes_and_nets():
+def test_deep_well_under_the_substrate():
     boxes, waves = box_waves()
+    waves["well2"] = -0.2 - 0.3 * np.sin(2 * np.pi * 2.4e9 * np.linspace(0, 1e-9, 101))
+    devices = [Device("xlv", "sg13_lv_nmos", ["well1", "well1", "well1", "well1"], {}),
+               Device("xhv", "sg13_hv_nmos", ["well1", "well1", "well1", "well1"], {})]
+    figures = rating_figures(devices, boxes, waves)
+    assert figures["well_forward_v"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_rating_figures_need_boxes_and_nets():
+    boxes, waves = box_waves()
+    devices = [Device("xlv", "sg13_lv_nmos", ["well1", "well1", "well1", "well1"], {}),
+               Device("xhv", "sg13_hv_nmos", ["well1", "well1", "well1", "well1"], {})]
     with pytest.raises(MeasurementError):
-        deep_well_range([], waves)
+        rating_figures(devices, [], waves)
     del waves["well2"]
     with pytest.raises(MeasurementError, match="no waveform"):
-        deep_well_range(boxes, waves)
+        rating_figures(devices, boxes, waves)
