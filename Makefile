@@ -4,7 +4,7 @@ CONFIG := signoff/ottis.toml
 BENCHES := rx tx power power14 switching idle function
 CORNER ?= tt
 
-.PHONY: test typical signoff clean crossings settling rules python layout model_curve plots antenna power_curve
+.PHONY: test typical signoff clean crossings settling rules python layout model_curve plots antenna power_curve esd pins
 
 # install the Python packages
 python:
@@ -38,6 +38,14 @@ antenna: python layout
 # run the power bench from 12 dBm to each corner's 1 dB point or first rating, outside CI
 power_curve: python layout
 	python3 sweeps/sweeps.py power_curve -j 4
+
+# receive figures with 100 and 200 fF of ESD capacitance at ANT, outside CI
+esd: python layout
+	signoff sim sweeps/sweeps.toml rx_esd --corner $(CORNERS) --samples 0 --at cesd=100f,200f --out build/esd -j 4
+
+# control pin levels, current and capacitance, outside CI
+pins: python layout
+	signoff sim sweeps/sweeps.toml pins --corner $(CORNERS) --samples 0 --out build/pins -j 4
 
 # run the model bench with transistor points at 12, 14 and 16 dBm at every corner, outside CI
 CORNERS := tt,ss_cold,ss_hot,ff_hot

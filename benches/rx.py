@@ -25,6 +25,7 @@ def measure_rx():
     network = network_from_plot(find_plot(read_raw(folder / "sp.raw"), "sp analysis"), 3)
     figures["il_db"] = loss_db(network, FREQUENCY, 2, 1)
     figures["rl_ant_db"] = return_loss_db(network, FREQUENCY, 1)
+    figures["rl_rx_db"] = return_loss_db(network, FREQUENCY, 2)
     figures["tx_leak_db"] = loss_db(network, FREQUENCY, 3, 1)
 
     # noise figure with the source at 290 K

@@ -13,6 +13,7 @@ from measure.bench import gate_error, macro_nets, mode_drift, rail_started
 from measure.netlist import read_netlist
 from measure.edges import delay, single_edge
 from measure.spectrum import mean_between
+from measure.pins import input_capacitance, switching_level
 
 NETS = {"gtx": "g1", "grx": "g2", "gstx": "g3", "gsrx": "g4", "vgh": "vgh", "vdd": "vdd"}
 TX_VOLTAGES = {"g1": 1.2, "g2": 0.0, "g3": 0.0, "g4": 2.4, "vgh": 2.4, "vdd": 1.2}
@@ -146,3 +147,30 @@ def test_macro_without_drivers_fails(tmp_path):
     _, others = read_netlist([netlist])
     with pytest.raises(MeasurementError):
         macro_nets(others, "xdut")
+
+
+@pytest.mark.parametrize("rising, expected", [(True, 0.6), (False, 0.3)])
+def test_switching_level_of_a_ramped_pin(rising, expected):
+    # a pin ramped 0 to 1.2 V and back over 2 us drives a line that flips at 0.6 V up and 0.3 V down
+    time = np.linspace(0, 2e-6, 2001)
+    pin = np.where(time < 1e-6, 1.2 * time / 1e-6, 1.2 * (2e-6 - time) / 1e-6)
+    line = np.zeros_like(time)
+    line[(time < 1e-6) & (pin > 0.6)] = 1.2
+    line[(time >= 1e-6) & (pin > 0.3)] = 1.2
+    assert switching_level(time, pin, line, 0.6, rising) == pytest.approx(expected, abs=0.002)
+
+
+def test_switching_level_needs_one_crossing():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasurementError):
+        switching_level(time, time * 1e6, np.zeros_like(time), 0.6, True)
+
+
+def test_input_capacitance():
+    # 100 fF at 10 MHz under 1 V draws 6.28 uA in quadrature; the sign of the current does not matter
+    current = 2j * np.pi * 10e6 * 100e-15
+    assert input_capacitance(current, 10e6) == pytest.approx(100e-15, rel=1e-9)
+    assert input_capacitance(-current + 1e-9, 10e6) == pytest.approx(100e-15, rel=1e-6)
+    assert input_capacitance(current, 10e6, voltage=2.0) == pytest.approx(50e-15, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        input_capacitance(complex("nan"), 10e6)

@@ -1,0 +1,24 @@
+* OTTIS receive path with ESD capacitance at ANT
+* make esd sets cesd (F) for each run; the deck has no default.
+.include $ROOT/benches/rx.inc
+
+* ESD capacitance at ANT on the S-parameter and the noise copy
+cesd ant 0 {cesd}
+cesdnoise noise_ant 0 {cesd}
+
+.control
+set num_threads=1
+
+* check the gates at the operating point
+op
+write op.raw
+
+sp lin 60 0.1e9 6e9
+write sp.raw
+
+* keep per-element contributions for the setup check
+noise v(noise_rx) vsource lin 60 0.1e9 6e9 1
+setplot noise1
+write noise.raw
+.endc
+.end

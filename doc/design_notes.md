@@ -169,6 +169,24 @@ shifters' delay behind the weak 0.15/1.5 um command pull-downs; it was not
 isolated. No fix is taken: the power amplifier must be muted before TXEN
 falls, and the datasheet says so.
 
+**Power transients above 18 dBm stopped with "timestep too small" at TX.** At
+19 dBm at tt the power bench stopped 0.29 ns into its large run, and with the
+source ramped over 40 ns it stopped at 39.9 ns, just short of full amplitude,
+so the cause is the level and not the start. A 1 ps step, cshunt, a lower gmin
+and maxord 2 did not help. Copies of the run with the isolbox replaced by its
+capacitance alone, by its p-well to deep n-well diodes alone and by its deep
+n-well to substrate diodes alone showed the cause: the first two ran through,
+the third stopped at 35.7 ns. The deep n-well of M_TX floats behind its 85
+kohm well resistor and follows its body through the p-well junction
+capacitance, so at 19 dBm it swings more than its 1.2 V of bias and dips under
+the substrate. The kit's isolbox model is made for reverse bias (a
+high-injection knee of about 1 nA) and ngspice cannot converge once that
+junction conducts; in silicon it would inject into the substrate. The power
+and antenna sweeps therefore stop where a deep n-well sits 0.5 V below the
+substrate (well_forward_v), and every rating bench prints that figure. A
+higher deep n-well bias would move the limit up; the core has no rail above
+VDD today.
+
 ## Model
 
 **The model's characterisation refused a drivers' slip that it must show.** Its
