@@ -52,6 +52,7 @@ rules:
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_LAYOUT := $(or $(PYTHON_EXE),python3)
 CORE_RF := ANT,TX,RX,mid_rx,mid_stx
+GROUND := VSS
 TOP_RF := ANT,TX,RX,xcore_mid_rx,xcore_mid_stx
 TOP_SCHEMATIC := ip/ottis.spice ip/ottis_core.spice ip/ottis_drv.spice ip/ottis_ctrl.spice ip/ottis_ls.spice ip/ottis_vgh.spice
 # The kit's PCell library writes each preprocessed module to $TMPDIR under a
@@ -65,11 +66,11 @@ layout:
 	$(LAYOUT_ENV) klayout -zz -r layout/drivers.py
 	$(LAYOUT_ENV) klayout -zz -r layout/top.py
 	TMPDIR=$(LAYOUT_TMP) $(PYTHON_LAYOUT) layout/extract.py --cell ottis_core --gds build/gds/ottis_core.gds \
-		--schematic ip/ottis_core.spice --rf $(CORE_RF) --output build/extracted/ottis_core.spice
+		--schematic ip/ottis_core.spice --rf $(CORE_RF) --ground $(GROUND) --output build/extracted/ottis_core.spice
 	mkdir -p build/extract
 	cat $(TOP_SCHEMATIC) > build/extract/ottis.schematic.spice
 	TMPDIR=$(LAYOUT_TMP) $(PYTHON_LAYOUT) layout/extract.py --cell ottis --gds build/gds/ottis.gds \
-		--schematic build/extract/ottis.schematic.spice --rf $(TOP_RF) --output build/extracted/ottis.spice
+		--schematic build/extract/ottis.schematic.spice --rf $(TOP_RF) --ground $(GROUND) --output build/extracted/ottis.spice
 
 # run the whole sign-off
 signoff:

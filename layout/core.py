@@ -1,6 +1,5 @@
 """ottis_core layout"""
 
-import json
 import os
 import re
 import sys
@@ -13,7 +12,6 @@ import kit  # noqa: E402
 
 SCHEMATIC = ROOT / "ip" / "ottis_core.spice"
 OUTPUT = ROOT / "build" / "gds" / "ottis_core.gds"
-WELLS = ROOT / "build" / "gds" / "ottis_core.wells.json"
 
 # column from bottom to top: (switch, net of its lower bus, net of its upper bus)
 COLUMN = [
@@ -50,6 +48,11 @@ STRIP = 0.25              # finger Metal1 and Metal2 strip width
 END_VIAS = 3              # Via1 cuts at the bus end of each finger
 END_LENGTH = 0.1 + END_VIAS * 0.41 + 0.05  # Metal2 over the active at that end
 STRAP = 1.8               # height of a capacitor strap into its bus
+PORT_SPACE = 5.0          # TopMetal2 space between pins (TM2.bR for lines over 5 um wide)
+GROUND_WIDTH = 6.0        # inner ground pin, as wide as a signal pin
+SIGNAL_JOG = 6.0          # width of a signal's jog at the fan
+SPINE_WIDTH = 4.0         # TopMetal1 spine joining the grounds, 60 mA at 15 mA/um
+PIN_LENGTH = 4.0          # pin length right of the spine
 
 
 def read_schematic(path):
@@ -93,7 +96,6 @@ class Core:
         self.schematic = read_schematic(SCHEMATIC)
         self.layout = kit.new_layout()
         self.top = self.layout.create_cell("ottis_core")
-        self.wells = []
         self.row_y = {}
         self.bus_band = {}
         self.iso_half = max(microns(self.schematic["D_" + SUFFIX[name]][2]["w"]) / 2 for name, _, _ in COLUMN)
@@ -200,9 +202,6 @@ class Core:
             contact_y = well_y - 0.44 + index * 0.36
             kit.rect(self.top, "Cont", ring_x - 0.08, contact_y, ring_x + 0.08, contact_y + 0.16)
         kit.rect(self.top, "Metal1", ring_x - 0.13, well_y - 0.49, ring_x + 0.13, well_y + 0.49)
-        # record where the well lies and where its ring is contacted, for the extraction
-        self.wells.append({"device": "D_" + suffix, "box": [outer.left, outer.bottom, outer.right, outer.top],
-                           "contact": [round(ring_x, 3), round(well_y, 3)]})
         count = int((outer.width() - 2.0) // RING_CONTACT_PITCH) + 2
         step = (outer.width() - 2.0) / (count - 1)
         for index in range(count):
@@ -360,17 +359,67 @@ class Core:
             kit.via_stack(self.top, "Metal1", "Metal3", x1 + 0.1, middle - 0.63, x2 - 0.1, middle + 0.63)
 
     def draw_ports(self):
-        """Run ANT, TX and RX out to the right edge on TopMetal2 and label them."""
-        for net in RF_PORTS:
+        """Fan ANT, TX and RX out to the right edge between ground pins on TopMetal2 and label them.
+
+        From the bottom the pins read ground, TX, ground, ANT, ground, RX, ground. The outer
+        grounds are the VSS buses that the shunts' sources rise into, run straight out on
+        TopMetal2; the inner grounds join them through a TopMetal1 spine under the pins.
+        """
+        fan = self.right_edge
+        spine_left = fan + SIGNAL_JOG + PORT_SPACE + 1.0
+        edge = spine_left + SPINE_WIDTH + PIN_LENGTH
+        low = self.bus_band["VSS_low"]
+        high = self.bus_band["VSS_high"]
+
+        # place the signal pins from the top down, each below the one above
+        pins = {}
+        ceiling = high[1] - PORT_SPACE
+        for net in sorted(RF_PORTS, key=lambda name: -self.bus_band[name][1]):
             x1, y1, x2, y2 = self.bus_band[net]
-            kit.rect(self.top, "TopMetal2", x2 - 0.5, y1, self.right_edge, y2)
-            kit.label(self.top, "TopMetal2", net, self.right_edge - 1.0, (y1 + y2) / 2)
+            top = min(y2, ceiling)
+            pins[net] = (top - (y2 - y1), top)
+            ceiling = top - (y2 - y1) - 2 * PORT_SPACE - GROUND_WIDTH
+        lowest = min(pins.values())
+        if lowest[0] - low[3] < PORT_SPACE:
+            kit.fail("core: the port pins do not fit between the VSS buses")
+
+        # run each signal out, with a jog at the fan where its pin moved
+        for net, (pin_bottom, pin_top) in pins.items():
+            x1, y1, x2, y2 = self.bus_band[net]
+            if abs(pin_bottom - y1) < 0.001:
+                kit.rect(self.top, "TopMetal2", x2 - 0.5, y1, edge, y2)
+            else:
+                kit.rect(self.top, "TopMetal2", x2 - 0.5, y1, fan + SIGNAL_JOG, y2)
+                kit.rect(self.top, "TopMetal2", fan, min(y1, pin_bottom), fan + SIGNAL_JOG, max(y2, pin_top))
+                kit.rect(self.top, "TopMetal2", fan, pin_bottom, edge, pin_top)
+            kit.label(self.top, "TopMetal2", net, edge - 1.0, (pin_bottom + pin_top) / 2)
+            print(f"core: pin {net} at y {pin_bottom:.2f} to {pin_top:.2f} um", flush=True)
+
+        # outer grounds: the VSS buses straight out
+        grounds = []
+        for x1, y1, x2, y2 in (low, high):
+            kit.rect(self.top, "TopMetal2", x2 - 0.5, y1, edge, y2)
+            grounds.append((y1, y2))
+        # inner grounds: centred in the gaps between signal pins
+        ordered = sorted(pins.values())
+        for (below_bottom, below_top), (above_bottom, above_top) in zip(ordered, ordered[1:]):
+            gap = above_bottom - below_top
+            if gap - 2 * PORT_SPACE < GROUND_WIDTH - 0.001:
+                kit.fail("core: no room for a ground pin between two signal pins")
+            kit.rect(self.top, "TopMetal2", spine_left - 1.0, below_top + PORT_SPACE, edge, above_bottom - PORT_SPACE)
+            grounds.append((below_top + PORT_SPACE, above_bottom - PORT_SPACE))
+
+        # spine on TopMetal1 under every ground pin
+        kit.rect(self.top, "TopMetal1", spine_left, low[1], spine_left + SPINE_WIDTH, high[3])
+        for y1, y2 in grounds:
+            kit.via_array(self.top, "TopVia2", spine_left, y1, spine_left + SPINE_WIDTH, y2)
+            kit.label(self.top, "TopMetal2", "VSS", edge - 1.0, (y1 + y2) / 2)
+        print(f"core: {len(grounds)} ground pins, right edge at x = {edge:.2f} um", flush=True)
 
     def write(self):
-        """Write the GDS and the isolated wells' places."""
+        """Write the GDS."""
         OUTPUT.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(OUTPUT))
-        WELLS.write_text(json.dumps({"cell": "ottis_core", "wells": self.wells}, indent=1) + "\n")
         box = self.top.dbbox()
         print(f"core: wrote {OUTPUT} ({box.width():.1f} x {box.height():.1f} um)")
 

@@ -1,7 +1,7 @@
 """Own extraction of a drawn cell"""
 
 import argparse
-import json
+import dataclasses
 import math
 import os
 import re
@@ -22,7 +22,7 @@ import kit  # noqa: E402
 
 # GDS layers read for the RF path (drawing purpose), and the metals' net labels
 GDS_LAYERS = {name: kit.LAYERS[name] for name in
-              ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+              ("Activ", "GatPoly", "Cont", "NWell", "nBuLay", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
                "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")}
 LABEL_LAYERS = {metal: (kit.LAYERS[metal][0], kit.TEXT_PURPOSE) for metal in kit.METALS}
 
@@ -69,44 +69,54 @@ def run_kit_lvs(gds, schematic, cell, folder):
     return lvsdb
 
 
-def net_box(lvs, net):
-    """Bounding box (um) of all shapes of a net."""
-    total = db.Box()
-    for name in lvs.layer_names():
-        region = lvs.shapes_of_net(net, lvs.layer_by_name(name), True)
-        if not region.is_empty():
-            total += region.bbox()
-    return total.to_dtype(lvs.internal_layout().dbu)
+def join_rings(lvs, circuit, regions):
+    """Join each isolbox's floating nBuLay terminal to the net that contacts the NWell ring on it.
 
-
-def join_wells(lvs, circuit, wells):
-    """Join each isolbox's floating nBuLay terminal to the net on its ring contact."""
+    The ring is the drawn NWell that overlaps the isolbox's nBuLay; its contacts are the
+    Cont cuts on Activ inside that NWell. The deck leaves a pad that no wire leaves out of
+    its nets, so a contact counts where the deck's Metal1 holds a net; at least one must,
+    and all that do must reach the same net.
+    """
+    dbu = lvs.internal_layout().dbu
+    metal1 = deck_layers(lvs, regions, ("Metal1",))["Metal1"]
     isolboxes = [device for device in circuit.each_device() if device.device_class().name.lower() == "isolbox"]
-    if len(isolboxes) != len(wells):
-        raise ExtractionError(f"the layout holds {len(isolboxes)} isolboxes but the wells file lists {len(wells)}")
-    for well in wells:
-        x1, y1, x2, y2 = well["box"]
-        matches = []
-        for device in isolboxes:
-            net = device.net_for_terminal(device.device_class().terminal_id("I"))
-            box = net_box(lvs, net)
-            if x1 - 0.01 <= box.left and box.right <= x2 + 0.01 and y1 - 0.01 <= box.bottom and box.top <= y2 + 0.01:
-                matches.append((device, net))
-        if len(matches) != 1:
-            raise ExtractionError(f"well {well['device']} matches {len(matches)} isolboxes of the layout")
-        device, well_net = matches[0]
-        point = db.DPoint(*well["contact"])
-        contacts = set()
-        for name in lvs.layer_names():
-            net = lvs.probe_net(lvs.layer_by_name(name), point)
+    ring_contacts = regions["Cont"] & regions["Activ"]
+    for device in isolboxes:
+        well_net = device.net_for_terminal(device.device_class().terminal_id("I"))
+        buried = regions["nBuLay"].interacting(region_of_net(lvs, well_net))
+        where = buried.bbox().to_dtype(dbu)
+        place = f"isolbox at ({where.left:.2f}, {where.bottom:.2f}) um"
+        if buried.is_empty():
+            raise ExtractionError(f"the {place} has no drawn nBuLay")
+        rings = regions["NWell"].interacting(buried)
+        if rings.is_empty():
+            raise ExtractionError(f"no NWell ring lies on the nBuLay of the {place}")
+        contacts = ring_contacts & rings
+        nets = {}
+        for cut in contacts.each():
+            net = lvs.probe_net(metal1, cut.bbox().center())
             if net is not None and net.cluster_id != well_net.cluster_id:
-                contacts.add(net.cluster_id)
-        if len(contacts) != 1:
-            raise ExtractionError(f"the ring contact of {well['device']} at {well['contact']} touches "
-                                  f"{len(contacts)} nets, not one")
-        contact_net = circuit.net_by_cluster_id(contacts.pop())
+                nets[net.cluster_id] = net
+        if len(nets) != 1:
+            raise ExtractionError(f"the NWell ring on the nBuLay of the {place} reaches {len(nets)} nets "
+                                  f"through its {contacts.count()} contacts, not one")
+        contact_net = circuit.net_by_cluster_id(next(iter(nets)))
         circuit.join_nets(contact_net, well_net)
-        log(f"joined the nBuLay of {well['device']} to its ring contact net")
+        log(f"joined the nBuLay of the {place} to its ring ({contacts.count()} contacts)")
+    return len(isolboxes)
+
+
+def region_of_net(lvs, net):
+    """All shapes of a net on every layer of the deck, merged (database units)."""
+    total = db.Region()
+    for name in lvs.layer_names():
+        total += lvs.shapes_of_net(net, lvs.layer_by_name(name), True)
+    return total.merged()
+
+
+def gate_count(device):
+    """Gates of a transistor as drawn: the deck makes one device a gate and merges parallel ones."""
+    return 1 + len(list(device.each_combined_abstract()))
 
 
 def short_taps(circuit):
@@ -241,11 +251,33 @@ def schematic_sizes(path):
 
 
 def finger_count(fingers, name):
-    """Finger count of a device, by its own name or, when flattened, by its last name part."""
+    """Finger count of a schematic device, by its own name or, when flattened, by its last name part; 1 if unset."""
     for key in (name.upper(), re.split(r"[./]", name)[-1].upper()):
         if key in fingers:
             return fingers[key]
-    raise ExtractionError(f"{name} has no finger count in the schematic")
+    return 1
+
+
+def check_gates(cross, pair, fingers):
+    """Fail unless every transistor has as many gates drawn as the schematic's ng; returns them by device id."""
+    counts = {}
+    problems = []
+    for device_pair in cross.each_device_pair(pair):
+        drawn, wanted = device_pair.first(), device_pair.second()
+        if drawn is None or wanted is None or not is_transistor(drawn.device_class().name):
+            continue
+        count = gate_count(drawn)
+        expected = finger_count(fingers, wanted.name)
+        if count != expected:
+            problems.append(f"{wanted.name} has {count} gates drawn where the schematic gives ng={expected}")
+        counts[drawn.id()] = count
+    if problems:
+        raise ExtractionError("the layout does not match the schematic: " + "; ".join(problems[:12]))
+    return counts
+
+
+def is_transistor(kind):
+    return "nmos" in kind or "pmos" in kind
 
 
 def flat_name(name, spelling, prefix=""):
@@ -351,6 +383,9 @@ def spice_number(text):
 SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
          "TopMetal1": 0.018, "TopMetal2": 0.011}
 CUT = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+# The kit's Rparasitic (resistors_mod.lib) gives metal parasitics 3530 ppm/K from 27 C and the
+# factor res_rpara of the corner's resistor section; no metal or via corner reaches a deck.
+TEMPERATURE_COEFFICIENT = 3.53e-3
 STACK = [("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5"), ("TopVia1", "TopMetal1"),
          ("TopVia2", "TopMetal2")]
 
@@ -388,11 +423,11 @@ def gds_regions(layout, cell):
     return regions
 
 
-def deck_layers(lvs, regions):
+def deck_layers(lvs, regions, needed=("Metal2", "Via2", "TopMetal1", "TopMetal2")):
     """The deck's layers that hold exactly the drawn metals and vias, by layer name."""
     found = {}
     for name, drawn in regions.items():
-        if name in ("Activ", "GatPoly", "Cont") or drawn.is_empty():
+        if name in ("Activ", "GatPoly", "Cont", "NWell", "nBuLay") or drawn.is_empty():
             continue
         best = None
         for layer in lvs.layer_names():
@@ -408,9 +443,9 @@ def deck_layers(lvs, regions):
                     best = (missing, layer)
         if best is not None:
             found[name] = lvs.layer_by_name(best[1])
-    for needed in ["Metal2", "Via2", "TopMetal1", "TopMetal2"]:
-        if needed not in found:
-            raise ExtractionError(f"no layer of the deck holds the drawn {needed}")
+    for name in needed:
+        if name not in found:
+            raise ExtractionError(f"no layer of the deck holds the drawn {name}")
     return found
 
 
@@ -452,6 +487,23 @@ class PathGeometry:
         region.merge()
         return region
 
+    def strap_and_label(self, net, start):
+        """The TopMetal2 strap of a net that holds both its bus and a label of the net, and its nearest label."""
+        points = self.labels.get(net.name, [])
+        if not points:
+            raise ExtractionError(f"port {net.name} has no label on the drawn metal")
+        found = []
+        for polygon in self.net_region(net, "TopMetal2").each():
+            if not polygon.inside(start):
+                continue
+            for point in points:
+                if polygon.inside(point):
+                    found.append((abs(point.x - start.x) + abs(point.y - start.y), polygon, point))
+        if not found:
+            raise ExtractionError(f"no label of {net.name} lies on the TopMetal2 over its bus")
+        _, strap, label = min(found, key=lambda item: item[0])
+        return strap, label
+
     def active_of(self, drain, source):
         """The transistor active whose finger strips carry both nets."""
         drain_metal = self.net_region(drain, "Metal2")
@@ -473,14 +525,12 @@ class PathGeometry:
         widths = [min(polygon.bbox().width(), polygon.bbox().height()) * um for polygon in strips.each()]
         inside = max(max(polygon.bbox().width(), polygon.bbox().height()) for polygon in strips.each()) * um
         width = sum(widths) / len(widths)
-        # bus: the net's Metal2 without its thin finger strips
-        bus = metal2.sized(-500).sized(500) & metal2
-        if bus.is_empty():
-            raise ExtractionError(f"net {net.name} has no bus on Metal2")
+        # bus: the net's Metal2 without its thin finger strips, within 1 um of the active
         box = active.bbox()
-        near = min(bus.each(), key=lambda polygon: polygon.bbox().distance(box) if hasattr(polygon.bbox(), "distance")
-                   else abs(polygon.bbox().center().y - box.center().y))
-        bus_box = near.bbox()
+        bus = (metal2.sized(-500).sized(500) & metal2).interacting(active.sized(1000))
+        if bus.is_empty():
+            raise ExtractionError(f"net {net.name} has no bus on Metal2 beside its active")
+        bus_box = min(bus.each(), key=lambda polygon: abs(polygon.bbox().center().y - box.center().y)).bbox()
         outside = max(bus_box.bottom - box.top, box.bottom - bus_box.top, 0) * um
         parts = {}
         cuts = (self.regions["Via1"] & strips).count()
@@ -498,15 +548,9 @@ class PathGeometry:
             # via stack of the bus beside the device, then the top strap to the port label
             span = db.Region(db.Box(box.left, bus_box.bottom, box.right, bus_box.top))
             parts["stack"] = stack_resistance({via: self.net_region(net, via) for via, _ in STACK}, span)
-            label = self.labels.get(net.name)
-            if label is None:
-                raise ExtractionError(f"port {net.name} has no label on the drawn metal")
-            top = self.net_region(net, "TopMetal2")
-            strap = [polygon for polygon in top.each() if polygon.inside(label)]
-            if not strap:
-                raise ExtractionError(f"the label of {net.name} is not on its TopMetal2")
             start = db.Point(box.center().x, bus_box.center().y)
-            parts["strap"] = strap_to_label(strap[0].bbox(), start, label, um)
+            strap, label = self.strap_and_label(net, start)
+            parts["strap"] = strap_to_label(strap, start, label, um)
         return sum(parts.values()), parts
 
 
@@ -519,13 +563,21 @@ def stack_resistance(vias, span):
 
 
 def strap_to_label(strap, start, label, um):
-    """TopMetal2 strap from a device's bus to its port label: its length over its narrower side."""
+    """TopMetal2 strap from a device's bus to its port label: its length over its width at the label.
+
+    The width is the strap's cross-section through the label, so a strap with a jog keeps
+    the width of its pin and not that of its bounding box.
+    """
     along = (abs(label.x - start.x) + abs(label.y - start.y)) * um
-    return strap_resistance(SHEET["TopMetal2"], along, min(strap.width(), strap.height()) * um)
+    region = db.Region(strap)
+    far = 10 ** 9
+    across = min((region & db.Region(db.Box(label.x - 1, -far, label.x + 1, far))).bbox().height(),
+                 (region & db.Region(db.Box(-far, label.y - 1, far, label.y + 1))).bbox().width())
+    return strap_resistance(SHEET["TopMetal2"], along, across * um)
 
 
 def port_labels(layout, cell):
-    """Points (database units) of the top cell's text labels on metal, by text."""
+    """Points (database units) of the top cell's text labels on metal: text -> list of points."""
     top = layout.cell(cell)
     labels = {}
     for number, datatype in LABEL_LAYERS.values():
@@ -534,7 +586,7 @@ def port_labels(layout, cell):
             continue
         for shape in top.shapes(index).each():
             if shape.is_text():
-                labels[shape.text.string] = db.Point(shape.text.x, shape.text.y)
+                labels.setdefault(shape.text.string, []).append(db.Point(shape.text.x, shape.text.y))
     return labels
 
 
@@ -543,8 +595,8 @@ def main():
     parser.add_argument("--cell", required=True)
     parser.add_argument("--gds", required=True, type=Path)
     parser.add_argument("--schematic", required=True, type=Path)
-    parser.add_argument("--wells", type=Path, help="wells file of the layout script (default: GDS name .wells.json)")
     parser.add_argument("--rf", default="", help="comma-separated RF nets whose series resistance is extracted")
+    parser.add_argument("--ground", default="", help="ground net whose shunt returns are extracted")
     parser.add_argument("--output", required=True, type=Path)
     parser.add_argument("--work", type=Path, help="work folder (default: build/extract/CELL)")
     arguments = parser.parse_args()
@@ -555,48 +607,70 @@ def main():
         sys.exit(1)
 
 
-def extract(arguments):
-    cell = arguments.cell
-    work = arguments.work or ROOT / "build" / "extract" / cell
-    layout = check_gds(arguments.gds, cell)
-    if not arguments.schematic.is_file():
-        raise ExtractionError(f"schematic {arguments.schematic} is missing")
-    wells_file = arguments.wells or arguments.gds.with_suffix(".wells.json")
-    if not wells_file.is_file():
-        raise ExtractionError(f"wells file {wells_file} is missing")
-    wells = json.loads(wells_file.read_text())["wells"]
+@dataclasses.dataclass
+class Match:
+    """A layout matched to its schematic."""
+    lvs: db.LayoutVsSchematic
+    circuit: db.Circuit
+    cross: db.NetlistCrossReference
+    pair: object
+    gates: dict
+    regions: dict
+    # the cross reference holds no reference of its own to the schematic's netlist
+    reference: db.Netlist
+
+
+def match_layout(gds, schematic, cell, work, layout=None):
+    """Extract a drawn cell with the kit's deck and match it to the schematic, gate counts and well rings included."""
+    layout = layout or check_gds(gds, cell)
+    if not schematic.is_file():
+        raise ExtractionError(f"schematic {schematic} is missing")
 
     # devices and nets from the kit's deck
-    log(f"running the kit's LVS deck on {arguments.gds}")
-    lvsdb = run_kit_lvs(arguments.gds.resolve(), arguments.schematic.resolve(), cell, work / "lvs")
+    log(f"running the kit's LVS deck on {gds}")
+    lvsdb = run_kit_lvs(gds.resolve(), schematic.resolve(), cell, work / "lvs")
     lvs = db.LayoutVsSchematic()
     lvs.read(str(lvsdb))
     layout_netlist = lvs.netlist()
-    reference = read_schematic(arguments.schematic, layout_netlist)
+    reference = read_schematic(schematic, layout_netlist)
     if circuit_has_no_children(layout_netlist, cell):
         # a flat layout (the top cell) is matched against the flattened schematic
         reference.flatten()
     circuit = layout_netlist.circuit_by_name(cell)
     if circuit is None:
         raise ExtractionError(f"the deck extracted no circuit {cell}")
-    join_wells(lvs, circuit, wells)
+
+    # wells from the drawn nBuLay and NWell, taps as wires, then the match
+    regions = gds_regions(layout, cell)
+    join_rings(lvs, circuit, regions)
     short_taps(circuit)
     cross = compare(layout_netlist, reference, cell)
-    log("the layout matches the schematic")
+    pair = [item for item in cross.each_circuit_pair() if item.first() and item.first().name == cell][0]
+    gates = check_gates(cross, pair, schematic_sizes(schematic))
+    log(f"the layout matches the schematic, {sum(gates.values())} gates in {len(gates)} transistors counted")
+    return Match(lvs, circuit, cross, pair, gates, regions, reference)
+
+
+def extract(arguments):
+    cell = arguments.cell
+    work = arguments.work or ROOT / "build" / "extract" / cell
+    layout = check_gds(arguments.gds, cell)
+    if not arguments.schematic.is_file():
+        raise ExtractionError(f"schematic {arguments.schematic} is missing")
+    match = match_layout(arguments.gds, arguments.schematic, cell, work, layout)
+    lvs, circuit, cross, pair, gates, regions = (match.lvs, match.circuit, match.cross, match.pair, match.gates,
+                                                 match.regions)
 
     # schematic names of the layout's nets and devices
-    pair = [item for item in cross.each_circuit_pair() if item.first() and item.first().name == cell][0]
     net_name = {}
     spelling = schematic_spelling(arguments.schematic)
     for net_pair in cross.each_net_pair(pair):
         name = net_pair.second().name
         net_name[net_pair.first().cluster_id] = flat_name(name, spelling)
     device_name = {}
-    schematic_device = {}
     for device_pair in cross.each_device_pair(pair):
         name = device_pair.second().name
         device_name[device_pair.first().id()] = flat_name(name, spelling, "X")
-        schematic_device[device_pair.first().id()] = name
     schematic_circuit = pair.second()
     ports = [net_name[pin_net.cluster_id] for pin_net in
              [pair.first().net_for_pin(pin.id()) for pin in pair.first().each_pin()]]
@@ -605,24 +679,24 @@ def extract(arguments):
     if not set(order) <= set(ports):
         raise ExtractionError(f"the layout's ports {ports} do not hold the schematic's {order}")
     ports = order
-    fingers = schematic_sizes(arguments.schematic)
     for net in circuit.each_net():
         if net.cluster_id in net_name:
             net.name = net_name[net.cluster_id]
 
     # geometry of the RF path
-    regions = gds_regions(layout, cell)
     layers = deck_layers(lvs, regions)
     geometry = PathGeometry(lvs, layers, regions, port_labels(layout, cell))
     rf_nets = [net for net in arguments.rf.split(",") if net]
-    missing = [net for net in rf_nets if circuit.net_by_name(net) is None]
+    ground = arguments.ground
+    missing = [net for net in rf_nets + ([ground] if ground else []) if circuit.net_by_name(net) is None]
     if missing:
         raise ExtractionError(f"RF nets {', '.join(missing)} are not in the layout")
 
     lines = []
     resistors = []
     if rf_nets:
-        log("RF path resistance from the drawn geometry (kit typical sheet and via resistances):")
+        log("RF path and shunt return resistance from the drawn geometry (kit typical sheet and via "
+            "resistances at 27 C):")
     for device in sorted(circuit.each_device(), key=lambda item: device_name.get(item.id(), "")):
         name = device_name.get(device.id())
         if name is None:
@@ -638,12 +712,14 @@ def extract(arguments):
         if "nmos" in kind or "pmos" in kind:
             nodes = {}
             active = None
-            for role in ("D", "S"):
+            for role, other in (("D", "S"), ("S", "D")):
                 net = terminals[role]
                 nodes[role] = net.name
-                if net.name in rf_nets:
+                # a shunt's return: the ground terminal of a transistor whose other end is on the RF path
+                shunt = net.name == ground and terminals[other].name in rf_nets
+                if net.name in rf_nets or shunt:
                     active = active or geometry.active_of(terminals["D"], terminals["S"])
-                    value, parts = geometry.terminal(net, active, net.name in ports)
+                    value, parts = geometry.terminal(net, active, net.name in ports or shunt)
                     node = f"{net.name}__{name.lower()}"
                     resistors.append((net.name, node, value))
                     nodes[role] = node
@@ -651,7 +727,7 @@ def extract(arguments):
                     log(f"  {name} {role} on {net.name}: {value:.3f} ohm ({detail})")
             lines.append(f"{name} {nodes['D']} {names['G']} {nodes['S']} {names['B']} {kind} "
                          f"w={write_value(parameters['W'])}u l={write_value(parameters['L'])}u "
-                         f"ng={finger_count(fingers, schematic_device[device.id()])}")
+                         f"ng={gates[device.id()]}")
         elif kind == "rhigh":
             lines.append(f"{name} {' '.join(names.values())} rhigh w={write_value(parameters['w'])}u "
                          f"l={write_value(parameters['l'])}u b=0")
@@ -667,9 +743,16 @@ def extract(arguments):
     paths = {}
     for net, node, value in resistors:
         paths.setdefault(net, []).append(value)
-    for net in rf_nets:
+    for net in rf_nets + ([ground] if ground else []):
         if net in paths:
             log(f"  {net}: {' + '.join(f'{value:.3f}' for value in paths[net])} ohm at its transistor terminals")
+    if ground and ground not in paths:
+        raise ExtractionError(f"no shunt returns to {ground} from the RF nets")
+    if resistors:
+        hot = 1 + TEMPERATURE_COEFFICIENT * (105 - 27)
+        cold = 1 + TEMPERATURE_COEFFICIENT * (-40 - 27)
+        log(f"  each resistor follows the kit's {TEMPERATURE_COEFFICIENT * 1e6:.0f} ppm/K and res_rpara: "
+            f"x{hot:.3f} at 105 C, x{cold:.3f} at -40 C")
 
     # wiring capacitance from Magic, on nets labelled with the schematic names
     names = {}
@@ -710,9 +793,11 @@ def extract(arguments):
         for line in lines:
             out.write(line + "\n")
         if resistors:
-            out.write("* RF path series resistance from the drawn geometry\n")
+            out.write("* RF path and shunt return resistance from the drawn geometry, at 27 C, with the\n"
+                      "* temperature coefficient and process factor of the kit's Rparasitic\n")
             for index, (net, node, value) in enumerate(resistors):
-                out.write(f"RPATH{index} {net} {node} {write_value(value)}\n")
+                out.write(f"RPATH{index} {net} {node} {write_value(value)} tc1={TEMPERATURE_COEFFICIENT:g} "
+                          "scale={res_rpara}\n")
         out.write("* wiring capacitance from Magic\n")
         for index, (first, second, value) in enumerate(written):
             out.write(f"CWIRE{index} {first} {second} {write_value(value)}\n")

@@ -1,6 +1,5 @@
 """ottis top cell layout"""
 
-import json
 import os
 import sys
 from pathlib import Path
@@ -15,7 +14,6 @@ import kit  # noqa: E402
 
 GDS = ROOT / "build" / "gds"
 OUTPUT = GDS / "ottis.gds"
-WELLS = GDS / "ottis.wells.json"
 PICTURE = ROOT / "doc" / "layout_ottis.png"
 
 # nets joined between the drivers and the core, in the order of their straps from the bottom
@@ -57,6 +55,19 @@ def port_labels(cell, metal):
         if shape.is_text():
             labels[shape.text.string] = db.DPoint(shape.dtext.x, shape.dtext.y)
     return labels
+
+
+def core_pins(cell):
+    """The core's RF and ground pins on TopMetal2: (name, point in um), VSS once a pin."""
+    index = cell.layout().find_layer(kit.LAYERS["TopMetal2"][0], kit.TEXT_PURPOSE)
+    pins = []
+    if index is not None:
+        for shape in cell.shapes(index).each():
+            if shape.is_text() and shape.text.string in RF_PORTS + ["VSS"]:
+                pins.append((shape.text.string, db.DPoint(shape.dtext.x, shape.dtext.y)))
+    if sorted({name for name, _ in pins}) != sorted(RF_PORTS + ["VSS"]):
+        kit.fail("top: the core lacks an RF or ground pin on TopMetal2")
+    return pins
 
 
 def rail_under(cell, net, point, dx, dy):
@@ -127,22 +138,13 @@ def main():
         y += width / 2 + STRAP_PITCH - GATE_STRAP_WIDTH
 
     # label the ports
-    for net, point in port_labels(core, "TopMetal2").items():
-        if net in RF_PORTS:
-            kit.label(top, "TopMetal2", net, point.x + core_x, point.y + core_y)
+    for net, point in core_pins(core):
+        kit.label(top, "TopMetal2", net, point.x + core_x, point.y + core_y)
     for net in DRIVER_PORTS:
         if net not in driver_labels:
             kit.fail(f"top: {net} is not labelled on Metal3 in ottis_drv")
         point = driver_labels[net]
         kit.label(top, "Metal3", net, point.x, point.y)
-
-    # move the core's wells
-    core_wells = json.loads((GDS / "ottis_core.wells.json").read_text())["wells"]
-    for well in core_wells:
-        x1, y1, x2, y2 = well["box"]
-        well["box"] = [x1 + core_x, y1 + core_y, x2 + core_x, y2 + core_y]
-        well["contact"] = [well["contact"][0] + core_x, well["contact"][1] + core_y]
-    WELLS.write_text(json.dumps({"cell": "ottis", "wells": core_wells}, indent=1) + "\n")
 
     layout.write(str(OUTPUT))
     box = top.dbbox()
