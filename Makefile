@@ -4,7 +4,7 @@ CONFIG := signoff/ottis.toml
 BENCHES := rx tx power power14 switching idle function
 CORNER ?= tt
 
-.PHONY: test typical signoff clean crossings settling rules python layout model_curve plots
+.PHONY: test typical signoff clean crossings settling rules python layout model_curve plots ground
 
 # install the Python packages
 python:
@@ -43,6 +43,13 @@ plots: model_curve
 	signoff sim $(CONFIG) switching --corner tt --samples 0 --out build/plots/switching
 	python3 doc/plots.py build/plots/sp build/model_curve build/plots/switching \
 		--run "signoff sim and make model_curve at $$(git rev-parse --short HEAD)"
+
+# run TX loss and isolation with 0, 0.1 and 0.3 nH of common ground at tt and ss_hot, outside CI
+GROUND_RUN := signoff sim $(CONFIG) tx --corner tt,ss_hot --samples 0 --at lground=0,1e-10,3e-10 --out build/ground -j 2
+ground: python layout
+	$(GROUND_RUN)
+	python3 doc/ground.py build/ground/spec/values.csv --corners tt,ss_hot \
+		--command "make ground ($(GROUND_RUN))" --run "$$(git rev-parse --short HEAD)"
 
 # measure LU.b and the wide-line spacing rules on the drawn GDS
 rules:

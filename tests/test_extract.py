@@ -1,5 +1,7 @@
-"""Own extraction: RF path resistance and input checks"""
+"""Own extraction: RF path resistance, gate counts, well rings and input checks"""
 
+import os
+import shutil
 import subprocess
 import sys
 
@@ -136,3 +138,78 @@ def test_taps_become_wires():
     assert len(list(circuit.each_net())) == 2
     assert {ends[0].expanded_name(), ends[1].expanded_name()} == {"a", ends[1].expanded_name()}
     assert "VSS" in ends[1].expanded_name() and "sub" in ends[1].expanded_name()
+
+
+def test_strap_with_a_jog_keeps_its_pin_width():
+    # a 6 um strap that runs 30 um, jogs down 10 um, and runs 20 um on to its label
+    strap = db.Region([db.Box(0, 10000, 36000, 16000), db.Box(30000, 0, 36000, 16000),
+                       db.Box(30000, 0, 56000, 6000)]).merged()
+    polygon = next(iter(strap.each()))
+    start = db.Point(0, 13000)
+    label = db.Point(55000, 3000)
+    # 55 um along and 10 um down over 6 um: 65/6 squares, not 65/16 from the bounding box
+    value = extract.strap_to_label(polygon, start, label, 0.001)
+    print(f"jogged strap: {value:.4f} ohm")
+    assert value == pytest.approx(0.011 * 65 / 6, rel=1e-9)
+
+
+def test_temperature_coefficient_is_the_kits():
+    # the kit's Rparasitic in resistors_mod.lib carries the metal temperature coefficient
+    library = extract.KIT / "ngspice" / "models" / "resistors_mod.lib"
+    text = library.read_text()
+    block = text[text.index(".subckt Rparasitic"):]
+    block = block[:block.index(".ends")]
+    value = float(block.split("TC1=")[1].split()[0])
+    assert extract.TEMPERATURE_COEFFICIENT == pytest.approx(value, rel=1e-9)
+    assert "res_rpara" in block
+
+
+# Small isolated-well cells, drawn by tests/cases/well_cell.py with the kit's PCells
+WELL_SCHEMATIC = ROOT / "tests" / "cases" / "well_cell.spice"
+
+
+@pytest.fixture(scope="module")
+def well_cells(tmp_path_factory):
+    """Draw the good, finger and ring variants of the well cell; returns their GDS paths."""
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not installed, so the well cells cannot be drawn"
+    folder = tmp_path_factory.mktemp("well_cells")
+    (folder / "tmp").mkdir()
+    paths = {}
+    for variant in ("good", "finger", "ring"):
+        path = folder / variant / "well_cell.gds"
+        environment = dict(os.environ, KLAYOUT_PATH=str(extract.KIT / "klayout"), TMPDIR=str(folder / "tmp"),
+                           OTTIS_VARIANT=variant, OTTIS_OUTPUT=str(path))
+        result = subprocess.run([klayout, "-zz", "-r", str(ROOT / "tests" / "cases" / "well_cell.py")],
+                                env=environment, capture_output=True, text=True, timeout=300)
+        print(result.stdout.strip())
+        assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
+        paths[variant] = path
+    return paths
+
+
+def test_good_well_cell_matches(well_cells, tmp_path):
+    match = extract.match_layout(well_cells["good"], WELL_SCHEMATIC, "well_cell", tmp_path)
+    # one transistor of two gates, counted from the drawing
+    assert sorted(match.gates.values()) == [2]
+    # the isolbox's nBuLay is joined to the net of the ring contact, W
+    isolbox = [device for device in match.circuit.each_device() if device.device_class().name == "isolbox"][0]
+    well = isolbox.net_for_terminal(isolbox.device_class().terminal_id("I"))
+    assert "W" in well.name.split(",")
+
+
+def test_missing_finger_fails_the_match(well_cells, tmp_path):
+    # one 2 um finger where the schematic has two of 1 um: the same W, so only the gate count tells
+    with pytest.raises(extract.ExtractionError, match="1 gates drawn where the schematic gives ng=2"):
+        extract.match_layout(well_cells["finger"], WELL_SCHEMATIC, "well_cell", tmp_path)
+
+
+def test_ring_off_its_well_fails_the_match(well_cells, tmp_path):
+    # the W contact sits on an NWell beside the well, and the well's own ring is bare
+    with pytest.raises(extract.ExtractionError, match="NWell ring on the nBuLay"):
+        extract.match_layout(well_cells["ring"], WELL_SCHEMATIC, "well_cell", tmp_path)
+
+
+def test_missing_schematic_fails(well_cells, tmp_path):
+    with pytest.raises(extract.ExtractionError, match="missing"):
+        extract.match_layout(well_cells["good"], tmp_path / "none.spice", "well_cell", tmp_path)
