@@ -35,8 +35,10 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 
 The picture shows the top cell as drawn: the gate drivers (ottis_drv) on the
 left and the switch core (ottis_core) on the right, with ANT, TX and RX leaving
-the core's right edge on TopMetal2. The top cell is 224.4 um by 161.1 um, an
-area of 36,154 um2 (signoff's ottis.area_um2, drawn layout, CI 35ce94d). layout/top.py makes the picture.
+the core's right edge on TopMetal2 between VSS ground pins. The top cell is
+244.4 um by 161.1 um, an area of 39,373 um2 (make layout's drawn size at
+3da6819; the results below are from the smaller layout of CI 35ce94d).
+layout/top.py makes the picture.
 
 ## Results
 
@@ -104,6 +106,7 @@ make test
 | make signoff | the whole sign-off of signoff/ottis.toml at every corner; CI also runs the three layout configurations |
 | make crossings | the shortest benches at the crossings of process, supply, temperature and passives, outside CI, recorded in doc/crossings.md |
 | make settling | compression after 5 and 10 time constants and the 1% settling of the bias nodes at ss_cold, outside CI, recorded in doc/crossings.md |
+| make ground | TX loss and isolation with 0, 0.1 and 0.3 nH of common ground inductance at tt and ss_hot on the extracted macro, outside CI, recorded in doc/ground.md |
 | make model_curve | the model bench with transistor points at 12, 14 and 16 dBm at every corner, outside CI, recorded in doc/model_run.md |
 | make plots | runs the benches that the datasheet's plots show and writes the plots into doc/ with doc/plots.py |
 
@@ -125,7 +128,7 @@ with its source and run.
 | RXEN | input | 1.2 V CMOS | high selects RX |
 | VDD | supply | 1.2 V +-10% | control, deep n-well bias |
 | VDDH | supply | 3.3 V +-10% | shunt gate drive |
-| VSS | ground | | RF and circuit ground |
+| VSS | ground | | RF and circuit ground: four TopMetal2 pins beside the RF ports, and the drivers' Metal4 strap |
 
 The RF ports sit at 0 V DC and need no blocking capacitor. Every RF node has a
 DC path to VSS through rhigh.
@@ -156,9 +159,9 @@ few drawing helpers that they share.
 
 | Cell | Script | Size | Sign-off configuration |
 |---|---|---|---|
-| ottis_core | layout/core.py | 93.2 um x 78.5 um | signoff/ottis_core_layout.toml |
+| ottis_core | layout/core.py | 113.2 um x 78.5 um | signoff/ottis_core_layout.toml |
 | ottis_drv | layout/drivers.py | 127.2 um x 161.1 um | signoff/ottis_drv_layout.toml |
-| ottis | layout/top.py | 224.4 um x 161.1 um | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
+| ottis | layout/top.py | 244.4 um x 161.1 um | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
 
 In the core the six switches sit in one column, each in its own isolbox and
 ring, with the RF buses between them, so each device lies in line along its
@@ -170,15 +173,83 @@ devices in rows by kind, with the level shifters' pairs drawn mirrored. The top
 cell joins the drivers' right-edge spines to the core's rails with Metal4
 straps and labels every port on metal.
 
+### Port plan
+
+The RF ports leave the core's right edge on TopMetal2, each between two ground
+pins (ground, signal, ground), 6 um wide with 5 um spaces, so that TM2.bR (5 um
+beside lines over 5 um wide on runs over 50 um) holds at any run. TX jogs down
+10 um at the fan to make room for the ground pin between it and ANT. The outer
+grounds are the VSS buses that the shunts' sources rise into, M_STX2's below
+the column and M_SRX's above it, run straight out on TopMetal2; the two inner
+grounds join them through a 4 um TopMetal1 spine under the pins. The VSS rail on
+the left still joins the drivers.
+
+| Pin (top cell) | Net | x (um) | y from (um) | y to (um) |
+|---|---|---|---|---|
+| ground | VSS | 243.52 | 78.10 | 84.10 |
+| RX | RX | 243.52 | 66.10 | 72.10 |
+| ground | VSS | 243.52 | 53.10 | 61.10 |
+| ANT | ANT | 243.52 | 42.10 | 48.10 |
+| ground | VSS | 243.52 | 31.10 | 37.10 |
+| TX | TX | 243.52 | 20.10 | 26.10 |
+| ground | VSS | 243.52 | 5.60 | 12.10 |
+
+The x is the top cell's right edge, where each pin ends; every pin is labelled
+on TopMetal2 4 um inside it.
+
+The shunts' returns are sized for 30 mA peak (12 dBm on TX with the TX shunts
+on) at the DC average current densities of the kit's technology LEF
+(libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef), the only current density figures
+that the kit gives in a file that can be read here:
+
+| Layer | Kit figure | Drawn on the returns | Carries |
+|---|---|---|---|
+| TopMetal2 | 16 mA/um | 6 to 6.5 um | 96 mA |
+| TopMetal1 (spine) | 15 mA/um | 4 um | 60 mA |
+| TopVia2 | 10 mA a cut | 6 or more under each ground pin, 20 or more in a bus | 60 mA |
+| TopVia1 | 1.4 mA a cut | over 100 in a bus | over 140 mA |
+| Via2 to Via4, Metal2 to Metal5 | 0.4 mA a cut, 2 mA/um | bus arrays of over 300 cuts, buses 20 um long | over 120 mA |
+
+The shunts' finger strips, 0.25 um of Metal2 each, are the device's own and are
+not sized by this table: 30 mA over the 11 source strips of M_SRX is 11 mA/um
+against the 2 mA/um DC figure. The current is RF with no DC part, and the kit
+gives no RMS or peak figure here, so it stands as an open item.
+
+### Own extraction
+
 signoff cannot extract a cell that holds an isolbox, so `make layout` builds the
-own extracted netlists of ottis_core and ottis with layout/extract.py. The
-devices and nets come from the kit's KLayout LVS deck, each transistor written
-once with its fingers merged. Each isolated well is joined to its ring contact
-from the well positions that the layout script writes, the wiring capacitance
-comes from Magic, and the series resistance of the RF path (finger metal,
-contacts, via stacks and straps) goes in as resistors at the device terminals.
+own extracted netlists of ottis_core and ottis with layout/extract.py:
+
+| Step | From |
+|---|---|
+| devices, nets and sizes | the kit's KLayout LVS deck |
+| gates of each transistor | the deck, which makes one device of each gate and merges parallel ones; each transistor is written once, with ng the gates counted |
+| each isolated well's ring | the drawn NWell that overlaps the isolbox's nBuLay; the net that its contacts reach, through the deck's Metal1, is joined to the isolbox's floating nBuLay terminal |
+| wiring capacitance | Magic |
+| series resistance of the RF path | the drawn finger metal, contacts, via stacks and TopMetal2 straps of each RF net (`--rf`), as resistors at the device terminals |
+| resistance of the shunts' returns | the same, from each shunt's source on VSS (`--ground VSS`) to the nearest ground pin on its TopMetal2 |
+
 The script stops unless the layout matches the schematic in device kinds,
-wiring and sizes within 1%.
+wiring, sizes within 1% and gate counts, and unless every isolbox's ring reaches
+exactly one net. tests/test_extract.py draws a small cell with tests/cases/well_cell.py
+and shows that one finger missing, and a well contact off its ring, each stop the
+match. `make layout` prints each terminal's resistance by part and each net's
+total; at 3da6819 the returns are 0.665 ohm (M_SRX) and 0.556 ohm (M_STX2), where
+the earlier layout's Metal3 strap and rail gave about 8.1 and 1.5 ohm.
+
+Sheet and via resistance at the corner. The kit gives its typical sheet and via
+resistances (parasitics/itf/sg13g2_typ.itf) with no temperature coefficient;
+Magic's extraction file adds high and low BEOL variants (hrhc, lrhc), which no
+corner of signoff can select, since a corner reaches a deck only through the
+kit's .lib sections, its temperature and its supplies; and the model library's
+Rparasitic (resistors_mod.lib), the kit's model for extracted aluminium
+parasitics, gives 3530 ppm/K from 27 C and a process factor res_rpara that each
+resistor section of cornerRES.lib sets (1.0 in every section of this kit). Each
+resistor is therefore written at the typical value with `tc1=3.53e-3
+scale={res_rpara}`: 1.275 times typical at 105 C and 0.763 at -40 C. The sheet
+values stay typical at every process corner, because no corner key selects a
+BEOL corner; the same coefficient is taken for the tungsten cuts, for which the
+kit gives none of their own.
 
 signoff's LVS cannot read the isolbox in a schematic, so the LVS of ottis_core
 and ottis stands in signoff/pending with the reason, and the match in

@@ -33,10 +33,14 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 
 ![OTTIS top cell](layout_ottis.png)
 
-The top cell is 224.4 um by 161.1 um, an area of 36,154 um2 (signoff's ottis.area_um2 on the drawn layout in CI 35ce94d). The gate drivers
-(ottis_drv) sit on the left and the switch core (ottis_core) on the right. ANT,
-TX and RX leave the core's right edge on TopMetal2, and every port is labelled
-on metal in the top cell.
+The top cell is 244.4 um by 161.1 um, an area of 39,373 um2 (make layout's drawn
+size at 3da6819; the figures of this datasheet are from the smaller layout of CI
+35ce94d). The gate drivers (ottis_drv) sit on the left and the switch core
+(ottis_core) on the right. ANT, TX and RX leave the core's right edge on
+TopMetal2, each between two VSS ground pins (ground, signal, ground), and every
+port is labelled on metal in the top cell; the README's port plan gives the pin
+coordinates. The chip's ground is yours: doc/ground.md gives TX loss and
+isolation with 0.1 and 0.3 nH of common ground inductance.
 
 ## Ports
 

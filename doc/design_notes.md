@@ -117,8 +117,10 @@ and an lv peak of 1.49 V.
 isolbox with its nBuLay terminal unconnected, because ring contacts under the
 diode marker do not count as well taps, and its own comparison reads the
 schematic as empty. layout/extract.py joins each well to the net on its ring
-contact, from the well positions that the layout script writes, and matches
-the layout to the schematic itself.
+contact and matches the layout to the schematic itself. The first version took
+the ring contact from a file that the layout script wrote and the finger counts
+from the schematic, so a drawing slip in either passed; both now come from the
+drawn geometry (see Ground and ports).
 
 **Taps and joined rails in the top cell.** The kit's deck extracts ptap1 and
 ntap1 as two-terminal devices, which the schematic does not draw, and the top
@@ -138,6 +140,39 @@ simulated, and signoff refused the extraction as not matching the faulted
 schematic. The fault now rebuilds the layout, and it was changed from a width
 slip, which the core's drawing cannot realize at its isolbox size, to a gate
 resistor of M_RX2 tied to GTX, which the drawing follows.
+
+## Ground and ports
+
+**No room for a ground pin between TX and ANT.** The ports left the core as 6 um
+strips with 6 um gaps, where a ground pin fits only at 2 um width and space and
+a run of at most 50 um (TM2.bR). The pins are now placed from the top down with
+5 um spaces and a 6 um ground between each pair, and TX jogs down 10 um at the
+fan; the core grows from 93.2 um to 113.2 um wide.
+
+**The shunts returned through the drivers' side.** M_SRX and M_STX2 reached VSS
+through a 3 um Metal3 strap and the 1 um rail on the left, about 8.1 and 1.5 ohm.
+Their VSS buses already run from Metal2 to TopMetal2, so they now run straight
+out as the outer ground pins: 0.665 and 0.556 ohm from the source to the pin,
+finger metal included.
+
+**The ring search found the buses over the rings.** Probing every layer of the
+deck at each ring contact also found the VSS and mid_stx buses that cross the
+rings on Metal2 to TopMetal2, three nets for one ring. The search now probes only
+the deck's Metal1, where the contacts' pads lie.
+
+**The deck drops a pad that no device uses.** A ring pad that only a label
+reaches holds no net in the deck's netlist, so the small test cell's well net
+vanished before it could be joined. The test cell now ties its well to the
+substrate through an rhigh, as the core does through Rw.
+
+**The match lost its schematic.** Returning the cross reference from the match
+function let Python free the schematic's netlist, and KLayout stopped on
+"xref->netlist_b () != 0". The match now keeps the netlist beside it.
+
+**A jogged strap read its bounding box.** The TX strap's width was taken as the
+narrower side of its bounding box, 16 um once TX jogged, which gave 0.043 ohm
+where 0.114 ohm is drawn. The width is now the strap's cross-section through the
+port label.
 
 ## Whole macro
 
