@@ -4,7 +4,8 @@ CONFIG := signoff/ottis.toml
 BENCHES := rx tx power power14 switching idle function
 CORNER ?= tt
 
-.PHONY: test typical signoff clean crossings settling rules python layout model_curve plots antenna power_curve esd pins
+.PHONY: test typical signoff clean crossings settling rules python layout model_curve plots antenna power_curve esd pins \
+	ground
 
 # install the Python packages
 python:
@@ -60,6 +61,13 @@ plots: model_curve
 	python3 doc/plots.py build/plots/sp build/model_curve build/plots/switching \
 		--run "signoff sim and make model_curve at $$(git rev-parse --short HEAD)"
 
+# run TX loss and isolation with 0, 0.1 and 0.3 nH of common ground at tt and ss_hot, outside CI
+GROUND_RUN := signoff sim $(CONFIG) tx --corner tt,ss_hot --samples 0 --at lground=0,1e-10,3e-10 --out build/ground -j 2
+ground: python layout
+	$(GROUND_RUN)
+	python3 doc/ground.py build/ground/spec/values.csv --corners tt,ss_hot \
+		--command "make ground ($(GROUND_RUN))" --run "$$(git rev-parse --short HEAD)"
+
 # measure LU.b and the wide-line spacing rules on the drawn GDS
 rules:
 	$(or $(PYTHON_EXE),python3) layout/rules.py build/gds/ottis_core.gds build/gds/ottis_drv.gds build/gds/ottis.gds
@@ -68,6 +76,7 @@ rules:
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_LAYOUT := $(or $(PYTHON_EXE),python3)
 CORE_RF := ANT,TX,RX,mid_rx,mid_stx
+GROUND := VSS
 TOP_RF := ANT,TX,RX,xcore_mid_rx,xcore_mid_stx
 TOP_SCHEMATIC := ip/ottis.spice ip/ottis_core.spice ip/ottis_drv.spice ip/ottis_ctrl.spice ip/ottis_ls.spice ip/ottis_vgh.spice
 # The kit's PCell library writes each preprocessed module to $TMPDIR under a
@@ -81,11 +90,11 @@ layout:
 	$(LAYOUT_ENV) klayout -zz -r layout/drivers.py
 	$(LAYOUT_ENV) klayout -zz -r layout/top.py
 	TMPDIR=$(LAYOUT_TMP) $(PYTHON_LAYOUT) layout/extract.py --cell ottis_core --gds build/gds/ottis_core.gds \
-		--schematic ip/ottis_core.spice --rf $(CORE_RF) --output build/extracted/ottis_core.spice
+		--schematic ip/ottis_core.spice --rf $(CORE_RF) --ground $(GROUND) --output build/extracted/ottis_core.spice
 	mkdir -p build/extract
 	cat $(TOP_SCHEMATIC) > build/extract/ottis.schematic.spice
 	TMPDIR=$(LAYOUT_TMP) $(PYTHON_LAYOUT) layout/extract.py --cell ottis --gds build/gds/ottis.gds \
-		--schematic build/extract/ottis.schematic.spice --rf $(TOP_RF) --output build/extracted/ottis.spice
+		--schematic build/extract/ottis.schematic.spice --rf $(TOP_RF) --ground $(GROUND) --output build/extracted/ottis.spice
 
 # run the whole sign-off
 signoff:
