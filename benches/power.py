@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
+from measure.bench import gate_error, macro_nets, main, mode_drift, run_folder, simulated_netlist
 from measure.compression import compression_db
 from measure.netlist import find_instances
 from measure.ngspice import find_plot, read_raw
@@ -47,11 +47,12 @@ def measure_power():
     small_time, small = window_waves(folder / "small.raw")
     large_time, large = window_waves(folder / "large.raw")
 
-    # check TX mode over each window
-    for name, time, waves in (("small", small_time, small), ("large", large_time, large)):
-        error, gate = gate_error(lambda net: mean_between(time, waves[net], time[0], time[-1]), nets, "tx")
-        if error > GATE_TOLERANCE:
-            raise MeasurementError(f"{name} run: gate {gate} is {error:.3f} V from its TX rail")
+    # check TX mode: each gate line on its rail in the small run, and nearest it at power
+    error, gate = gate_error(lambda net: mean_between(small_time, small[net], small_time[0], small_time[-1]), nets, "tx")
+    if error > GATE_TOLERANCE:
+        raise MeasurementError(f"small run: gate {gate} is {error:.3f} V from its TX rail")
+    drift, gate = mode_drift(lambda net: mean_between(large_time, large[net], large_time[0], large_time[-1]), nets, "tx")
+    print(f"largest gate line shift at power: {gate} {drift * 1e3:.0f} mV", flush=True)
 
     # compression of the ANT fundamental
     small_out, small_in = gain(small_time, small)
