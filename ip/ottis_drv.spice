@@ -12,7 +12,8 @@ XLSTX STXOFF STXOFFB GSTX VGH VSS ottis_ls
 * shift RX shunt command
 XLSRX SRXOFF SRXOFFB GSRX VGH VSS ottis_ls
 
-* derive VGH
-XVGH VDDH VGH VSS ottis_vgh
+* regulate VGH
+* The rail senses itself here, at the block's port.
+XVGH VDDH VGH VGH VSS ottis_vgh
 
 .ends ottis_drv

@@ -1,19 +1,54 @@
-* OTTIS shunt gate-drive rail
-* VGH sits one diode-connected hv PMOS drop below VDDH: 2.75 V at ff, 105 C,
-* VDDH 3.63 V and 2.12 V at ss, 105 C, VDDH 2.97 V.
-.subckt ottis_vgh VDDH VGH VSS
+* OTTIS regulated VGH rail
+* An hv PMOS pass device from VDDH regulates VGH to the voltage at which a stack
+* of two diode-connected hv NMOS draws as much current as a long hv NMOS with its
+* gate on the rail. Both currents come from the rail itself, so the rail needs
+* no VDD and starts with VDDH alone. SENSE is the feedback input: ottis_drv ties
+* it to VGH, and the loop-gain bench breaks the loop there.
+.subckt ottis_vgh VDDH VGH SENSE VSS
 
-* drop VDDH by one diode
-* W/L of 1 keeps it in strong inversion at the bleed current.
-XMD VGH VGH VDDH VDDH sg13_hv_pmos w=1u l=1u ng=1
-
-* bleed VGH
-* A long diode-connected hv NMOS sinks 1.47 uA at tt with no resistor in the path.
-XMB VGH VGH VSS VSS sg13_hv_nmos w=0.3u l=30u ng=1
+* pass device
+* 20 um carries the 1.6 pC of a shunt-gate edge from 0.57 V of headroom at ss, 105 C.
+XMP VGH GATE VDDH VDDH sg13_hv_pmos w=20u l=0.5u ng=4
+* Couples the pass gate to VGH, so a dip turns the pass device on at once; it is
+* also the loop's Miller capacitor. About 0.2 pF, three times the pass gate.
+XCC GATE VGH cap_cmim w=12u l=12u
 
 * decouple VGH
-* The diode supplies only microamps, so this 3.5 pF carries the shunt gate
-* charge of a level-shifter edge: VGH sags about 17% when the 0.7 pF TX shunt
-* gates switch on and recovers within about 1 us.
-XCD VGH VSS cap_cmim w=48u l=48u
+* Holds the first few nanoseconds of an edge before the pass device answers.
+XCR VGH VSS cap_cmim w=48u l=48u
+
+* sense the rail: stack current
+* Two diodes of W/L 0.1 draw 1.4 uA at 2.4 V; near their zero temperature
+* coefficient, so the set point moves little with temperature.
+XMS1 SENSE SENSE FEED VSS sg13_hv_nmos w=0.3u l=3u ng=1
+XMS2 FEED FEED VSS VSS sg13_hv_nmos w=0.3u l=3u ng=1
+
+* copy the stack current up to VDDH
+* The replica matches the lower diode; the cascode on SENSE keeps it under 1.7 V.
+XMA CASA FEED VSS VSS sg13_hv_nmos w=0.3u l=3u ng=1
+XMAC MIRROR SENSE CASA VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMPA MIRROR MIRROR VDDH VDDH sg13_hv_pmos w=1u l=2u ng=1
+* Sources the stack current into the pass gate: a high rail turns the pass device off.
+XMPX GATE MIRROR VDDH VDDH sg13_hv_pmos w=1u l=2u ng=1
+
+* sink the reference current
+* A long device in strong inversion with its gate on the rail: 1.5 uA at 2.4 V,
+* a flatter curve than the stack, so the two cross once near 2.4 V.
+XMB CASB SENSE VSS VSS sg13_hv_nmos w=0.3u l=30u ng=1
+* Wide, so its low gate-source voltage leaves the long device in saturation.
+XMBC GATE SENSE CASB VSS sg13_hv_nmos w=4u l=0.6u ng=1
+
+* clamp the pass gate
+* Two diodes hold the pass device's gate within about 2 V of VDDH in a dip or at
+* power-up, under the 2.7 V limit at every corner.
+XMC1 CLAMP CLAMP VDDH VDDH sg13_hv_pmos w=0.5u l=1u ng=1
+XMC2 GATE GATE CLAMP VDDH sg13_hv_pmos w=0.5u l=1u ng=1
+
+* shunt an overshoot
+* Once the pass gate is near VDDH, the mirror's excess current flows through this
+* device into a 10:1 NMOS mirror that pulls VGH down. Off in regulation.
+XMXT TOP MIRROR GATE VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+XMZC SHUNTD SENSE TOP VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XMZD SHUNTD SHUNTD VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
+XMZ VGH SHUNTD VSS VSS sg13_hv_nmos w=10u l=1u ng=2
 .ends ottis_vgh
