@@ -23,6 +23,11 @@ rgates vgh gates 3k
 cgates gates 0 0.7p
 iload vgh 0 dc {iload}
 
+* pick the powered state
+* With an ideal current load the rail also solves with VGH below ground and the
+* pass device off, a state that a transient start-up never reaches.
+.nodeset v(vgh)=2.4 v(sense)=2.4
+
 .control
 set num_threads=1
 
