@@ -11,6 +11,7 @@ from measure import MeasurementError
 from measure.bench import gate_error, macro_nets, main, rail_started, run_folder, simulated_netlist
 from measure.ngspice import find_plot, read_raw
 from measure.spectrum import fundamental, mean_between
+from measure.stress import stress_figures, terminal_peaks
 
 FREQUENCY = 2.4e9
 START = 300e-9
@@ -59,6 +60,58 @@ def check_order(path, nets):
     return states
 
 
+def supply_run(path, devices, nets, name):
+    """Device peaks, gate lines, VGH and path gains of one run that ends with the first state."""
+    plot = find_plot(read_raw(path), "transient")
+    waves = {key: np.real(plot[key]) for key in plot.names()}
+    time = waves["time"]
+    end = START + STATE
+    if time[-1] < end * (1 - 1e-3):
+        raise MeasurementError(f"{path.name} stops at {time[-1] * 1e9:.0f} ns, before {end * 1e9:.0f} ns")
+
+    # every transistor's peaks, written to the run folder, the worst printed
+    rows = []
+    for device in devices:
+        for pair, value in terminal_peaks(device, waves).items():
+            rows.append((value, device.path, device.kind, pair))
+    rows.sort(reverse=True)
+    table = path.with_suffix(".stress.txt")
+    table.write_text("".join(f"{value:.4f} {kind} {device} {pair}\n" for value, device, kind, pair in rows))
+    figures = stress_figures(devices, waves)
+    print(f"{name}: every transistor's peak |Vgs|, |Vgd|, |Vds| in {table.name}", flush=True)
+
+    # what the macro does at the end of the run
+    levels = {gate: mean_between(time, waves[nets[gate]], end - 24e-9, end - 21e-9)
+              for gate in ("gtx", "grx", "gstx", "gsrx", "vgh")}
+    gains = tone_gains(waves, end, TX_TONE, "pa", ("ant", "rx"))
+    gains.update({f"ant_{node}": value for node, value in tone_gains(waves, end, ANT_TONE, "antenna", ("rx",)).items()})
+    on = [label for gate, label, threshold in (("gtx", "M_TX", 0.6), ("grx", "M_RX1,2", 0.6),
+                                              ("gstx", "M_STX1,2", 1.0), ("gsrx", "M_SRX", 1.0))
+          if levels[gate] > threshold]
+    print(f"{name}: GTX {levels['gtx']:.3f} GRX {levels['grx']:.3f} GSTX {levels['gstx']:.3f} "
+          f"GSRX {levels['gsrx']:.3f} VGH {levels['vgh']:.3f} V; on: {', '.join(on) or 'none'}; "
+          f"TX>ANT {gains['ant']:.1f} dB, ANT>RX {gains['ant_rx']:.1f} dB", flush=True)
+    return figures, time, waves[nets["vgh"]], waves["vddh"]
+
+
+def start_up(time, vgh, vddh, settled, name):
+    """Peak VGH, its distance from the settled level at the run's end, and when it came within 2% of it.
+
+    settled is VGH at the end of the second TX state of the same corner. The
+    time counts from the end of the VDDH ramp, and is None where VGH is not
+    within 2% by the end of the run.
+    """
+    ramp_end = time[np.nonzero(vddh >= 0.999 * np.max(vddh))[0][0]]
+    final = mean_between(time, vgh, time[-1] - 25e-9, time[-1] - 20e-9)
+    error = (final - settled) / settled
+    outside = np.nonzero(np.abs(vgh - settled) > 0.02 * settled)[0]
+    settle = None if outside[-1] >= len(time) - 2 else (time[outside[-1] + 1] - ramp_end) * 1e9
+    within = "not within 2% by the end" if settle is None else f"within 2% {settle:.0f} ns after VDDH is up"
+    print(f"{name}: VGH peak {np.max(vgh):.3f} V, {final:.3f} V at {time[-1] * 1e9:.0f} ns against {settled:.3f} V "
+          f"settled ({error * 100:+.1f}%), {within}", flush=True)
+    return float(np.max(vgh)), error * 100, settle
+
+
 def measure_function():
     folder = run_folder()
     figures = {}
@@ -73,6 +126,7 @@ def measure_function():
         states = check_order(folder / f"{order}.raw", nets)
         through_tx = min(gains["ant"] for gains in states["tx"])
         through_rx = min(gains["ant_rx"] for gains in states["rx"])
+        settled_vgh = states["tx"][-1]["vgh"]
         for gains in states["tx"]:
             tx_ok &= matched - gains["ant"] < THROUGH_LOSS_DB and gains["rx"] <= gains["ant"] - OTHER_BELOW_DB
             tx_ok &= gains["gate_error"] <= GATE_TOLERANCE and gains["vgh_started"]
@@ -84,6 +138,26 @@ def measure_function():
             for gains in states[name]:
                 isolate_ok &= gains["ant"] <= through_tx - OTHER_BELOW_DB
                 isolate_ok &= gains["ant_rx"] <= through_rx - OTHER_BELOW_DB
+
+    # device ratings through both power-ups and in each single-supply state
+    devices, _ = simulated_netlist(folder)
+    devices = [device for device in devices if device.path.startswith("xdut.")]
+    print(f"scanning {sum(d.kind == 'lv' for d in devices)} lv and {sum(d.kind == 'hv' for d in devices)} hv "
+          "transistors of the simulated netlist", flush=True)
+    peaks = {}
+    for run, group in (("vdd_first_up", "powerup"), ("vddh_first_up", "powerup"),
+                       ("vddh_only", "single_supply"), ("vdd_only", "single_supply")):
+        stress, time, vgh_wave, vddh_wave = supply_run(folder / f"{run}.raw", devices, nets, run)
+        for kind in ("lv", "hv"):
+            key = f"{group}_{kind}_v"
+            peaks[key] = max(peaks.get(key, 0.0), stress[f"vpeak_{kind}_v"])
+        if run != "vdd_only":
+            peak, error, settle = start_up(time, vgh_wave, vddh_wave, settled_vgh, run)
+            figures[f"{run}_vgh_error_pct"] = error
+            if settle is not None:
+                figures[f"{run}_settle_ns"] = settle
+            figures["powerup_vgh_peak_v"] = max(figures.get("powerup_vgh_peak_v", 0.0), peak)
+    figures.update(peaks)
 
     figures["modes_ok"] = int(tx_ok) + int(rx_ok)
     figures["isolate_ok"] = int(isolate_ok)

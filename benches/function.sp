@@ -12,13 +12,16 @@
 .param vddfirst=1
 .param tvdd={(1-vddfirst)*tsecond} tvddh={vddfirst*tsecond}
 
+* supplies present: 0 leaves that supply off for the whole run
+.param vddon=1 vddhon=1
+
 * tones
 .param ptone=-20 frequency=2.4g
 .param atone={sqrt(8*50*1e-3*pwr(10, ptone/10))}
 
 * supplies, VDD removed in the last state
-vvdd vdd 0 pwl(0 0 {tvdd} 0 {tvdd+tramp} {vdd} {t5} {vdd} {t5+tramp} 0)
-vvddh vddh 0 pwl(0 0 {tvddh} 0 {tvddh+tramp} {vddh})
+vvdd vdd 0 pwl(0 0 {tvdd} 0 {tvdd+tramp} {vdd*vddon} {t5} {vdd*vddon} {t5+tramp} 0)
+vvddh vddh 0 pwl(0 0 {tvddh} 0 {tvddh+tramp} {vddh*vddhon})
 
 * controls: isolate (low), TX, RX, isolate (high), TX, TX without VDD
 vtxen txen_source 0 pwl(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0 {t3} 0 {t3+tedge} {vdd})
@@ -37,6 +40,7 @@ rrx rx 0 50
 xdut ant tx rx txen rxen vdd vddh 0 ottis
 
 .csparam tstop={tstop}
+.csparam t1={t1}
 
 .control
 set num_threads=1
@@ -57,5 +61,37 @@ save v(ant) v(rx) v(tx) v(pa) v(antenna) v(txen) v(rxen) v(vdd) v(vddh)
 + v(xdut.gtx) v(xdut.grx) v(xdut.gstx) v(xdut.gsrx) v(xdut.xdrv.vgh)
 tran 0.2n $&tstop
 write vddh_first.raw
+
+* Each power-up and each single supply runs again to the end of the first
+* state, with every node saved for the device ratings; both controls are low
+* there, and the first state's tones still give the path gains.
+
+* power-up, VDDH first
+reset
+save all
+tran 0.2n $&t1
+write vddh_first_up.raw
+
+* power-up, VDD first
+alterparam vddfirst=1
+reset
+save all
+tran 0.2n $&t1
+write vdd_first_up.raw
+
+* VDDH alone
+alterparam vddon=0
+reset
+save all
+tran 0.2n $&t1
+write vddh_only.raw
+
+* VDD alone
+alterparam vddon=1
+alterparam vddhon=0
+reset
+save all
+tran 0.2n $&t1
+write vdd_only.raw
 .endc
 .end

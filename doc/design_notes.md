@@ -87,6 +87,49 @@ stopped with "timestep too small" on the TX isolbox while VDD was removed in TX
 mode. The step control, not the circuit, was at fault: the same deck passed at
 -39 C. The bench now steps at 0.2 ns at most.
 
+## VGH rail
+
+The rail of ip/ottis_vgh.spice is an hv PMOS pass device from VDDH, held where
+a stack of two diode-connected hv NMOS draws as much current as a long hv NMOS
+with its gate on the rail. Figures in these notes without a bench name come from
+transients of the schematics of ottis_drv and ottis_core together (VDDH ramped in
+100 ns, then RX, TX and RX at 1, 2 and 3 us), a working deck that is not kept.
+
+**An NMOS follower cannot reach 2.4 V.** At ss, 105 C its gate would need about
+3.3 V from VDDH at 2.97 V. The pass device is a PMOS with its source on VDDH.
+
+**The set point spreads over the corners.** Both currents come from Vth-based
+devices on the rail, so no resistor or VDD is needed, but their crossing moves
+with process and temperature: 2.48 V at tt, 2.66 V at ss_cold, 2.49 V at ss_hot
+and 2.13 V at ff_hot. A constant current through the stack would hold ff_hot at
+2.45 V but take ss_hot to 2.74 V, into dropout with 0.23 V of headroom. The
+spread is left; it is lowest where the hv stress is worst (ff_hot).
+
+**The pass device was too narrow for the edge.** At 20 um it supplied 57 uA at
+1.0 V gate to source, and VGH was still 5% low 50 ns after the TX shunts turned
+on at tt. A coupling capacitor from its gate to VGH makes it answer at once;
+60 um took the tt figure to 3.3%, but at ff_hot the gate sits only 0.25 V from
+VDDH in regulation and the dip stays 7 to 8%. Open: the 5% target is met at tt
+(5.0%) and ss_cold (3.6%) but not at ss_hot (7.7%) or ff_hot (7.7%).
+
+**The rail overshot at power-up.** The capacitor that couples the pass gate to
+VGH also makes the pass device a diode while VDDH ramps, so VGH follows VDDH
+less one threshold: 3.05 V at ff_hot with the 60 um device, over the hv rating
+of the level shifters, and the stack alone then takes about 1 us to pull it
+down. A capacitor from the gate to VDDH held the peak to 2.63 V but halved the
+gate's coupling, and the ff_hot dip 50 ns after an edge grew to 9 to 12%; it was
+removed. The fix taken is a 20 um pass device (its gate moves faster) and a
+shunt: once the gate reaches VDDH, the mirror's excess current flows through
+XMXT into a 10:1 NMOS mirror on VGH. The ff_hot peak is 2.87 V and VGH is 2.29 V
+1 us after the ramp (2.13 V settled). Open: settling within 200 ns after
+power-up is not met at ff_hot; a 500 ns ramp did not help (peak 2.85 V), so no
+minimum ramp time cures it.
+
+**The loop bench found the rail off.** With an ideal 80 uA load the operating
+point solved with VGH at -0.71 V and the pass device off, a state that the
+transient start-up never reaches. The deck sets a nodeset of 2.4 V on VGH and
+SENSE.
+
 ## Layout
 
 **No room for a body tap in the lv isolboxes.** The schematic's isolbox sizes
