@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import MeasurementError
 from measure.bench import gate_error, macro_nets, main, rail_started, run_folder, simulated_netlist
 from measure.ngspice import find_plot, read_raw
+from measure.rail import rail_start_up
 from measure.spectrum import fundamental, mean_between
 from measure.stress import stress_figures, terminal_peaks
 
@@ -95,21 +96,13 @@ def supply_run(path, devices, nets, name):
 
 
 def start_up(time, vgh, vddh, settled, name):
-    """Peak VGH, its distance from the settled level at the run's end, and when it came within 2% of it.
-
-    settled is VGH at the end of the second TX state of the same corner. The
-    time counts from the end of the VDDH ramp, and is None where VGH is not
-    within 2% by the end of the run.
-    """
-    ramp_end = time[np.nonzero(vddh >= 0.999 * np.max(vddh))[0][0]]
-    final = mean_between(time, vgh, time[-1] - 25e-9, time[-1] - 20e-9)
-    error = (final - settled) / settled
-    outside = np.nonzero(np.abs(vgh - settled) > 0.02 * settled)[0]
-    settle = None if outside[-1] >= len(time) - 2 else (time[outside[-1] + 1] - ramp_end) * 1e9
-    within = "not within 2% by the end" if settle is None else f"within 2% {settle:.0f} ns after VDDH is up"
-    print(f"{name}: VGH peak {np.max(vgh):.3f} V, {final:.3f} V at {time[-1] * 1e9:.0f} ns against {settled:.3f} V "
-          f"settled ({error * 100:+.1f}%), {within}", flush=True)
-    return float(np.max(vgh)), error * 100, settle
+    """Print and return the start-up of VGH against its settled level."""
+    result = rail_start_up(time, vgh, vddh, settled)
+    within = "not within 2% by the end" if result.settle_ns is None else \
+        f"within 2% {result.settle_ns:.0f} ns after VDDH is up"
+    print(f"{name}: VGH peak {result.peak_v:.3f} V, {result.error_pct:+.1f}% from {settled:.3f} V settled "
+          f"at {time[-1] * 1e9:.0f} ns, {within}", flush=True)
+    return result.peak_v, result.error_pct, result.settle_ns
 
 
 def measure_function():
