@@ -233,12 +233,34 @@ With VDD removed and VDDH on, the macro falls to isolate and stays there. The
 series gates then float near ground rather than being driven, so isolation in
 this state rests on M_TX with 0.04 to 0.26 V on the gates (see Modes).
 
-VGH supplies the gate charge of the shunts that switch on, so it sags at each
-edge and recovers in about 1 us. In the switching run at tt of `make plots` at ac25d95 it
-falls from 2.36 V to 2.05 V after the switch to TX and to 1.88 V after the
-switch to RX. Isolation 50 ns after a switch to TX is held by
-iso_after_tx_edge. No row holds the isolation of RX mode just after the switch
-to RX.
+### VGH rail
+
+VGH is regulated by ottis_vgh: an hv PMOS pass device from VDDH whose gate a
+current comparator on the rail sets, a Miller capacitor that couples that gate
+to VGH so that a dip turns it on at once, and a shunt that takes an overshoot
+down. It draws on VDDH alone, so it starts and holds the shunts on (isolate)
+with VDD absent. Its gate stays within 2.7 V of VDDH (two-diode clamp).
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|
+| VGH in TX mode (V) | 2.51 | 2.68 | 2.52 | 2.33 | function.vgh_v, extracted |
+| Peak VGH through power-up (V) | 2.71 | 2.89 | 2.57 | 2.98 | function.powerup_vgh_peak_v, extracted |
+| Largest hv terminal voltage through power-up (V) | 2.71 | 2.98 | 2.58 | 2.98 | function.powerup_hv_v, extracted |
+| Loop phase margin, worst load (deg) | 63.0 | 62.3 | 63.9 | 85.3 | vgh_loop.pm_worst_deg, schematic |
+| Quiescent current, worst state (uA) | 5.13 | | | | idle.iq_ua, extracted |
+
+The figures come from `signoff sim signoff/ottis.toml function|vgh_loop|idle`
+at each corner on commit 8cd78b2 (function at tt, ss_hot and ff_hot, and idle,
+on the extracted macro of that commit's `make layout`).
+
+VGH comes up about 0.2 V above its settled level and takes longer than 200 ns
+to settle: 400 to 600 ns after VDDH is up it is still 3 to 6% high at tt and
+14 to 21% high at ff_hot (function.*_vgh_error_pct). Its set point spreads from
+2.13 V (ff_hot) to 2.68 V (ss_cold). A slower VDDH ramp did not lower the
+peak of an earlier cut of the rail (without the shunt) at ff_hot: 2.85 V with a
+500 ns ramp against 2.88 V with 100 ns, in a working deck of the drivers and
+core schematics. No minimum ramp time is given; the final rail was not run at
+other ramps.
 
 ## Model coverage
 

@@ -121,9 +121,13 @@ gate's coupling, and the ff_hot dip 50 ns after an edge grew to 9 to 12%; it was
 removed. The fix taken is a 20 um pass device (its gate moves faster) and a
 shunt: once the gate reaches VDDH, the mirror's excess current flows through
 XMXT into a 10:1 NMOS mirror on VGH. The ff_hot peak is 2.87 V and VGH is 2.29 V
-1 us after the ramp (2.13 V settled). Open: settling within 200 ns after
-power-up is not met at ff_hot; a 500 ns ramp did not help (peak 2.85 V), so no
-minimum ramp time cures it.
+1 us after the ramp (2.13 V settled). On the extracted macro the function bench
+at 8cd78b2 gives a power-up peak of 2.98 V at ff_hot and 2.89 V at ss_cold, with
+hv terminal peaks of 2.98 V at both, under 3.0 V with almost no margin. Open:
+settling within 200 ns after power-up is met only at ss_hot; at tt VGH is still
+3 to 6% high 400 to 600 ns after VDDH is up, at ff_hot 14 to 21%. A 500 ns ramp
+did not help the earlier cut (peak 2.85 V against 2.88 V), so no minimum ramp
+time is given.
 
 **The loop bench found the rail off.** With an ideal 80 uA load the operating
 point solved with VGH at -0.71 V and the pass device off, a state that the
