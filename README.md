@@ -157,8 +157,8 @@ few drawing helpers that they share.
 | Cell | Script | Size | Sign-off configuration |
 |---|---|---|---|
 | ottis_core | layout/core.py | 93.2 um x 78.5 um | signoff/ottis_core_layout.toml |
-| ottis_drv | layout/drivers.py | 127.2 um x 161.1 um | signoff/ottis_drv_layout.toml |
-| ottis | layout/top.py | 224.4 um x 161.1 um | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
+| ottis_drv | layout/drivers.py | 159.9 um x 180.7 um (make layout at 09560be, with the regulated VGH rail) | signoff/ottis_drv_layout.toml |
+| ottis | layout/top.py | 257.1 um x 180.7 um (the same build) | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
 
 In the core the six switches sit in one column, each in its own isolbox and
 ring, with the RF buses between them, so each device lies in line along its
