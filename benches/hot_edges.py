@@ -1,0 +1,193 @@
+"""Hot-edge bench: ratings, RX burst, step ordering and the rail after each edge, 12 dBm on TX"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasurementError
+from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
+from measure.edges import single_edge
+from measure.hot_edges import (dbm, event_time, first_crossing, peak_between, period_average, period_power,
+                               power_at, rail_deviation, settled_power, step_margin)
+from measure.ngspice import find_plot, read_raw
+from measure.stress import stress_figures
+
+FREQUENCY = 2.4e9
+SETTLED = (-25e-9, -1e-9)       # reference stretch before the first edge
+DRIFT_DB = 0.2                  # most drift of a settled power between its halves
+AFTER = 50e-9                   # the after-edge rows look here
+BURST = 50e-9                   # an edge's burst is sought from the edge to here
+GATE_TOLERANCE = 0.1            # mode check on the gate lines, V
+
+# Events are read on one-period means of the devices' own gates inside the
+# core, behind their Rg, since the gates carry the carrier through Rg.
+SERIES_ON = 0.9                 # share of VDD: a series device is on
+SERIES_OFF = 0.1                # share of VDD: a series device is off, or starts to make
+SHUNT_ON = 0.9                  # share of VGH at that moment: a shunt is on, or starts to turn off
+GATES = ("gate_tx", "gate_rx1", "gate_rx2", "gate_stx1", "gate_stx2", "gate_srx")
+
+
+def transient(path):
+    plot = find_plot(read_raw(path), "transient")
+    return {name: np.real(plot[name]) for name in plot.names()}
+
+
+def core_net(waves, name):
+    """A core net by its schematic or its extracted flat name."""
+    found = [net for net in (f"xdut.xcore.{name}", f"xdut.xcore_{name}") if net in waves]
+    if len(found) != 1:
+        raise MeasurementError(f"core net {name} is {'missing' if not found else 'named twice'} in the run")
+    return found[0]
+
+
+def means(waves, nets, start, stop):
+    """One-period means of the gates, VGH and VDD over a stretch."""
+    time = waves["time"]
+    averaged = {}
+    for gate in GATES:
+        centres, averaged[gate] = period_average(time, waves[core_net(waves, gate)], FREQUENCY, start, stop)
+    for rail in ("vgh", "vdd"):
+        centres, averaged[rail] = period_average(time, waves[nets[rail]], FREQUENCY, start, stop)
+    averaged["time"] = centres
+    return averaged
+
+
+def check_mode(waves, nets, mode, start, stop):
+    """Fail unless every gate line sits at its rail for the mode over a stretch."""
+    time = waves["time"]
+    error, gate = gate_error(lambda net: float(np.mean(waves[net][(time >= start) & (time <= stop)])), nets, mode)
+    print(f"{mode.upper()} mode from {start * 1e9:.1f} to {stop * 1e9:.1f} ns: gate line {gate} "
+          f"{error * 1e3:.1f} mV from its rail", flush=True)
+    if error > GATE_TOLERANCE:
+        raise MeasurementError(f"not in {mode.upper()} mode at {stop * 1e9:.1f} ns ({gate} off by {error:.3f} V)")
+
+
+def to_receive_steps(gates, vdd, edge, stop):
+    """TX to RX: TX shunts on before M_TX opens; M_TX off before the RX arm makes."""
+    time, vgh = gates["time"], gates["vgh"]
+    shunts_on = {gate: event_time(time, gates[gate], SHUNT_ON * vgh, True, edge, stop)
+                 for gate in ("gate_stx1", "gate_stx2")}
+    tx_opens = {"gate_tx": first_crossing(time, gates["gate_tx"], SERIES_ON * vdd, False, edge, stop)}
+    tx_off = {"gate_tx": event_time(time, gates["gate_tx"], SERIES_OFF * vdd, False, edge, stop)}
+    rx_makes = {gate: first_crossing(time, gates[gate], SERIES_OFF * vdd, True, edge, stop)
+                for gate in ("gate_rx1", "gate_rx2")}
+    rx_makes["gate_srx"] = first_crossing(time, gates["gate_srx"], SHUNT_ON * vgh, False, edge, stop)
+    return [("TX shunts on before M_TX opens", shunts_on, tx_opens),
+            ("M_TX off before the RX arm makes", tx_off, rx_makes)]
+
+
+def to_transmit_steps(gates, vdd, edge, stop):
+    """RX to TX: RX arm open and M_SRX on before M_TX makes; M_TX on before the TX shunts turn off."""
+    time, vgh = gates["time"], gates["vgh"]
+    rx_open = {gate: event_time(time, gates[gate], SERIES_OFF * vdd, False, edge, stop)
+               for gate in ("gate_rx1", "gate_rx2")}
+    rx_open["gate_srx"] = event_time(time, gates["gate_srx"], SHUNT_ON * vgh, True, edge, stop)
+    tx_makes = {"gate_tx": first_crossing(time, gates["gate_tx"], SERIES_OFF * vdd, True, edge, stop)}
+    tx_on = {"gate_tx": event_time(time, gates["gate_tx"], SERIES_ON * vdd, True, edge, stop)}
+    shunts_off = {gate: first_crossing(time, gates[gate], SHUNT_ON * vgh, False, edge, stop)
+                  for gate in ("gate_stx1", "gate_stx2")}
+    return [("RX arm open and M_SRX on before M_TX makes", rx_open, tx_makes),
+            ("M_TX on before the TX shunts turn off", tx_on, shunts_off)]
+
+
+def print_step(title, ready, starts, edge):
+    margin = step_margin(ready, starts)
+    waited = ", ".join(f"{gate} {(value - edge) * 1e9:.2f}" for gate, value in ready.items())
+    started = ", ".join(f"{gate} {(value - edge) * 1e9:.2f}" for gate, value in starts.items())
+    print(f"  {title}: margin {margin * 1e9:+.2f} ns (waits on {waited}; starts {started} ns after the edge)",
+          flush=True)
+    return margin
+
+
+def measure_hot_edges():
+    folder = run_folder()
+    devices, others = simulated_netlist(folder)
+    nets = macro_nets(others, "xdut")
+    devices = [device for device in devices if device.path.startswith("xdut.")]
+    figures = {}
+
+    # edges of the hot run
+    hot = transient(folder / "hot.raw")
+    time = hot["time"]
+    vdd = float(np.mean(hot[nets["vdd"]]))
+    to_receive = single_edge(time, hot["txen"], vdd / 2, rising=False)
+    to_transmit = single_edge(time, hot["txen"], vdd / 2, rising=True, after=to_receive)
+    end = time[-1]
+    print(f"edges at {to_receive * 1e9:.2f} ns (TX to RX) and {to_transmit * 1e9:.2f} ns (RX to TX), "
+          f"run ends at {end * 1e9:.2f} ns", flush=True)
+    if to_transmit - to_receive < AFTER + 5e-9 or end - to_transmit < AFTER + 5e-9:
+        raise MeasurementError("the run leaves less than 55 ns after an edge")
+    check_mode(hot, nets, "tx", to_receive + SETTLED[0], to_receive + SETTLED[1])
+
+    # settled RX with the power amplifier on
+    settled = transient(folder / "settled.raw")
+    settled_end = settled["time"][-1]
+    check_mode(settled, nets, "rx", settled_end + SETTLED[0], settled_end + SETTLED[1])
+
+    # settled leakage and rail of each mode
+    centres, power = period_power(time, hot["rx"], FREQUENCY, time[0], end)
+    tx_leakage = settled_power(centres, power, to_receive + SETTLED[0], to_receive + SETTLED[1], DRIFT_DB)
+    rx_centres, rx_power = period_power(settled["time"], settled["rx"], FREQUENCY, settled["time"][0], settled_end)
+    rx_leakage = settled_power(rx_centres, rx_power, settled_end + SETTLED[0], settled_end + SETTLED[1], DRIFT_DB)
+    rail_centres, rail = period_average(time, hot[nets["vgh"]], FREQUENCY, time[0], end)
+    tx_vgh = float(np.mean(rail[(rail_centres >= to_receive + SETTLED[0]) & (rail_centres <= to_receive + SETTLED[1])]))
+    settled_rail_centres, settled_rail = period_average(settled["time"], settled[nets["vgh"]], FREQUENCY,
+                                                        settled["time"][0], settled_end)
+    rx_vgh = float(np.mean(settled_rail[settled_rail_centres >= settled_end + SETTLED[0]]))
+    print(f"settled RX port power: TX mode {dbm(tx_leakage):.2f} dBm, RX mode {dbm(rx_leakage):.2f} dBm; "
+          f"settled VGH: TX mode {tx_vgh:.3f} V, RX mode {rx_vgh:.3f} V", flush=True)
+
+    # ratings through both edges
+    print("ratings through both edges:", flush=True)
+    figures.update(stress_figures(devices, hot))
+
+    # step ordering
+    gates = means(hot, nets, time[0], end)
+    print(f"TX to RX steps (gates against {SERIES_ON:.0%}/{SERIES_OFF:.0%} of VDD and {SHUNT_ON:.0%} of VGH):",
+          flush=True)
+    margins = []
+    for title, ready, starts in to_receive_steps(gates, vdd, to_receive, to_transmit):
+        margins.append(print_step(title, ready, starts, to_receive))
+    print("RX to TX steps:", flush=True)
+    for title, ready, starts in to_transmit_steps(gates, vdd, to_transmit, end):
+        margins.append(print_step(title, ready, starts, to_transmit))
+    figures["order_margin_ns"] = min(margins) * 1e9
+
+    # RX burst through each edge against the settled leakage on either side of it
+    # The RX port starts each edge at the settled level of the mode before it, so
+    # the RX to TX edge begins at RX mode's leakage, about 10 dB over TX mode's: a
+    # burst is what rises over the larger of the two settled levels.
+    bursts = {}
+    for name, edge, before, after in (("to_rx", to_receive, tx_leakage, rx_leakage),
+                                      ("to_tx", to_transmit, rx_leakage, tx_leakage)):
+        peak, when = peak_between(centres, power, edge, edge + BURST)
+        bursts[name] = dbm(peak) - dbm(max(before, after))
+        print(f"RX port through the {name.replace('_', ' ').upper()} edge: peak {dbm(peak):.2f} dBm at "
+              f"{(when - edge) * 1e9:.2f} ns; {bursts[name]:+.2f} dB over the larger settled level "
+              f"({dbm(max(before, after)):.2f} dBm), {dbm(peak) - dbm(after):+.2f} dB over the mode after it",
+              flush=True)
+        figures[f"burst_{name}_db"] = bursts[name]
+    figures["burst_db"] = max(bursts.values())
+
+    # after each edge: rail and RX-mode leakage
+    deviations = {}
+    for name, edge, reference in (("to_rx", to_receive, rx_vgh), ("to_tx", to_transmit, tx_vgh)):
+        deviations[name] = rail_deviation(rail_centres, rail, edge + AFTER, reference)
+        print(f"VGH 50 ns after the {name.replace('_', ' ').upper()} edge: "
+              f"{np.interp(edge + AFTER, rail_centres, rail):.3f} V, {deviations[name]:.1%} from settled "
+              f"{reference:.3f} V", flush=True)
+    figures["vgh_after_pct"] = max(deviations.values()) * 100
+    leakage = power_at(centres, power, to_receive + AFTER)
+    figures["leakage_after_db"] = dbm(leakage) - dbm(rx_leakage)
+    print(f"TX to RX leakage 50 ns after the TX to RX edge: {dbm(leakage):.2f} dBm, "
+          f"{figures['leakage_after_db']:+.2f} dB over settled RX mode", flush=True)
+
+    # the hot run ends settled in TX
+    check_mode(hot, nets, "tx", end - 3e-9, end)
+    return figures
+
+
+main(measure_hot_edges)
