@@ -87,6 +87,30 @@ stopped with "timestep too small" on the TX isolbox while VDD was removed in TX
 mode. The step control, not the circuit, was at fault: the same deck passed at
 -39 C. The bench now steps at 0.2 ns at most.
 
+**Hot edges on the diode rail and open-loop make delays.** With 12 dBm kept on
+TX through both edges (`make layout`, then `signoff sim signoff/ottis.toml
+hot_edges --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/hot_before` at
+d7b4448, extracted macro), M_TX opens 0.4 to 0.9 ns after the TX-to-RX edge
+while the TX shunt gates reach 90% of VGH only 14 to 24 ns after it, and on the
+way back M_TX makes 4 to 15 ns before M_SRX is on. The ratings hold; the burst,
+after-edge rail and after-edge leakage rows fail at every corner:
+
+| Corner | lv peak, V | hv peak, V | Worst order margin, ns | Burst TX to RX / RX to TX, dB | VGH 50 ns after, % | Leakage 50 ns after, dB |
+|---|---|---|---|---|---|---|
+| tt | 1.417 | 2.448 | -17.8 | +11.9 / +2.9 | 22.0 | +3.05 |
+| ss_cold | 1.477 | 2.644 | -22.7 | +6.0 / +1.9 | 19.0 | +1.95 |
+| ss_hot | 1.466 | 2.300 | -23.4 | +7.9 / +2.0 | 23.4 | +2.02 |
+| ff_hot | 1.509 | 2.856 | -13.9 | +9.9 / +2.1 | 26.0 | +2.33 |
+
+Most of the shunt path's delay is the shift command's fall: the weak 0.15/1.5 um
+pull-down takes STXOFF from 1.2 V to 0.4 V in about 10 ns at tt before the
+level shifter flips. The burst of the RX-to-TX edge is the leakage of RX mode
+before the edge, raised by the sagged rail; it is held against the larger of
+the settled levels either side, since RX mode leaks about 10 dB more than TX
+mode. The rail and leakage rows are the diode rail's (its 3.5 pF reservoir
+gives the shunt gates' charge and recovers in about 1 us), so sequencing alone
+cannot meet them.
+
 ## Layout
 
 **No room for a body tap in the lv isolboxes.** The schematic's isolbox sizes
