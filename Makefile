@@ -53,7 +53,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_LAYOUT := $(or $(PYTHON_EXE),python3)
 CORE_RF := ANT,TX,RX,mid_rx,mid_stx
 TOP_RF := ANT,TX,RX,xcore_mid_rx,xcore_mid_stx
-TOP_SCHEMATIC := ip/ottis.spice ip/ottis_core.spice ip/ottis_drv.spice ip/ottis_ctrl.spice ip/ottis_ls.spice ip/ottis_vgh.spice
+TOP_SCHEMATIC := ip/ottis.spice ip/ottis_core.spice ip/ottis_drv.spice ip/ottis_ctrl.spice ip/ottis_ls.spice ip/ottis_sense.spice ip/ottis_vgh.spice
 # The kit's PCell library writes each preprocessed module to $TMPDIR under a
 # fixed name and deletes it after loading, so two layout builds at once (the
 # planted faults run in parallel) break each other unless each has its own.

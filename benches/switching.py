@@ -1,4 +1,4 @@
-"""Switching bench: settling of the RF envelopes after each mode change, and stress through the edges"""
+"""Switching bench: settling of the RF envelopes after each mode change"""
 
 import sys
 from pathlib import Path
@@ -13,7 +13,6 @@ from measure.edges import single_edge
 from measure.envelope import envelope, final_level, isolation_at, isolation_db, level_error_db, settling_time
 from measure.ngspice import find_plot, read_raw
 from measure.spectrum import mean_between, value_at
-from measure.stress import stress_figures
 
 FREQUENCY = 2.4e9
 WINDOW = 250e-9
@@ -118,25 +117,6 @@ def measure_switching():
     figures["t_to_rx_ns"] = times["rx"] * 1e9
     figures["final_error_db"] = max(errors.values())
     figures["shunt_gate_error_v"] = max(gate_errors.values())
-
-    # stress at 12 dBm through both edges
-    stress = transient(folder / "stress.raw")
-    time = stress["time"]
-    vdd = mean_between(time, stress["vdd"], time[-1] - FINAL, time[-1])
-    to_receive = single_edge(time, stress["txen"], vdd / 2, rising=False)
-    to_transmit = single_edge(time, stress["txen"], vdd / 2, rising=True, after=to_receive)
-    print(f"stress edges at {to_receive * 1e9:.2f} and {to_transmit * 1e9:.2f} ns", flush=True)
-
-    # gates of the stress run before the second edge and at its end
-    stress_errors = []
-    for mode, start, stop in (("rx", to_transmit - 2e-9, to_transmit - 1e-9), ("tx", time[-1] - 2e-9, time[-1])):
-        error, gate = gate_error(lambda net: mean_between(time, stress[net], start, stop), nets, mode)
-        print(f"stress run: gate {gate} is {error:.3f} V from its {mode} rail at {stop * 1e9:.1f} ns", flush=True)
-        stress_errors.append(error)
-    figures["stress_gate_error_v"] = max(stress_errors)
-
-    figures.update(stress_figures(devices, stress))
-    figures["rx_peak_v"] = np.max(np.abs(stress["rx"]))
 
     return figures
 

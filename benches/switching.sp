@@ -1,10 +1,10 @@
 * OTTIS mode changes with RF envelopes
 .include $ROOT/ip/ottis.spice
 
-* Three runs share this netlist, set by alterparam:
+* Two runs share this netlist, set by alterparam:
 *   to_tx  starts settled in RX with a small ANT tone, then goes to TX with a small TX carrier
 *   to_rx  starts settled in TX with a small TX carrier, then goes to RX with a small ANT tone
-*   stress starts settled in TX, holds 12 dBm, goes to RX with the PA muted and back to TX
+* 12 dBm through both edges is the hot_edges bench's part.
 * Each starting level is the settled reference for the other run's final level; the TX to RX
 * isolation before the to_rx edge is the settled reference for the one 50 ns after the to_tx edge.
 
@@ -50,8 +50,6 @@ rrx rx 0 50
 xdut ant tx rx txen rxen vdd vddh 0 ottis
 
 .csparam tstop_timing={t1+window+5n}
-.csparam tstart_stress={t1-5n}
-.csparam tstop_stress={t1+200n}
 
 * The timing runs leave the step to the error control (50 ps at most); a 10 ps cap
 * moved the settling times by under 1 ps and the levels by 0.02 dB.
@@ -80,22 +78,5 @@ save v(ant) v(rx) v(tx) v(pa) v(antenna) v(txen) v(rxen) v(vdd)
 tran 50p $&tstop_timing
 write to_rx.raw
 
-* 12 dBm through both edges, PA muted from the first edge and on from the second
-* The carrier starts 250 ns (five deep n-well time constants at ss_cold) before the first edge.
-destroy all
-alterparam ptx=12
-alterparam txen2=1
-alterparam rxen2=0
-alterparam txon2=1
-alterparam anton1=0
-alterparam tsettle=400n
-alterparam tcarrier=150n
-alterparam tswap=400n
-alterparam tfade=3n
-alterparam t2=500n
-reset
-save all
-tran 10p $&tstop_stress $&tstart_stress
-write stress.raw
 .endc
 .end

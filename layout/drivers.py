@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import kit  # noqa: E402
 
-NETLISTS = ["ottis_drv", "ottis_ctrl", "ottis_ls", "ottis_vgh"]
+NETLISTS = ["ottis_drv", "ottis_ctrl", "ottis_ls", "ottis_sense", "ottis_vgh"]
 OUTPUT = ROOT / "build" / "gds" / "ottis_drv.gds"
 TOP = "ottis_drv"
 
@@ -26,6 +26,7 @@ ROWS = [
     ("hv_n", "sg13_hv_nmos", None),
     ("hv_p", "sg13_hv_pmos", "VGH"),
     ("hv_pv", "sg13_hv_pmos", "VDDH"),
+    ("hv_pd", "sg13_hv_pmos", "VDD"),
 ]
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
