@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import MeasurementError
 from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
 from measure.edges import single_edge
-from measure.hot_edges import (dbm, event_time, first_crossing, peak_between, period_average, period_power,
+from measure.hot_edges import (core_net, dbm, event_time, first_crossing, peak_between, period_average, period_power,
                                power_at, rail_deviation, settled_power, step_margin)
 from measure.ngspice import find_plot, read_raw
 from measure.stress import stress_figures
@@ -33,14 +33,6 @@ GATES = ("gate_tx", "gate_rx1", "gate_rx2", "gate_stx1", "gate_stx2", "gate_srx"
 def transient(path):
     plot = find_plot(read_raw(path), "transient")
     return {name: np.real(plot[name]) for name in plot.names()}
-
-
-def core_net(waves, name):
-    """A core net by its schematic or its extracted flat name."""
-    found = [net for net in (f"xdut.xcore.{name}", f"xdut.xcore_{name}") if net in waves]
-    if len(found) != 1:
-        raise MeasurementError(f"core net {name} is {'missing' if not found else 'named twice'} in the run")
-    return found[0]
 
 
 def means(waves, nets, start, stop):

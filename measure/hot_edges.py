@@ -7,6 +7,14 @@ from measure.errors import MeasurementError
 from measure.spectrum import uniform
 
 
+def core_net(waves, name, macro="xdut"):
+    """A net of the macro's core by its schematic (x.xcore.n) or its extracted flat name (x.xcore_n)."""
+    found = [net for net in (f"{macro}.xcore.{name}", f"{macro}.xcore_{name}") if net in waves]
+    if len(found) != 1:
+        raise MeasurementError(f"core net {name} is {'missing' if not found else 'named twice'} in the run")
+    return found[0]
+
+
 def period_average(time, signal, frequency, start, stop, points_per_period=64, square=False):
     """Mean of a waveform (or of its square) over a sliding window of one carrier period.
 
@@ -16,6 +24,8 @@ def period_average(time, signal, frequency, start, stop, points_per_period=64, s
     periods = int(np.floor((stop - start) / period + 1e-9))
     if periods < 2:
         raise MeasurementError("averaging window holds fewer than two periods")
+    if not np.all(np.isfinite(np.asarray(signal, dtype=float))):
+        raise MeasurementError("waveform holds non-finite values")
     grid, samples = uniform(time, signal, start, start + periods * period, periods * points_per_period)
     if not np.all(np.isfinite(samples)):
         raise MeasurementError("waveform holds non-finite values")
