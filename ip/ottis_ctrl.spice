@@ -40,8 +40,10 @@ XMTQN TXMB TXM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * replicate the TX gate
 * GTX through rhigh into a MIM, like M_TX's gate behind its 5 kohm Rg. Sized so
 * that TXG crosses VDD/2 once the gate has risen past 90% (its slower edge, with
-* the channel's charge) or fallen below 10%, with about 15% to spare at tt.
-XRTG GTX TXG VSS rhigh w=0.5u l=12u b=0
+* the channel's charge) or fallen below 10%. At ss_cold the detector's threshold
+* moves about 15% from VDD/2 (Vtn + |Vtp| is above VDD), which adds 3 to 5 ns,
+* so the length is the shortest that keeps ff_hot in order.
+XRTG GTX TXG VSS rhigh w=0.5u l=9.5u b=0
 XCTG TXG VSS cap_cmim w=11.5u l=11.5u
 
 * detect TX gate on and off

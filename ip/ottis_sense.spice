@@ -17,8 +17,9 @@ XMLN LB LINE VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * replicate the shunt gate
 * 7.5 kohm into 0.38 pF (TX) and 10 kohm into 0.29 pF (RX) take about 7 ns from
 * the line's rise to 90% of VGH at tt; the replica, pulled down by the hv NMOS,
-* crosses VDD/2 about 8 ns after it.
-XRSG LB SG VSS rhigh w=0.5u l=18u b=0
+* crosses VDD/2 about 6 ns after it. Shortest length that keeps ff_hot in order,
+* as for the series gates' replicas in ottis_ctrl.
+XRSG LB SG VSS rhigh w=0.5u l=14u b=0
 XCSG SG VSS cap_cmim w=11.5u l=11.5u
 
 * detect the gate on
