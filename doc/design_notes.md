@@ -111,6 +111,46 @@ mode. The rail and leakage rows are the diode rail's (its 3.5 pF reservoir
 gives the shunt gates' charge and recovers in about 1 us), so sequencing alone
 cannot meet them.
 
+**Open-loop make delays could not order the hot edges.** The shunt path
+(command, level shifter, VGH, shunt gate RC) is slowest at ss_hot, where the
+rhigh-MIM make delays are shortest. Each step now waits for the gate that it
+depends on (ip/ottis_ctrl.spice): ottis_sense reads GSTX and GSRX with an hv
+inverter on VDD, and rhigh-MIM replicas of each gate's Rg and gate capacitance
+(behind the sensed line for the shunts, on GTX and GRX for the series arms)
+stand for the gate behind its Rg. GTX = (tx or not STXON) and RX gates off and
+SRXON; STXOFF = tx and TX gate on; GRX = SRXOFF = rx and TX gate off and STXON.
+No shunt sensed on (VGH absent) keeps both series gates low.
+
+**The shift command's fall held up every shunt.** The 0.15/1.5 um pull-downs on
+STXOFF and SRXOFF took 10 ns at tt to bring the command to 0.4 V, most of the
+shunt path. 0.3/0.5 um pull-downs take about 1.5 ns, and the shunt gates reach
+90% of VGH 8.1 ns after the edge at ss_hot on the schematic; the level shifters'
+hv peak stays at 2.82 V at ff_hot.
+
+**An lv gate on the sense node reached 1.53 V.** The line's 2.4 V edge kicks the
+hv inverter's output past VDD through the overlap capacitance. Only hv drains and
+the replica's rhigh now see that node, and the lv detector reads the replica.
+
+**The sequenced macro's TX-mode operating point failed.** On the extracted macro
+at ss_cold, and in one mismatch sample at each of ss_cold and ss_hot, gmin
+stepping, source stepping and the transient operating point all failed. The
+solver options carry rshunt=1e10 (0.1 nA at 1 V), and the switching and
+hot-edge decks set the four gate lines to the starting mode with .nodeset, which
+converged the failing sample.
+
+**Detection at ss_cold is 3 to 5 ns late per step.** At ss, -40 C and VDD 1.08 V,
+Vtn + |Vtp| is above VDD, so each replica's detector switches about 15% away
+from VDD/2, and the ordering margins there are 6 to 12 ns against 1.3 to 3 ns
+at ff_hot. The replicas are therefore the shortest that keep ff_hot in order
+(sense 14 um, TX gate 9.5 um, RX gate 11 um of rhigh on 11.5 um MIMs).
+
+**The burst and after-edge rows are the rail's.** With the steps in order, the
+RX port's largest one-period power within 50 ns of either edge is 1.7 to 2.9 dB
+over the larger settled level, the same as the RX-mode leakage 50 ns after the
+TX-to-RX edge (1.6 to 2.7 dB over settled), because the diode rail sags 18 to
+22% on each edge and the TX shunts stay weak for about 1 us. hot_burst,
+vgh_after_edge and leakage_after_edge stay pending on the regulated rail.
+
 ## Layout
 
 **No room for a body tap in the lv isolboxes.** The schematic's isolbox sizes
