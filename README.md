@@ -11,8 +11,10 @@ NMOS (one on the TX arm, a stack of two on the RX arm), and the shunts are
 thick-oxide sg13_hv NMOS (a stack of two on TX, one on RX), which hold off more
 voltage and stay linear when on. Every gate, body and deep n-well is tied
 through its own rhigh resistor so that it follows the channel at 2.4 GHz. A
-1.2 V decode with make-after-break delays drives the series gates, and two
-1.2-to-3.3 V level shifters on a VGH rail below VDDH drive the shunt gates.
+1.2 V decode drives the series gates, and two 1.2-to-3.3 V level shifters on a
+VGH rail below VDDH drive the shunt gates. Each step of a mode change waits for
+the gate that it depends on: two sense blocks read the shunt gate lines, and
+rhigh-MIM replicas stand for each gate behind its Rg.
 
 ```
             VDD 1.2 V             VDDH 3.3 V
@@ -35,8 +37,9 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 
 The picture shows the top cell as drawn: the gate drivers (ottis_drv) on the
 left and the switch core (ottis_core) on the right, with ANT, TX and RX leaving
-the core's right edge on TopMetal2. The top cell is 224.4 um by 161.1 um, an
-area of 36,154 um2 (signoff's ottis.area_um2, drawn layout, CI 35ce94d). layout/top.py makes the picture.
+the core's right edge on TopMetal2. The top cell is 231.0 um by 234.6 um as
+drawn by `make layout` at 003cca5; the sense blocks and the replicas' three MIMs
+made the drivers taller. layout/top.py makes the picture.
 
 ## Results
 
@@ -140,13 +143,20 @@ DC path to VSS through rhigh.
 | 1 | 1 | isolate | off | off | on | on |
 | VDD absent | | isolate | off | off | on | on |
 
-Every mode change passes through isolate: the arm that turns off is released at
-once, and the arm that turns on waits for an rhigh and MIM delay (make after
-break). Drive TX at power only in settled TX mode, that is from 50 ns after
-TXEN rises until TXEN falls. With 12 dBm on TX in RX or isolate mode, an
-estimate from the on-resistance of the TX shunts and the source voltage puts
-about 3.2 V across the gates of the on TX shunts at ff_hot, over their 3.0 V
-rating. That case is not simulated.
+Every mode change passes through isolate, one sensed step at a time:
+
+| Edge | Steps, each waiting for the one before |
+|---|---|
+| TX to RX | TX shunts on; M_TX opens once their gates are on; the RX arm makes and M_SRX turns off once M_TX's gate is off |
+| RX to TX | RX arm opens and M_SRX turns on; M_TX makes once both are done; the TX shunts turn off once M_TX's gate is on |
+
+The hot_edges bench keeps 12 dBm on TX through both edges and holds every
+device within its rating and every step in order (rows hot_stress_lv,
+hot_stress_hv, hot_order). The RX port's burst and the rail and leakage 50 ns
+after an edge stay pending on the regulated VGH rail (signoff/pending). With
+12 dBm on TX in RX or isolate mode, an estimate from the on-resistance of the
+TX shunts and the source voltage puts about 3.2 V across the gates of the on TX
+shunts at ff_hot, over their 3.0 V rating. That case is not simulated.
 
 ## Layout
 
@@ -157,8 +167,8 @@ few drawing helpers that they share.
 | Cell | Script | Size | Sign-off configuration |
 |---|---|---|---|
 | ottis_core | layout/core.py | 93.2 um x 78.5 um | signoff/ottis_core_layout.toml |
-| ottis_drv | layout/drivers.py | 127.2 um x 161.1 um | signoff/ottis_drv_layout.toml |
-| ottis | layout/top.py | 224.4 um x 161.1 um | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
+| ottis_drv | layout/drivers.py | 133.8 um x 234.6 um | signoff/ottis_drv_layout.toml |
+| ottis | layout/top.py | 231.0 um x 234.6 um | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
 
 In the core the six switches sit in one column, each in its own isolbox and
 ring, with the RF buses between them, so each device lies in line along its
@@ -225,9 +235,9 @@ transistors.
 
 | Path | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit per block: ottis_core, ottis_ctrl, ottis_ls, ottis_vgh, ottis_drv and the top level ottis |
+| ip/ | one SPICE subcircuit per block: ottis_core, ottis_ctrl, ottis_ls, ottis_sense, ottis_vgh, ottis_drv and the top level ottis |
 | layout/ | the layout scripts, the own extraction and the kit rule measurements |
-| benches/ | ngspice decks and their post scripts: rx, tx, power, power14, switching, idle, function, the drawn cells' core_tx and drivers, and power_long and settling for make settling; the model benches model_small.py and model.py |
+| benches/ | ngspice decks and their post scripts: rx, tx, power, power14, switching, hot_edges, idle, function, the drawn cells' core_tx and drivers, and power_long and settling for make settling; the model benches model_small.py and model.py |
 | measure/ | the Python measurement code used by the post scripts |
 | model/ | the Python model of the switch, its characterisation runs and the transistor runs that it is compared with |
 | crossings/ | the crossing corners and the script behind make crossings and make settling |

@@ -33,7 +33,7 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 
 ![OTTIS top cell](layout_ottis.png)
 
-The top cell is 224.4 um by 161.1 um, an area of 36,154 um2 (signoff's ottis.area_um2 on the drawn layout in CI 35ce94d). The gate drivers
+The top cell is 231.0 um by 234.6 um as drawn by `make layout` at 003cca5. The gate drivers
 (ottis_drv) sit on the left and the switch core (ottis_core) on the right. ANT,
 TX and RX leave the core's right edge on TopMetal2, and every port is labelled
 on metal in the top cell.
@@ -82,21 +82,24 @@ After VDD is removed, nothing pulls the series gates low, and they float. In
 CI 35ce94d the highest series gate line sat 0.04 to 0.26 V above ground over
 the corners, and the TX to ANT gain stayed at -25.6 dB or below.
 
-Every mode change passes through a state with both series arms off. The series
-arm that turns off is released at once, and the one that turns on waits for an
-rhigh and MIM delay that tracks its gate RC (make after break). The shunt gates
-move several nanoseconds after the edge. The table gives the crossings after
-the TXEN edge in the switching run at tt of `make plots` at ac25d95, at half of VDD for the
-series gates and at 1.0 V for the shunt gates.
+Every mode change passes through a state with both series arms off, one sensed
+step at a time. Each step waits for the gate that it depends on, read on the
+devices' own gates inside the core (one-period means; series gates at 10% and
+90% of VDD, shunt gates at 90% of VGH at that moment). The table gives the
+steps' times after the TXEN edge with 12 dBm on TX, from the hot_edges run at
+ff_hot, the corner with the least margin (`signoff sim signoff/ottis.toml
+hot_edges --corner tt,ss_cold,ss_hot,ff_hot -j 2` at 003cca5, extracted).
 
-| Edge | GTX | GRX | GSTX | GSRX |
+| Edge | Step | Waits on | Starts | Margin |
 |---|---|---|---|---|
-| RX to TX | rises at 9.6 ns | falls at 0.44 ns | falls at 11.3 ns | rises at 9.9 ns |
-| TX to RX | falls at 0.40 ns | rises at 7.5 ns | rises at 11.7 ns | falls at 9.0 ns |
+| TX to RX | M_TX opens | TX shunt gates on, 9.4 ns | 10.7 ns | +1.33 ns |
+| TX to RX | RX arm makes, M_SRX turns off | M_TX gate off, 13.3 ns | 14.4 ns | +1.05 ns |
+| RX to TX | M_TX makes | RX gates off, 3.8 ns; M_SRX gate on, 9.6 ns | 10.5 ns | +0.90 ns |
+| RX to TX | TX shunts turn off | M_TX gate on, 13.6 ns | 16.4 ns | +2.78 ns |
 
-On the switch to RX, the TX shunts turn on about 4 ns after the RX arm, so the
-TX node is left unshunted while the RX arm conducts. Mute the power amplifier
-before TXEN falls.
+The least margin is +5.66 ns at ss_cold, +3.24 ns at ss_hot and +2.78 ns at tt
+(row hot_order). Through both edges with 12 dBm on TX, the lv peak is 1.513 V
+and the hv peak 2.823 V, both at ff_hot.
 
 ## Operating conditions
 
@@ -215,12 +218,12 @@ input.
 
 ## Operating limits
 
-Drive TX at power only in settled TX mode, that is from 50 ns after TXEN rises
-until TXEN falls. The power and power14 benches apply power only in settled TX
-mode. The switching bench also holds 12 dBm on TX through a switch from RX to
-TX, with the source muted at the TX to RX edge, and prints the peak device
-voltages there (1.39 V lv and 2.45 V hv in the switching run at tt of `make plots` at ac25d95), but no
-row holds them. With 12 dBm on TX in RX or isolate mode, an estimate from the
+12 dBm on TX may stay on through both mode changes: the hot_edges bench holds
+the device ratings and the order of the steps there at every corner. The RX
+port then sees, within 50 ns of an edge, up to 2.9 dB over the settled leakage
+of RX mode (tt), while VGH recovers from its sag; that row (hot_burst) is
+pending on the regulated rail, so mute the power amplifier across an edge where
+the LNA cannot take the RX-mode leakage plus 3 dB. With 12 dBm on TX in RX or isolate mode, an estimate from the
 on-resistance of the TX shunts and the source voltage puts about 3.2 V across
 the gates of the on TX shunts at ff_hot, over their 3.0 V rating. That case is
 not simulated.
@@ -237,8 +240,8 @@ VGH supplies the gate charge of the shunts that switch on, so it sags at each
 edge and recovers in about 1 us. In the switching run at tt of `make plots` at ac25d95 it
 falls from 2.36 V to 2.05 V after the switch to TX and to 1.88 V after the
 switch to RX. Isolation 50 ns after a switch to TX is held by
-iso_after_tx_edge. No row holds the isolation of RX mode just after the switch
-to RX.
+iso_after_tx_edge. The RX-mode leakage 50 ns after the switch to RX, with
+12 dBm on TX, is held by leakage_after_edge, pending on the regulated rail.
 
 ## Model coverage
 

@@ -123,9 +123,9 @@ No shunt sensed on (VGH absent) keeps both series gates low.
 
 **The shift command's fall held up every shunt.** The 0.15/1.5 um pull-downs on
 STXOFF and SRXOFF took 10 ns at tt to bring the command to 0.4 V, most of the
-shunt path. 0.3/0.5 um pull-downs take about 1.5 ns, and the shunt gates reach
-90% of VGH 8.1 ns after the edge at ss_hot on the schematic; the level shifters'
-hv peak stays at 2.82 V at ff_hot.
+shunt path. 0.3/0.5 um pull-downs take about 1.5 ns. The TX shunt gates now
+reach 90% of VGH 14.0 ns after the TX-to-RX edge at ss_hot, inside the 15 ns
+budget, and the hv peak through both hot edges is 2.82 V at ff_hot.
 
 **An lv gate on the sense node reached 1.53 V.** The line's 2.4 V edge kicks the
 hv inverter's output past VDD through the overlap capacitance. Only hv drains and
@@ -140,16 +140,34 @@ converged the failing sample.
 
 **Detection at ss_cold is 3 to 5 ns late per step.** At ss, -40 C and VDD 1.08 V,
 Vtn + |Vtp| is above VDD, so each replica's detector switches about 15% away
-from VDD/2, and the ordering margins there are 6 to 12 ns against 1.3 to 3 ns
-at ff_hot. The replicas are therefore the shortest that keep ff_hot in order
+from VDD/2. With 18 um sense and 12 um TX-gate replicas the ordering margins
+were 6.3 to 13.7 ns at ss_cold against at least 1.7 ns at ff_hot, and t_to_tx reached
+50.3 ns at ss_cold. The replicas are now the shortest that keep ff_hot in order
 (sense 14 um, TX gate 9.5 um, RX gate 11 um of rhigh on 11.5 um MIMs).
 
 **The burst and after-edge rows are the rail's.** With the steps in order, the
 RX port's largest one-period power within 50 ns of either edge is 1.7 to 2.9 dB
-over the larger settled level, the same as the RX-mode leakage 50 ns after the
-TX-to-RX edge (1.6 to 2.7 dB over settled), because the diode rail sags 18 to
+over the larger settled level, about the RX-mode leakage 50 ns after the
+TX-to-RX edge (1.7 to 2.7 dB over settled), because the diode rail sags 18 to
 22% on each edge and the TX shunts stay weak for about 1 us. hot_burst,
 vgh_after_edge and leakage_after_edge stay pending on the regulated rail.
+
+**Sequenced figures.** From `make layout`, then `signoff sim signoff/ottis.toml
+hot_edges --corner tt,ss_cold,ss_hot,ff_hot -j 2` and `signoff sim
+signoff/ottis.toml switching --corner ss_cold,ss_hot -j 2` (10 mismatch samples
+each) at 003cca5, on the extracted macro:
+
+| Corner | lv peak, V | hv peak, V | Least order margin, ns | Burst, dB | VGH 50 ns after, % | Leakage 50 ns after, dB | t_to_tx, t_to_rx, ns |
+|---|---|---|---|---|---|---|---|
+| tt | 1.394 | 2.473 | +2.78 | +2.90 | 20.3 | +2.68 | 26.7, 27.0 |
+| ss_cold | 1.296 | 2.679 | +5.66 | +1.70 | 18.4 | +1.70 | 43.2, 44.0 |
+| ss_hot | 1.279 | 2.217 | +3.24 | +1.89 | 21.4 | +1.81 | 28.6, 29.5 |
+| ff_hot | 1.513 | 2.823 | +0.90 | +2.24 | 22.3 | +1.92 | 18.2, 18.4 |
+
+t_to_rx over the mismatch samples is 43.8 to 45.2 ns at ss_cold and 29.4 to
+29.9 ns at ss_hot. The tt and ff_hot switching times come from `signoff sim
+signoff/ottis.toml switching tx rx --corner tt,ss_cold,ss_hot,ff_hot --samples
+0 -j 2` at the same commit.
 
 ## Layout
 
