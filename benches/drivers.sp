@@ -23,6 +23,10 @@ rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50
 
+* guide the operating point to RX mode
+* Without it, the sequenced drivers found no operating point at tt and ss_cold.
+.nodeset v(gtx)=0 v(grx)={vdd} v(gstx)={vddh-0.9} v(gsrx)=0
+
 .control
 set num_threads=1
 save v(txen) v(rxen) v(gtx) v(grx) v(gstx) v(gsrx) v(vdd) v(vddh) v(xdut.vgh)
