@@ -136,7 +136,10 @@ at ss_cold, and in one mismatch sample at each of ss_cold and ss_hot, gmin
 stepping, source stepping and the transient operating point all failed. The
 solver options carry rshunt=1e10 (0.1 nA at 1 V), and the switching and
 hot-edge decks set the four gate lines to the starting mode with .nodeset, which
-converged the failing sample.
+converged the failing sample. The drivers bench of ottis_drv_layout found no
+operating point at tt and ss_cold for the same reason and takes the same two
+aids. The cause inside the sequencing loops was not isolated; a deck that
+starts the macro from an operating point without them may not converge.
 
 **Detection at ss_cold is 3 to 5 ns late per step.** At ss, -40 C and VDD 1.08 V,
 Vtn + |Vtp| is above VDD, so each replica's detector switches about 15% away
@@ -165,7 +168,8 @@ each) at 003cca5, on the extracted macro:
 | ff_hot | 1.513 | 2.823 | +0.90 | +2.24 | 22.3 | +1.92 | 18.2, 18.4 |
 
 t_to_rx over the mismatch samples is 43.8 to 45.2 ns at ss_cold and 29.4 to
-29.9 ns at ss_hot. The tt and ff_hot switching times come from `signoff sim
+29.9 ns at ss_hot. The hot_edges deck takes about 70 s of CPU per corner on the
+extracted macro (4 min 44 s of user time for the four corners). The tt and ff_hot switching times come from `signoff sim
 signoff/ottis.toml switching tx rx --corner tt,ss_cold,ss_hot,ff_hot --samples
 0 -j 2` at the same commit.
 
