@@ -134,6 +134,92 @@ point solved with VGH at -0.71 V and the pass device off, a state that the
 transient start-up never reaches. The deck sets a nodeset of 2.4 V on VGH and
 SENSE.
 
+**Hot edges on the diode rail and open-loop make delays.** With 12 dBm kept on
+TX through both edges (`make layout`, then `signoff sim signoff/ottis.toml
+hot_edges --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/hot_before` at
+d7b4448, extracted macro), M_TX opens 0.4 to 0.9 ns after the TX-to-RX edge
+while the TX shunt gates reach 90% of VGH only 14 to 24 ns after it, and on the
+way back M_TX makes 4 to 15 ns before M_SRX is on. The ratings hold; the burst,
+after-edge rail and after-edge leakage rows fail at every corner:
+
+| Corner | lv peak, V | hv peak, V | Worst order margin, ns | Burst TX to RX / RX to TX, dB | VGH 50 ns after, % | Leakage 50 ns after, dB |
+|---|---|---|---|---|---|---|
+| tt | 1.417 | 2.448 | -17.8 | +11.9 / +2.9 | 22.0 | +3.05 |
+| ss_cold | 1.477 | 2.644 | -22.7 | +6.0 / +1.9 | 19.0 | +1.95 |
+| ss_hot | 1.466 | 2.300 | -23.4 | +7.9 / +2.0 | 23.4 | +2.02 |
+| ff_hot | 1.509 | 2.856 | -13.9 | +9.9 / +2.1 | 26.0 | +2.33 |
+
+Most of the shunt path's delay is the shift command's fall: the weak 0.15/1.5 um
+pull-down takes STXOFF from 1.2 V to 0.4 V in about 10 ns at tt before the
+level shifter flips. The burst of the RX-to-TX edge is the leakage of RX mode
+before the edge, raised by the sagged rail; it is held against the larger of
+the settled levels either side, since RX mode leaks about 10 dB more than TX
+mode. The rail and leakage rows are the diode rail's (its 3.5 pF reservoir
+gives the shunt gates' charge and recovers in about 1 us), so sequencing alone
+cannot meet them.
+
+**Open-loop make delays could not order the hot edges.** The shunt path
+(command, level shifter, VGH, shunt gate RC) is slowest at ss_hot, where the
+rhigh-MIM make delays are shortest. Each step now waits for the gate that it
+depends on (ip/ottis_ctrl.spice): ottis_sense reads GSTX and GSRX with an hv
+inverter on VDD, and rhigh-MIM replicas of each gate's Rg and gate capacitance
+(behind the sensed line for the shunts, on GTX and GRX for the series arms)
+stand for the gate behind its Rg. GTX = (tx or not STXON) and RX gates off and
+SRXON; STXOFF = tx and TX gate on; GRX = SRXOFF = rx and TX gate off and STXON.
+No shunt sensed on (VGH absent) keeps both series gates low.
+
+**The shift command's fall held up every shunt.** The 0.15/1.5 um pull-downs on
+STXOFF and SRXOFF took 10 ns at tt to bring the command to 0.4 V, most of the
+shunt path. 0.3/0.5 um pull-downs take about 1.5 ns. The TX shunt gates now
+reach 90% of VGH 14.0 ns after the TX-to-RX edge at ss_hot, inside the 15 ns
+budget, and the hv peak through both hot edges is 2.82 V at ff_hot.
+
+**An lv gate on the sense node reached 1.53 V.** The line's 2.4 V edge kicks the
+hv inverter's output past VDD through the overlap capacitance. Only hv drains and
+the replica's rhigh now see that node, and the lv detector reads the replica.
+
+**The sequenced macro's TX-mode operating point failed.** On the extracted macro
+at ss_cold, and in one mismatch sample at each of ss_cold and ss_hot, gmin
+stepping, source stepping and the transient operating point all failed. The
+solver options carry rshunt=1e10 (0.1 nA at 1 V), and the switching and
+hot-edge decks set the four gate lines to the starting mode with .nodeset, which
+converged the failing sample. The drivers bench of ottis_drv_layout found no
+operating point at tt and ss_cold for the same reason and takes the same two
+aids. The cause inside the sequencing loops was not isolated; a deck that
+starts the macro from an operating point without them may not converge.
+
+**Detection at ss_cold is 3 to 5 ns late per step.** At ss, -40 C and VDD 1.08 V,
+Vtn + |Vtp| is above VDD, so each replica's detector switches about 15% away
+from VDD/2. With 18 um sense and 12 um TX-gate replicas the ordering margins
+were 6.3 to 13.7 ns at ss_cold against at least 1.7 ns at ff_hot, and t_to_tx reached
+50.3 ns at ss_cold. The replicas are now the shortest that keep ff_hot in order
+(sense 14 um, TX gate 9.5 um, RX gate 11 um of rhigh on 11.5 um MIMs).
+
+**The burst and after-edge rows are the rail's.** With the steps in order, the
+RX port's largest one-period power within 50 ns of either edge is 1.7 to 2.9 dB
+over the larger settled level, about the RX-mode leakage 50 ns after the
+TX-to-RX edge (1.7 to 2.7 dB over settled), because the diode rail sags 18 to
+22% on each edge and the TX shunts stay weak for about 1 us. hot_burst,
+vgh_after_edge and leakage_after_edge stay pending on the regulated rail.
+
+**Sequenced figures.** From `make layout`, then `signoff sim signoff/ottis.toml
+hot_edges --corner tt,ss_cold,ss_hot,ff_hot -j 2` and `signoff sim
+signoff/ottis.toml switching --corner ss_cold,ss_hot -j 2` (10 mismatch samples
+each) at 003cca5, on the extracted macro:
+
+| Corner | lv peak, V | hv peak, V | Least order margin, ns | Burst, dB | VGH 50 ns after, % | Leakage 50 ns after, dB | t_to_tx, t_to_rx, ns |
+|---|---|---|---|---|---|---|---|
+| tt | 1.394 | 2.473 | +2.78 | +2.90 | 20.3 | +2.68 | 26.7, 27.0 |
+| ss_cold | 1.296 | 2.679 | +5.66 | +1.70 | 18.4 | +1.70 | 43.2, 44.0 |
+| ss_hot | 1.279 | 2.217 | +3.24 | +1.89 | 21.4 | +1.81 | 28.6, 29.5 |
+| ff_hot | 1.513 | 2.823 | +0.90 | +2.24 | 22.3 | +1.92 | 18.2, 18.4 |
+
+t_to_rx over the mismatch samples is 43.8 to 45.2 ns at ss_cold and 29.4 to
+29.9 ns at ss_hot. The hot_edges deck takes about 70 s of CPU per corner on the
+extracted macro (4 min 44 s of user time for the four corners). The tt and ff_hot switching times come from `signoff sim
+signoff/ottis.toml switching tx rx --corner tt,ss_cold,ss_hot,ff_hot --samples
+0 -j 2` at the same commit.
+
 ## Layout
 
 **No room for a body tap in the lv isolboxes.** The schematic's isolbox sizes
