@@ -9,10 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasurementError
 from measure.bench import gate_error, macro_nets, main, rail_started, run_folder, simulated_netlist
+from measure.netlist import find_instances
 from measure.ngspice import find_plot, read_raw
 from measure.rail import rail_start_up
 from measure.spectrum import fundamental, mean_between
-from measure.stress import stress_figures, terminal_peaks
+from measure.stress import rating_figures, terminal_peaks
 
 FREQUENCY = 2.4e9
 START = 300e-9
@@ -61,7 +62,7 @@ def check_order(path, nets):
     return states
 
 
-def supply_run(path, devices, nets, name):
+def supply_run(path, devices, boxes, nets, name):
     """Device peaks, gate lines, VGH and path gains of one run that ends with the first state."""
     plot = find_plot(read_raw(path), "transient")
     waves = {key: np.real(plot[key]) for key in plot.names()}
@@ -78,7 +79,7 @@ def supply_run(path, devices, nets, name):
     rows.sort(reverse=True)
     table = path.with_suffix(".stress.txt")
     table.write_text("".join(f"{value:.4f} {kind} {device} {pair}\n" for value, device, kind, pair in rows))
-    figures = stress_figures(devices, waves)
+    figures = rating_figures(devices, boxes, waves)
     print(f"{name}: every transistor's peak |Vgs|, |Vgd|, |Vds| in {table.name}", flush=True)
 
     # what the macro does at the end of the run
@@ -135,12 +136,13 @@ def measure_function():
     # device ratings through both power-ups and in each single-supply state
     devices, _ = simulated_netlist(folder)
     devices = [device for device in devices if device.path.startswith("xdut.")]
+    boxes = [box for box in find_instances(others, "isolbox") if box.name.startswith("xdut.")]
     print(f"scanning {sum(d.kind == 'lv' for d in devices)} lv and {sum(d.kind == 'hv' for d in devices)} hv "
           "transistors of the simulated netlist", flush=True)
     peaks = {}
     for run, group in (("vdd_first_up", "powerup"), ("vddh_first_up", "powerup"),
                        ("vddh_only", "single_supply"), ("vdd_only", "single_supply")):
-        stress, time, vgh_wave, vddh_wave = supply_run(folder / f"{run}.raw", devices, nets, run)
+        stress, time, vgh_wave, vddh_wave = supply_run(folder / f"{run}.raw", devices, boxes, nets, run)
         for kind in ("lv", "hv"):
             key = f"{group}_{kind}_v"
             peaks[key] = max(peaks.get(key, 0.0), stress[f"vpeak_{kind}_v"])

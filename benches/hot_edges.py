@@ -13,7 +13,8 @@ from measure.edges import single_edge
 from measure.hot_edges import (core_net, dbm, event_time, first_crossing, peak_between, period_average, period_power,
                                power_at, rail_deviation, settled_power, step_margin)
 from measure.ngspice import find_plot, read_raw
-from measure.stress import stress_figures
+from measure.netlist import find_instances
+from measure.stress import rating_figures
 
 FREQUENCY = 2.4e9
 SETTLED = (-25e-9, -1e-9)       # reference stretch before the first edge
@@ -134,7 +135,8 @@ def measure_hot_edges():
 
     # ratings through both edges
     print("ratings through both edges:", flush=True)
-    figures.update(stress_figures(devices, hot))
+    boxes = [box for box in find_instances(others, "isolbox") if box.name.startswith("xdut.")]
+    figures.update(rating_figures(devices, boxes, hot))
 
     # step ordering
     gates = means(hot, nets, time[0], end)
