@@ -59,7 +59,8 @@ plots: model_curve
 	signoff sim $(CONFIG) rx tx model_small --corner $(CORNERS) --samples 0 --out build/plots/sp -j 4
 	signoff sim $(CONFIG) switching --corner tt --samples 0 --out build/plots/switching
 	python3 doc/plots.py build/plots/sp build/model_curve build/plots/switching \
-		--run "signoff sim and make model_curve at $$(git rev-parse --short HEAD)"
+		--run "signoff sim and make model_curve at $$(git rev-parse --short HEAD)" \
+		--switching-run "signoff sim switching at tt at $$(git rev-parse --short HEAD)"
 
 # run TX loss and isolation with 0, 0.1 and 0.3 nH of common ground at tt and ss_hot, outside CI
 GROUND_RUN := signoff sim $(CONFIG) tx --corner tt,ss_hot --samples 0 --at lground=0,1e-10,3e-10 --out build/ground -j 2

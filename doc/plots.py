@@ -478,6 +478,9 @@ def main(arguments=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNGs")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners of the small-signal and model plots")
     parser.add_argument("--switching-corner", default="tt")
+    parser.add_argument("--switching-run", help="the run named in the switching plot, if not --run")
+    parser.add_argument("--keep-compression", action="store_true",
+                        help="write no compression or harmonics plot, leaving those of an earlier run in place")
     parser.add_argument("--without-model", action="store_true",
                         help="leave out the model's curves and the compression and harmonics plots")
     options = parser.parse_args(arguments)
@@ -496,9 +499,12 @@ def main(arguments=None):
         limits = read_limits()
 
         small_signal_plots(options.folders, corners, options.out, run, limits, not options.without_model)
-        switching_plot(options.folders, options.switching_corner, options.out, run)
+        switching_run = (options.switching_run or run).strip()
+        switching_plot(options.folders, options.switching_corner, options.out, switching_run)
         if options.without_model:
             print("model left out: no compression or harmonics plot written", flush=True)
+        elif options.keep_compression:
+            print("compression and harmonics plots kept from their earlier run", flush=True)
         else:
             compression_plots(options.folders, corners, options.out, run, limits)
     except (PlotError, MeasurementError) as error:

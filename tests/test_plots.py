@@ -241,3 +241,12 @@ def test_unnamed_run_fails(tmp_path, capsys):
     runs = make_runs(tmp_path / "runs")
     assert run_plots(runs, tmp_path / "out", run="  ") == 1
     assert "names no run" in capsys.readouterr().err
+
+
+def test_kept_compression_plots_are_not_written(tmp_path, capsys):
+    runs = make_runs(tmp_path / "runs")
+    assert run_plots(runs, tmp_path / "out", "--keep-compression", "--switching-run", "switching run") == 0
+    assert "kept from their earlier run" in capsys.readouterr().out
+    assert (tmp_path / "out" / "plot_switching.png").exists()
+    assert not (tmp_path / "out" / "plot_compression.png").exists()
+    assert not (tmp_path / "out" / "plot_harmonics.png").exists()
