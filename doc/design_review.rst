@@ -270,3 +270,131 @@ through with short ngspice runs on copies. Cases 15 to 17 bear on the model.
      - tests/faults/stx_command_copy.patch against row model_il_tx, in the
        fault stage of signoff run (CI run of commit 35ce94d)
      - yes
+
+Review of the drawn macro, and of the ratings and diversity plan
+----------------------------------------------------------------
+
+The drawn macro was read as a designer would and run on its extracted top cell
+in states that no row held: a 3:1 antenna at eight phases, the power amplifier
+on through both edges and in the wrong mode, and 16 to 20 dBm, at tt, ff_hot
+and ss_cold. The plan for the ratings, the ground and the diversity throw was
+then worked through with short ngspice runs on copies. "Exists" says whether
+the test or run is in the project now; CIREF names the CI run of this
+project's commit CIHASH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 18
+     - The shunts return to VSS through a 3 um Metal3 strap and the 1 um rail
+       (about 8.1 ohm for M_SRX, 1.5 ohm for the TX stack), the extraction puts
+       no resistance on VSS, and the ports leave on the right while VSS is
+       reached only on the left.
+     - major
+     - ANT, TX and RX leave the core's right edge on TopMetal2, each between
+       two VSS ground pins, and the shunts return to those pins on TopMetal2
+       buses and via stacks (0.67 ohm for M_SRX, 0.56 ohm for M_STX2). The
+       extraction writes each shunt's return as resistors, with the kit's
+       temperature coefficient of its parasitic resistors.
+     - tx and rx on the extracted top cell at every corner (CIREF); make
+       ground, doc/ground.md
+     - yes
+   * - 19
+     - The extraction takes finger counts from the schematic and each well's
+       ring from a file of the layout script, so a drawing slip in either
+       passes.
+     - major
+     - Gates are counted from the GDS and each isolated well's ring is found
+       from the NWell over its nBuLay.
+     - tests/test_extract.py: a cell with one finger missing and one with its
+       ring off the well each fail the match
+     - yes
+   * - 20
+     - Hot TX to RX edge: M_TX opens before the TX shunts are on, the TX node
+       peaks at 1.8 to 2.0 V, and the RX arm makes before the TX shunts.
+     - blocker
+     - Sensed sequencing in ottis_ctrl and ottis_sense: the TX shunts are on
+       before M_TX opens, the RX arm makes only after M_TX is off, and the
+       reverse on the edge to TX.
+     - hot_edges at every corner: rows hot_stress_lv, hot_stress_hv,
+       hot_order and hot_burst (CIREF); tests/faults/tx_make_without_rx_shunt.patch
+     - yes
+   * - 21
+     - Open-loop rhigh and MIM make delays cannot order the edges at every
+       corner.
+     - blocker
+     - Each step waits on the sensed shunt gate line (ottis_sense, shifted
+       down to VDD) or on a copy of the series gate's RC.
+     - hot_order at every corner; t_to_rx_mismatch and t_to_rx_mismatch_hot,
+       10 samples at ss_cold and ss_hot (CIREF)
+     - yes
+   * - 22
+     - With 12 dBm on TX in RX mode or isolate, the on TX shunts reach 2.98 V
+       and 3.004 V gate to source at ff_hot.
+     - major
+     - VGH is regulated by ottis_vgh instead of following VDDH less one drop.
+     - wrong_mode at every corner, rows wrong_mode_lv and wrong_mode_hv
+       (CIREF)
+     - yes
+   * - 23
+     - A regulator adds devices that can exceed 3.0 V at power-up, and its
+       loop must be shown stable.
+     - major
+     - hv PMOS pass device with its gate clamped within 2.7 V of VDDH; a
+       reference drawn from VDDH alone; loop gain and phase margin shown.
+     - function: rows powerup_hv, powerup_lv, single_supply_hv,
+       single_supply_lv; vgh_loop: row vgh_phase_margin (CIREF)
+     - yes
+   * - 24
+     - A row on receive loss after the edge cannot fail; the VGH sag moves the
+       RX-mode leakage instead.
+     - major
+     - Two rows: VGH within 5% of settled 50 ns after each edge, and that
+       leakage within 1 dB of settled. Both failed on the diode rail
+       (doc/design_notes.md, hot-edge record).
+     - hot_edges at every corner: rows vgh_after_edge and leakage_after_edge
+       (CIREF)
+     - yes
+   * - 25
+     - CI time: the ratings and the diversity macro would take CI past 30
+       minutes on 8 cores.
+     - major
+     - RX mode and isolate with the power amplifier on in one deck, the hot
+       edges in one short bench, the 3:1 antenna at two phases and two
+       corners in CI, the full sweep in make antenna.
+     - bench times per corner, doc/ci_run.md (CIREF)
+     - yes
+   * - 26
+     - A ground pin fits between the TX and ANT strips only at 2 um width and
+       space and a run of at most 50 um.
+     - minor
+     - The ports fan out along the core's edge, 6 um wide with 5 um spaces.
+     - DRC of the three layout configurations and make rules (CIREF)
+     - yes
+   * - 27
+     - Above 18 dBm the power transient stops with "timestep too small" at
+       TX.
+     - major
+     - The cause is the deep n-well to substrate diode of the isolbox: a
+       floating deep n-well swings under the substrate, where the kit's
+       model, made for reverse bias, does not converge. Every rating bench
+       prints the deep n-well forward bias, and make power_curve stops there.
+       A higher deep n-well bias is not built.
+     - make power_curve, doc/power_curve.md
+     - yes
+   * - 28
+     - The datasheet lacks what an integrator places from.
+     - minor
+     - Ratings per state, absolute maximum, control pins, supply current per
+       state and corner, ESD statement with NF and return loss at 100 and
+       200 fF, the RX port's return loss. LEF and Touchstone files are not
+       built yet.
+     - reading; make pins, make esd, the idle bench at every corner
+     - partly
