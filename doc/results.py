@@ -47,6 +47,28 @@ LINES = (
     ("Quiescent current, worst control state", "row", "iq", "uA", "extracted", 2),
     ("Working modes (TX, RX)", "row", "function", "", "extracted", 0),
     ("VGH in TX mode", "row", "vgh_max", "V", "extracted", 2),
+    ("VGH loop phase margin, worst load", "row", "vgh_phase_margin", "deg", "schematic", 1),
+    ("RX return loss in RX mode", "bench", "rx.rl_rx_db", "dB", "extracted", 1),
+    ("Junction forward bias at 12 dBm", "bench", "power.junction_forward_v", "V", "extracted", 2),
+    ("Deep n-well under the substrate at 12 dBm", "bench", "power.well_forward_v", "V", "extracted", 2),
+    ("TX to RX time, 10 mismatch samples at ss_hot", "row", "t_to_rx_mismatch_hot", "ns", "extracted", 1),
+    ("Hot edges: peak lv device voltage", "row", "hot_stress_lv", "V", "extracted", 2),
+    ("Hot edges: peak hv device voltage", "row", "hot_stress_hv", "V", "extracted", 2),
+    ("Hot edges: least step ordering margin", "row", "hot_order", "ns", "extracted", 2),
+    ("Hot edges: RX burst over settled leakage", "row", "hot_burst", "dB", "extracted", 2),
+    ("VGH 50 ns after an edge, off settled", "row", "vgh_after_edge", "%", "extracted", 1),
+    ("RX-mode leakage 50 ns after the edge, over settled", "row", "leakage_after_edge", "dB", "extracted", 2),
+    ("Hot edges: junction forward bias", "bench", "hot_edges.junction_forward_v", "V", "extracted", 2),
+    ("Wrong mode: peak lv device voltage", "row", "wrong_mode_lv", "V", "extracted", 2),
+    ("Wrong mode: peak hv device voltage", "row", "wrong_mode_hv", "V", "extracted", 2),
+    ("Wrong mode: RX port power in RX mode", "bench", "wrong_mode.rx_rx_dbm", "dBm", "extracted", 1),
+    ("Wrong mode: RX port power in isolate", "bench", "wrong_mode.rx_isolate_dbm", "dBm", "extracted", 1),
+    ("3:1 antenna, phases 0 and 45: peak lv device voltage", "row", "antenna_lv", "V", "extracted", 2),
+    ("3:1 antenna, phases 0 and 45: peak hv device voltage", "row", "antenna_hv", "V", "extracted", 2),
+    ("Power-up, both orders: peak lv device voltage", "row", "powerup_lv", "V", "extracted", 2),
+    ("Power-up, both orders: peak hv device voltage", "row", "powerup_hv", "V", "extracted", 2),
+    ("One supply alone: peak lv device voltage", "row", "single_supply_lv", "V", "extracted", 2),
+    ("One supply alone: peak hv device voltage", "row", "single_supply_hv", "V", "extracted", 2),
     ("Model: TX to ANT insertion loss", "row", "model_il_tx", "dB", "model", 2),
     ("Core S-parameters: TX to ANT insertion loss", "bench", "model_small.core_il_tx_db", "dB", "extracted core", 2),
     ("Model: ANT to RX insertion loss", "bench", "model_small.il_rx_db", "dB", "model", 2),
@@ -88,7 +110,8 @@ def read_rows(values_file):
                 value = float(record["value"])
             except (TypeError, ValueError) as error:
                 raise ResultsError(f"{values_file} line {number}: value {record['value']!r} is not a number") from error
-            corner = record["where"].split(" sample ")[0]
+            # a sample or a parameter of the row's at list may follow the corner
+            corner = record["where"].split()[0] if record["where"].split() else ""
             if corner not in CORNERS:
                 raise ResultsError(f"{values_file} line {number}: unknown corner {record['where']!r}")
             rows.setdefault(record["row"], {}).setdefault(corner, []).append(value)

@@ -105,3 +105,14 @@ def test_markers_must_appear_once(tmp_path):
         results.replace_block("no markers here", block)
     with pytest.raises(results.ResultsError, match="marker"):
         results.replace_block(text + results.BEGIN, block)
+
+
+def test_values_of_a_row_with_parameters_land_under_their_corner(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "antenna_hv,ff_hot phase=45,2.81,V,extracted\n"
+                      "antenna_hv,ff_hot phase=0,2.83,V,extracted\n")
+    assert results.read_rows(values) == {"antenna_hv": {"ff_hot": [2.81, 2.83]}}
+    values.write_text("row,where,value,unit,netlist\nantenna_hv,nokit_hot phase=0,2.8,V,extracted\n")
+    with pytest.raises(results.ResultsError, match="unknown corner"):
+        results.read_rows(values)

@@ -276,6 +276,52 @@ switch to RX. Isolation 50 ns after a switch to TX is held by
 iso_after_tx_edge. The RX-mode leakage 50 ns after the switch to RX, with
 12 dBm on TX, is held by leakage_after_edge, pending on the regulated rail.
 
+## Control inputs
+
+TXEN and RXEN drive static CMOS gates on VDD with no pull resistor, so you must
+drive both at every time that VDD is on. The table gives, for each input, the
+level at which the series gate line it selects (GTX or GRX) crosses VDD/2 on a
+4 us ramp up and down with the other input low, the input current held low and
+held high, and the input capacitance at 10 MHz with both inputs low. The
+levels sit between 0.49 and 0.52 of VDD at every corner, so a low below 0.3 VDD
+and a high above 0.7 VDD leave at least 0.18 VDD of margin.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| TXEN switching level, rising / falling (V) | 0.621 / 0.613 | 0.555 / 0.536 | 0.560 / 0.549 | 0.686 / 0.679 |
+| RXEN switching level, rising / falling (V) | 0.621 / 0.617 | 0.555 / 0.542 | 0.560 / 0.554 | 0.686 / 0.683 |
+| TXEN, RXEN input current, largest (nA) | 0.63 | 0.55 | 0.53 | 0.94 |
+| TXEN input capacitance (fF) | 36.2 | 36.1 | 36.1 | 36.0 |
+| RXEN input capacitance (fF) | 25.2 | 25.1 | 25.0 | 25.0 |
+
+The figures come from `make pins` (`signoff sim sweeps/sweeps.toml pins` at
+the four corners) at commit 73d1eec, on the extracted top cell. The benches put
+10 Gohm from every node to ground to help the operating point converge, which
+alone draws 0.12 nA at 1.2 V on the pin itself, so the input current is an
+upper bound; it is gate leakage and this shunt, and no DC path exists.
+
+## ESD
+
+OTTIS holds no ESD protection. The chip's pad ring must give it, at ANT in
+particular, where the antenna meets the outside world. TX and RX connect to the
+power amplifier and the low-noise amplifier on the same chip. A protection
+device at ANT adds capacitance there, which costs receive noise figure and ANT
+match. The table gives both with 100 and 200 fF from ANT to ground in RX mode;
+the figures without it are in the results table.
+
+| Figure | ESD capacitance | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| ANT to RX noise figure (dB) | 100 fF | 0.66 | 0.50 | 1.15 | 1.01 |
+| ANT to RX noise figure (dB) | 200 fF | 0.67 | 0.51 | 1.17 | 1.03 |
+| ANT return loss in RX mode (dB) | 100 fF | 17.4 | 17.3 | 17.1 | 17.5 |
+| ANT return loss in RX mode (dB) | 200 fF | 15.3 | 15.2 | 15.1 | 15.4 |
+| RX return loss in RX mode (dB) | 100 fF | 18.2 | 18.2 | 18.2 | 18.5 |
+| RX return loss in RX mode (dB) | 200 fF | 16.3 | 16.3 | 16.5 | 16.5 |
+
+The figures come from `make esd` (`signoff sim sweeps/sweeps.toml rx_esd`, the
+rx bench with the capacitance at ANT on its S-parameter and noise copies) at
+commit 73d1eec, on the extracted top cell.
+
 ## Model coverage
 
 The Python model of the switch predicts loss, noise, isolation and return loss
