@@ -412,6 +412,17 @@ def arms_deck(arms, elements, levels, header, netlist):
     return "\n".join(lines), gates, drains, steps
 
 
+def mode_nodeset(instance, mode):
+    """A .nodeset of an instance's gate lines at their rails in a mode.
+
+    The sequenced decode holds loops through the sensed gate lines, and some
+    corners find no operating point without a guide.
+    """
+    levels = {"tx": ("{vdd}", "0", "0", "{vddh-0.9}"), "rx": ("0", "{vdd}", "{vddh-0.9}", "0")}[mode]
+    return ".nodeset " + " ".join(f"v({instance}.{line})={level}"
+                                  for line, level in zip(("gtx", "grx", "gstx", "gsrx"), levels))
+
+
 def levels_deck(header, netlist):
     """Operating point of two flat macros, one in TX and one in RX mode, enables through 50 ohm."""
     lines = deck_head("OTTIS gate-line levels", header, netlist)
@@ -421,7 +432,8 @@ def levels_deck(header, netlist):
                   f"vrxen_{mode} rxen_source_{mode} 0 dc {rxen}",
                   f"rtxen_{mode} txen_source_{mode} txen_{mode} 50", f"rrxen_{mode} rxen_source_{mode} rxen_{mode} 50",
                   f"x{mode} ant_{mode} tx_{mode} rx_{mode} txen_{mode} rxen_{mode} vdd vddh 0 {TOP}",
-                  f"rant_{mode} ant_{mode} 0 50", f"rtx_{mode} tx_{mode} 0 50", f"rrx_{mode} rx_{mode} 0 50", ""]
+                  f"rant_{mode} ant_{mode} 0 50", f"rtx_{mode} tx_{mode} 0 50", f"rrx_{mode} rx_{mode} 0 50",
+                  mode_nodeset(f"x{mode}", mode), ""]
     lines += [".control", "set num_threads=1", "op", "write levels.raw", ".endc", ".end", ""]
     return "\n".join(lines)
 

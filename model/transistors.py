@@ -26,7 +26,7 @@ from measure.compression import compression_db  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.ngspice import find_plot, read_raw  # noqa: E402
 from measure.spectrum import fundamental, mean_between  # noqa: E402
-from model.characterise import TOP, Runner, deck_head  # noqa: E402
+from model.characterise import TOP, Runner, deck_head, mode_nodeset  # noqa: E402
 
 FREQUENCY = 2.4e9
 PERIODS = 10
@@ -64,7 +64,7 @@ def power_deck(header, netlist, powers_dbm):
               "rtxen txen_source txen 50", "rrxen rxen_source rxen 50", "",
               "* power amplifier: 50 ohm source, ANT and RX loaded by 50 ohm",
               "vpa pa 0 dc 0 sin(0 {amplitude} {frequency} 0)", "rpa pa tx 50", "rant ant 0 50", "rrx rx 0 50",
-              f"xdut ant tx rx txen rxen vdd vddh 0 {TOP}", "",
+              f"xdut ant tx rx txen rxen vdd vddh 0 {TOP}", mode_nodeset("xdut", "tx"), "",
               ".control", "set num_threads=1", "save " + " ".join(SAVED)]
     # Run 5% past the 10 periods, since the first saved point falls just after the hold.
     for power in [REFERENCE_DBM] + list(powers_dbm):
