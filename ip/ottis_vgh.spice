@@ -7,8 +7,8 @@
 .subckt ottis_vgh VDDH VGH SENSE VSS
 
 * pass device
-* 40 um: 20 um left VGH 8% low 50 ns after a shunt-gate edge at tt.
-XMP VGH GATE VDDH VDDH sg13_hv_pmos w=40u l=0.5u ng=8
+* 20 um carries the 1.6 pC of a shunt-gate edge from 0.57 V of headroom at ss, 105 C.
+XMP VGH GATE VDDH VDDH sg13_hv_pmos w=20u l=0.5u ng=4
 * Couples the pass gate to VGH, so a dip turns the pass device on at once; it is
 * also the loop's Miller capacitor. About 0.2 pF, three times the pass gate.
 XCC GATE VGH cap_cmim w=12u l=12u
@@ -51,8 +51,4 @@ XMXT TOP MIRROR GATE VDDH sg13_hv_pmos w=1u l=0.5u ng=1
 XMZC SHUNTD SENSE TOP VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMZD SHUNTD SHUNTD VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
 XMZ VGH SHUNTD VSS VSS sg13_hv_nmos w=10u l=1u ng=2
-* bleed the rail
-* Raises the pass device's standing current by about 3 uA, so it leaves
-* subthreshold sooner in a dip and recovers faster.
-XMQ VGH VGH VSS VSS sg13_hv_nmos w=0.3u l=18u ng=1
 .ends ottis_vgh

@@ -220,6 +220,61 @@ extracted macro (4 min 44 s of user time for the four corners). The tt and ff_ho
 signoff/ottis.toml switching tx rx --corner tt,ss_cold,ss_hot,ff_hot --samples
 0 -j 2` at the same commit.
 
+**The rail's edge rows stay missed after thirteen attempts.** Each attempt changed
+ip/ottis_vgh.spice (bare copies under build/explore), ran `make layout`, then
+`signoff sim signoff/ottis.toml hot_edges --corner tt --samples 0 --out build/NAME`
+on the extracted macro; the power-up figures come from `signoff sim
+signoff/ottis.toml function --corner ff_hot --samples 0`. The start is 20 um pass
+device, 12 um Miller MIM (XCC), 48 um reservoir (XCR). The bleed is an hv NMOS
+diode of 0.3/18 um from VGH to VSS, about 3 uA.
+
+| Run | Change from the start | VGH 50 ns after, % | Leakage after, dB | Burst, dB | ff_hot powerup_hv / single_supply_hv / vgh_v, V |
+|---|---|---|---|---|---|
+| a0 | none | 8.26 | 1.25 | 2.01 | 2.98 (brief) |
+| a1 | 40 um pass, bleed | 6.21 | 0.94 | 1.67 | 3.150 / 3.076 / 2.351 |
+| f7 | 40 um, XCC 17 um, bleed | not run | | | 3.122 / 3.089 / 2.526 |
+| b8 | 80 um, XCC 17 um, bleed | 4.22 | 0.64 | 1.33 | not run |
+| bC | b8 with XCR 68 um | 5.11 | 0.75 | 1.17 | not run |
+| bD | 80 um, XCC 24 um, bleed | 3.42 | 0.52 | 1.17 | 3.110 / 3.127 / 2.846 |
+| bE | 80 um, XCC 34 um, bleed | 3.00 | 0.46 | 1.09 | 3.126 / 3.156 / 2.966 |
+| bF | bE with XCR 68 um | 3.91 | 0.57 | 1.04 | not run |
+| bG | 120 um, XCC 34 um, bleed | 2.70 | 0.41 | 1.00 | 3.146 / 3.181 / 3.057 |
+| bI | bG with a 4 um XMI1P in ottis_ls | 2.70 | 0.41 | 1.01 | not run |
+| bH | 120 um, XCC 44 um, bleed | 2.55 | 0.39 | 0.97 | not run |
+| bEV | bE with a 20 um MIM from the pass gate to VDDH | 4.76 | 0.71 | 1.42 | 2.991 / 3.003 / 2.860 |
+| bEV2 | bE with a 26 um MIM to VDDH | 5.86 | 0.87 | 1.57 | 2.893 / 2.904 / 2.779 |
+| bX1 | bH with a 31 um MIM to VDDH | 4.88 | 0.73 | 1.35 | 2.928 / 2.976 / 2.883 |
+
+A wider pass device, a larger XCC and the bleed each speed the recovery: the
+gate follows the dip more closely, and the pass device leaves subthreshold
+sooner. A larger reservoir made the dip shallower but the recovery slower, so
+VGH 50 ns after the edge got worse. The burst peaks 29 to 30 ns after the
+TX-to-RX edge, where a second, smaller dip (the RX shifter turning off) meets
+the first one's recovery; it tracks the rail there.
+
+Every cut wider than 20 um put the ff_hot power-up over the 3.0 V rating: XCC
+makes the pass device a diode while VDDH ramps. A MIM from the pass gate to VDDH
+holds the gate up in the ramp but takes back the same share of the dip coupling,
+so power-up and the 5% row met together only in bX1. bX1 was not kept:
+
+- At ff_hot the hot-edge deck's operating point sat at VGH 3.51 V (hv peak
+  3.72 V). The rail has a second DC state there. An operating point of the
+  rail alone without load gave VGH 3.51 V with the pass gate at 3.07 V, 0.92 V
+  above MIRROR and 0.56 V below VDDH, so XMXT seems to hold the gate down while
+  120 um at that drive sources more than the 10:1 overshoot shunt sinks.
+  `vgh_loop` at ff_hot gave no figure (loop gain -0.39 at 0.01 Hz), also with
+  either of two nodesets on the pass gate; tt, ss_cold and ss_hot gave 88 to 89
+  degrees.
+- At ss_hot it gave 7.63% after the edge, 0.85 dB and a 1.25 dB burst.
+
+The start cut is kept, and hot_burst, vgh_after_edge and leakage_after_edge stay
+missed at 2.01 dB, 8.26% and 1.25 dB (tt). Two fixes follow from the runs: an
+overshoot shunt that outgrows the pass device (or a pass gate released to VDDH
+above the set point), which removes the second state, and a power-up guard
+that does not load the gate in a dip. Screening the schematic without a carrier
+understated the dip (4.85% against 8.26% at tt), so every figure above is the
+extracted bench's.
+
 ## Layout
 
 **No room for a body tap in the lv isolboxes.** The schematic's isolbox sizes
