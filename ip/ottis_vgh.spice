@@ -7,11 +7,14 @@
 .subckt ottis_vgh VDDH VGH SENSE VSS
 
 * pass device
-* 20 um carries the 1.6 pC of a shunt-gate edge from 0.57 V of headroom at ss, 105 C.
-XMP VGH GATE VDDH VDDH sg13_hv_pmos w=20u l=0.5u ng=4
+* 120 um: at 20 um VGH was still 8% low 50 ns after a shunt-gate edge at tt.
+XMP VGH GATE VDDH VDDH sg13_hv_pmos w=120u l=0.5u ng=24
 * Couples the pass gate to VGH, so a dip turns the pass device on at once; it is
-* also the loop's Miller capacitor. About 0.2 pF, three times the pass gate.
-XCC GATE VGH cap_cmim w=12u l=12u
+* also the loop's Miller capacitor. 44 um: the gate follows most of a dip.
+XCC GATE VGH cap_cmim w=44u l=44u
+* Holds the pass gate up while VDDH ramps: without it XCC makes the pass device
+* a diode and VGH reaches 3.1 V at ff_hot. It also takes back part of XCC's coupling.
+XCV GATE VDDH cap_cmim w=31u l=31u
 
 * decouple VGH
 * Holds the first few nanoseconds of an edge before the pass device answers.
@@ -46,9 +49,14 @@ XMC2 GATE GATE CLAMP VDDH sg13_hv_pmos w=0.5u l=1u ng=1
 
 * shunt an overshoot
 * Once the pass gate is near VDDH, the mirror's excess current flows through this
-* device into a 10:1 NMOS mirror that pulls VGH down. Off in regulation.
+* device into a 40:1 NMOS mirror that pulls VGH down. Off in regulation.
+* At 10:1 the 120 um pass device held a second state at ff_hot, VGH 3.5 V.
 XMXT TOP MIRROR GATE VDDH sg13_hv_pmos w=1u l=0.5u ng=1
 XMZC SHUNTD SENSE TOP VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMZD SHUNTD SHUNTD VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
-XMZ VGH SHUNTD VSS VSS sg13_hv_nmos w=10u l=1u ng=2
+XMZ VGH SHUNTD VSS VSS sg13_hv_nmos w=40u l=1u ng=8
+* bleed the rail
+* About 3 uA more standing current in the pass device, so it leaves
+* subthreshold sooner in a dip.
+XMQ VGH VGH VSS VSS sg13_hv_nmos w=0.3u l=18u ng=1
 .ends ottis_vgh

@@ -220,7 +220,7 @@ extracted macro (4 min 44 s of user time for the four corners). The tt and ff_ho
 signoff/ottis.toml switching tx rx --corner tt,ss_cold,ss_hot,ff_hot --samples
 0 -j 2` at the same commit.
 
-**The rail's edge rows stay missed after thirteen attempts.** Each attempt changed
+**Attempts on the rail's edge rows.** Each attempt changed
 ip/ottis_vgh.spice (bare copies under build/explore), ran `make layout`, then
 `signoff sim signoff/ottis.toml hot_edges --corner tt --samples 0 --out build/NAME`
 on the extracted macro; the power-up figures come from `signoff sim
@@ -244,6 +244,7 @@ diode of 0.3/18 um from VGH to VSS, about 3 uA.
 | bEV | bE with a 20 um MIM from the pass gate to VDDH | 4.76 | 0.71 | 1.42 | 2.991 / 3.003 / 2.860 |
 | bEV2 | bE with a 26 um MIM to VDDH | 5.86 | 0.87 | 1.57 | 2.893 / 2.904 / 2.779 |
 | bX1 | bH with a 31 um MIM to VDDH | 4.88 | 0.73 | 1.35 | 2.928 / 2.976 / 2.883 |
+| bX2 | bX1 with a 40:1 overshoot shunt (XMZ 40 um) | 4.88 | 0.73 | 1.37 | 2.921 / 2.932 / 2.787 |
 
 A wider pass device, a larger XCC and the bleed each speed the recovery: the
 gate follows the dip more closely, and the pass device leaves subthreshold
@@ -267,13 +268,31 @@ so power-up and the 5% row met together only in bX1. bX1 was not kept:
   degrees.
 - At ss_hot it gave 7.63% after the edge, 0.85 dB and a 1.25 dB burst.
 
-The start cut is kept, and hot_burst, vgh_after_edge and leakage_after_edge stay
-missed at 2.01 dB, 8.26% and 1.25 dB (tt). Two fixes follow from the runs: an
-overshoot shunt that outgrows the pass device (or a pass gate released to VDDH
-above the set point), which removes the second state, and a power-up guard
-that does not load the gate in a dip. Screening the schematic without a carrier
-understated the dip (4.85% against 8.26% at tt), so every figure above is the
-extracted bench's.
+A 40:1 overshoot shunt (XMZ 40 um, off in regulation) removed the second state:
+the same no-load operating point gave VGH 2.16 V with the gate at 3.23 V, and
+bX2 is the cut kept. It meets vgh_after_edge and leakage_after_edge at tt, not
+at ff_hot or ss_hot (figures under "Rail cut bX2" below), and hot_burst nowhere.
+The next step is a power-up guard that does not load the gate in a dip, in
+place of XCV. Screening the schematic without a carrier understated the dip
+(4.85% against 8.26% at tt), so every figure above is the extracted bench's.
+
+**Rail cut bX2.** From `make layout`, then `signoff sim signoff/ottis.toml
+BENCH --corner CORNERS --samples 0` for each bench below, on the extracted macro
+(vgh_loop on the rail's schematic):
+
+| Bench | Corner | Figures |
+|---|---|---|
+| hot_edges | tt | VGH after 4.88%, leakage after +0.73 dB, burst +1.37 dB, hv 2.667 V, lv 1.395 V, order +2.87 ns |
+| hot_edges | ff_hot | VGH after 5.79%, leakage after +0.56 dB, burst +1.24 dB, hv 2.790 V, lv 1.514 V, order +1.05 ns |
+| hot_edges | ss_hot | VGH after 7.57%, leakage after +0.84 dB, burst +1.25 dB, hv 2.639 V, lv 1.279 V, order +3.34 ns |
+| function | ff_hot | powerup_hv 2.921 V, single_supply_hv 2.932 V, powerup_lv 1.386 V, single_supply_lv 1.326 V, vgh_v 2.787 V, modes 2, isolate 1 |
+| function | ss_cold | powerup_hv 2.669 V, single_supply_hv 2.612 V, powerup_lv 1.121 V, vgh_v 2.645 V, modes 2, isolate 1 |
+| vgh_loop | tt, ss_cold, ss_hot, ff_hot | worst phase margin 88.3, 88.2, 89.9, 89.9 degrees |
+| switching | ss_cold | t_to_tx 47.8 ns, t_to_rx 46.6 ns |
+| idle | tt | 8.13 uA |
+
+hot_burst stays missed at every corner run, vgh_after_edge at ff_hot and
+ss_hot. t_to_tx at ss_cold rose from 44 ns to 47.8 ns; the cause was not run down.
 
 ## Layout
 
