@@ -220,6 +220,80 @@ extracted macro (4 min 44 s of user time for the four corners). The tt and ff_ho
 signoff/ottis.toml switching tx rx --corner tt,ss_cold,ss_hot,ff_hot --samples
 0 -j 2` at the same commit.
 
+**Attempts on the rail's edge rows.** Each attempt changed
+ip/ottis_vgh.spice (bare copies under build/explore), ran `make layout`, then
+`signoff sim signoff/ottis.toml hot_edges --corner tt --samples 0 --out build/NAME`
+on the extracted macro; the power-up figures come from `signoff sim
+signoff/ottis.toml function --corner ff_hot --samples 0`. The start is 20 um pass
+device, 12 um Miller MIM (XCC), 48 um reservoir (XCR). The bleed is an hv NMOS
+diode of 0.3/18 um from VGH to VSS, about 3 uA.
+
+| Run | Change from the start | VGH 50 ns after, % | Leakage after, dB | Burst, dB | ff_hot powerup_hv / single_supply_hv / vgh_v, V |
+|---|---|---|---|---|---|
+| a0 | none | 8.26 | 1.25 | 2.01 | 2.98 (brief) |
+| a1 | 40 um pass, bleed | 6.21 | 0.94 | 1.67 | 3.150 / 3.076 / 2.351 |
+| f7 | 40 um, XCC 17 um, bleed | not run | | | 3.122 / 3.089 / 2.526 |
+| b8 | 80 um, XCC 17 um, bleed | 4.22 | 0.64 | 1.33 | not run |
+| bC | b8 with XCR 68 um | 5.11 | 0.75 | 1.17 | not run |
+| bD | 80 um, XCC 24 um, bleed | 3.42 | 0.52 | 1.17 | 3.110 / 3.127 / 2.846 |
+| bE | 80 um, XCC 34 um, bleed | 3.00 | 0.46 | 1.09 | 3.126 / 3.156 / 2.966 |
+| bF | bE with XCR 68 um | 3.91 | 0.57 | 1.04 | not run |
+| bG | 120 um, XCC 34 um, bleed | 2.70 | 0.41 | 1.00 | 3.146 / 3.181 / 3.057 |
+| bI | bG with a 4 um XMI1P in ottis_ls | 2.70 | 0.41 | 1.01 | not run |
+| bH | 120 um, XCC 44 um, bleed | 2.55 | 0.39 | 0.97 | not run |
+| bEV | bE with a 20 um MIM from the pass gate to VDDH | 4.76 | 0.71 | 1.42 | 2.991 / 3.003 / 2.860 |
+| bEV2 | bE with a 26 um MIM to VDDH | 5.86 | 0.87 | 1.57 | 2.893 / 2.904 / 2.779 |
+| bX1 | bH with a 31 um MIM to VDDH | 4.88 | 0.73 | 1.35 | 2.928 / 2.976 / 2.883 |
+| bX2 | bX1 with a 40:1 overshoot shunt (XMZ 40 um) | 4.88 | 0.73 | 1.37 | 2.921 / 2.932 / 2.787 |
+
+A wider pass device, a larger XCC and the bleed each speed the recovery: the
+gate follows the dip more closely, and the pass device leaves subthreshold
+sooner. A larger reservoir made the dip shallower but the recovery slower, so
+VGH 50 ns after the edge got worse. The burst peaks 29 to 30 ns after the
+TX-to-RX edge, where a second, smaller dip (the RX shifter turning off) meets
+the first one's recovery; it tracks the rail there.
+
+Every cut wider than 20 um put the ff_hot power-up over the 3.0 V rating: XCC
+makes the pass device a diode while VDDH ramps. A MIM from the pass gate to VDDH
+holds the gate up in the ramp but takes back the same share of the dip coupling,
+so power-up and the 5% row met together only in bX1. bX1 was not kept:
+
+- At ff_hot the hot-edge deck's operating point sat at VGH 3.51 V (hv peak
+  3.72 V). The rail has a second DC state there. An operating point of the
+  rail alone without load gave VGH 3.51 V with the pass gate at 3.07 V, 0.92 V
+  above MIRROR and 0.56 V below VDDH, so XMXT seems to hold the gate down while
+  120 um at that drive sources more than the 10:1 overshoot shunt sinks.
+  `vgh_loop` at ff_hot gave no figure (loop gain -0.39 at 0.01 Hz), also with
+  either of two nodesets on the pass gate; tt, ss_cold and ss_hot gave 88 to 89
+  degrees.
+- At ss_hot it gave 7.63% after the edge, 0.85 dB and a 1.25 dB burst.
+
+A 40:1 overshoot shunt (XMZ 40 um, off in regulation) removed the second state:
+the same no-load operating point gave VGH 2.16 V with the gate at 3.23 V, and
+bX2 is the cut kept. It meets vgh_after_edge and leakage_after_edge at tt, not
+at ff_hot or ss_hot (figures under "Rail cut bX2" below), and hot_burst nowhere.
+The next step is a power-up guard that does not load the gate in a dip, in
+place of XCV. Screening the schematic without a carrier understated the dip
+(4.85% against 8.26% at tt), so every figure above is the extracted bench's.
+
+**Rail cut bX2.** From `make layout`, then `signoff sim signoff/ottis.toml
+BENCH --corner CORNERS --samples 0` for each bench below, on the extracted macro
+(vgh_loop on the rail's schematic):
+
+| Bench | Corner | Figures |
+|---|---|---|
+| hot_edges | tt | VGH after 4.88%, leakage after +0.73 dB, burst +1.37 dB, hv 2.667 V, lv 1.395 V, order +2.87 ns |
+| hot_edges | ff_hot | VGH after 5.79%, leakage after +0.56 dB, burst +1.24 dB, hv 2.790 V, lv 1.514 V, order +1.05 ns |
+| hot_edges | ss_hot | VGH after 7.57%, leakage after +0.84 dB, burst +1.25 dB, hv 2.639 V, lv 1.279 V, order +3.34 ns |
+| function | ff_hot | powerup_hv 2.921 V, single_supply_hv 2.932 V, powerup_lv 1.386 V, single_supply_lv 1.326 V, vgh_v 2.787 V, modes 2, isolate 1 |
+| function | ss_cold | powerup_hv 2.669 V, single_supply_hv 2.612 V, powerup_lv 1.121 V, vgh_v 2.645 V, modes 2, isolate 1 |
+| vgh_loop | tt, ss_cold, ss_hot, ff_hot | worst phase margin 88.3, 88.2, 89.9, 89.9 degrees |
+| switching | ss_cold | t_to_tx 47.8 ns, t_to_rx 46.6 ns |
+| idle | tt | 8.13 uA |
+
+hot_burst stays missed at every corner run, vgh_after_edge at ff_hot and
+ss_hot. t_to_tx at ss_cold rose from 44 ns to 47.8 ns; the cause was not run down.
+
 ## Layout
 
 **No room for a body tap in the lv isolboxes.** The schematic's isolbox sizes
