@@ -8,9 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, main, mode_drift, run_folder, simulated_netlist
+from measure.bench import gate_error, macro_parts, main, mode_drift, run_folder
 from measure.compression import compression_db
-from measure.netlist import find_instances
 from measure.ngspice import find_plot, read_raw
 from measure.rf import power_dbm
 from measure.spectrum import fundamental, mean_between
@@ -40,10 +39,7 @@ def window(path):
 def measure_antenna():
     folder = run_folder()
     figures = {}
-    devices, others = simulated_netlist(folder)
-    nets = macro_nets(others, "xdut")
-    devices = [device for device in devices if device.path.startswith("xdut.")]
-    boxes = [box for box in find_instances(others, "isolbox") if box.name.startswith("xdut.")]
+    devices, boxes, nets = macro_parts(folder)
 
     # TX mode: each gate line on its rail in the small run, and nearest it at power
     small_time, small_waves, small_start, small = window(folder / "small.raw")

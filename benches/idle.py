@@ -44,7 +44,9 @@ def measure_idle():
         if abs(halves[1] - halves[0]) > max(SETTLED_UA, 0.05 * abs(halves[1])):
             raise MeasurementError(f"state {name}: current still moves ({halves[0]:.3f} then {halves[1]:.3f} uA)")
         total = float(np.mean(halves))
-        print(f"state {name}: {total:.3f} uA", flush=True)
+        vdd, vddh = (-1e6 * mean_between(time, np.real(plot[supply]), end - WINDOW, end)
+                     for supply in ("i(vvdd)", "i(vvddh)"))
+        print(f"state {name}: {total:.3f} uA ({vdd:.3f} uA from VDD, {vddh:.3f} uA from VDDH)", flush=True)
         totals.append(total)
 
     figures["iq_ua"] = max(totals)

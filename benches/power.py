@@ -8,9 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, main, mode_drift, run_folder, simulated_netlist
+from measure.bench import gate_error, macro_parts, main, mode_drift, run_folder
 from measure.compression import compression_db
-from measure.netlist import find_instances
 from measure.ngspice import find_plot, read_raw
 from measure.spectrum import fundamental, mean_between
 from measure.stress import rating_figures, stack_share
@@ -38,11 +37,7 @@ def gain(time, waves):
 def measure_power():
     folder = run_folder()
     figures = {}
-    devices, others = simulated_netlist(folder)
-    nets = macro_nets(others, "xdut")
-    devices = [device for device in devices if device.path.startswith("xdut.")]
-    print(f"scanning {sum(d.kind == 'lv' for d in devices)} lv and {sum(d.kind == 'hv' for d in devices)} hv "
-          "transistors of the simulated netlist", flush=True)
+    devices, boxes, nets = macro_parts(folder)
 
     small_time, small = window_waves(folder / "small.raw")
     large_time, large = window_waves(folder / "large.raw")
@@ -62,7 +57,6 @@ def measure_power():
     figures[f"comp{round(power_dbm)}_db"] = compression_db(small_out, small_in, large_out, large_in)
 
     # peak terminal voltages of every transistor, junctions and deep n-wells
-    boxes = [box for box in find_instances(others, "isolbox") if box.name.startswith("xdut.")]
     figures.update(rating_figures(devices, boxes, large))
 
     # off RX stack, found between ANT and RX

@@ -8,9 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasurementError
-from measure.bench import macro_nets, main, mode_drift, run_folder, simulated_netlist
+from measure.bench import macro_parts, main, mode_drift, run_folder
 from measure.edges import single_edge
-from measure.netlist import find_instances
 from measure.ngspice import find_plot, read_raw
 from measure.rf import power_dbm
 from measure.spectrum import fundamental, mean_between
@@ -24,10 +23,7 @@ HOLD = 250e-9
 def measure_wrong_mode():
     folder = run_folder()
     figures = {}
-    devices, others = simulated_netlist(folder)
-    nets = macro_nets(others, "xdut")
-    devices = [device for device in devices if device.path.startswith("xdut.")]
-    boxes = [box for box in find_instances(others, "isolbox") if box.name.startswith("xdut.")]
+    devices, boxes, nets = macro_parts(folder)
 
     plot = find_plot(read_raw(folder / "wrong_mode.raw"), "transient")
     waves = {name: np.real(plot[name]) for name in plot.names()}

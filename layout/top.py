@@ -137,9 +137,21 @@ def main():
         print(f"top: joined {net} at y = {y:.2f} um", flush=True)
         y += width / 2 + STRAP_PITCH - GATE_STRAP_WIDTH
 
-    # label the ports
-    for net, point in core_pins(core):
+    # label the ports and print the RF and ground pins
+    # Each pin's span is the TopMetal2 across its label, where it runs out to
+    # the core's right edge, which is the top cell's.
+    layout_unit = core.layout().dbu
+    metal = db.Region(core.begin_shapes_rec(core.layout().find_layer(*kit.LAYERS["TopMetal2"]))).merged()
+    edge = core.dbbox().right + core_x
+    for net, point in sorted(core_pins(core), key=lambda pin: -pin[1].y):
         kit.label(top, "TopMetal2", net, point.x + core_x, point.y + core_y)
+        x = round(point.x / layout_unit)
+        cut = metal & db.Region(db.Box(x - 1, core.bbox().bottom, x + 1, core.bbox().top))
+        spans = [piece.bbox() for piece in cut.each() if piece.bbox().bottom <= point.y / layout_unit <= piece.bbox().top]
+        if len(spans) != 1:
+            kit.fail(f"top: {len(spans)} TopMetal2 spans under the {net} pin label of the core, not one")
+        print(f"top: pin {net} on TopMetal2 at the right edge x = {edge:.2f} um, "
+              f"y {spans[0].bottom * layout_unit + core_y:.2f} to {spans[0].top * layout_unit + core_y:.2f} um", flush=True)
     for net in DRIVER_PORTS:
         if net not in driver_labels:
             kit.fail(f"top: {net} is not labelled on Metal3 in ottis_drv")

@@ -37,6 +37,17 @@ def simulated_netlist(folder):
     return read_netlist([folder / "cells.spice", folder / "run.sp"])
 
 
+def macro_parts(folder, macro="xdut"):
+    """Transistors, isolation boxes and gate-line nets of one macro in the netlist that a run simulated."""
+    devices, others = simulated_netlist(folder)
+    nets = macro_nets(others, macro)
+    devices = [device for device in devices if device.path.startswith(f"{macro}.")]
+    boxes = [box for box in find_instances(others, "isolbox") if box.name.startswith(f"{macro}.")]
+    print(f"scanning {sum(d.kind == 'lv' for d in devices)} lv and {sum(d.kind == 'hv' for d in devices)} hv "
+          f"transistors and {len(boxes)} isolation boxes of the simulated netlist", flush=True)
+    return devices, boxes, nets
+
+
 def macro_nets(others, macro):
     """Flat names of the gate lines and VGH of one instance of the macro."""
     cores = [call for call in others if call.subcircuit == "ottis_core" and call.name.startswith(f"{macro}.")]

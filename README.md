@@ -12,19 +12,21 @@ thick-oxide sg13_hv NMOS (a stack of two on TX, one on RX), which hold off more
 voltage and stay linear when on. Every gate, body and deep n-well is tied
 through its own rhigh resistor so that it follows the channel at 2.4 GHz. A
 1.2 V decode drives the series gates, and two 1.2-to-3.3 V level shifters on a
-VGH rail below VDDH drive the shunt gates. Each step of a mode change waits for
-the gate that it depends on: two sense blocks read the shunt gate lines, and
-rhigh-MIM replicas stand for each gate behind its Rg.
+regulated rail VGH below VDDH drive the shunt gates. Each step of a mode change
+waits for the gate that it depends on: two sense blocks read the shunt gate
+lines, and rhigh-MIM replicas stand for each series gate behind its Rg, so the
+power amplifier may stay on through an edge.
 
 ```
             VDD 1.2 V             VDDH 3.3 V
                |                      |
 TXEN --+   +------------+  commands  +----------+  VGH  +-----------+
 RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
-           +------------+            | (x2)     |       +-----------+
-             | GTX  GRX              +----------+
-             |                         | GSTX  GSRX
-             v                         v
+           +------------+            | (x2)     |       | regulator |
+             |      ^ STXON, SRXON   +----------+       +-----------+
+             |      +--[ottis_sense x2]<--+ GSTX  GSRX
+             | GTX  GRX                   |
+             v                            v
    TX ---[M_TX lv]---+---[M_RX1 lv]---[M_RX2 lv]---+--- RX
          |           |                              |
    [M_STX1 hv]      ANT                         [M_SRX hv]
@@ -38,9 +40,8 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 The picture shows the top cell as drawn: the gate drivers (ottis_drv) on the
 left and the switch core (ottis_core) on the right, with ANT, TX and RX leaving
 the core's right edge on TopMetal2 between VSS ground pins. The top cell is
-244.4 um by 161.1 um, an area of 39,373 um2 (make layout's drawn size at
-3da6819; the results below are from the smaller layout of CI 35ce94d).
-layout/top.py makes the picture.
+315.4 um by 219.3 um, an area of 69,157 um2 (make layout at CIHASH, the commit
+of the results below). layout/top.py makes the picture.
 
 ## Results
 
@@ -109,6 +110,10 @@ make test
 | make crossings | the shortest benches at the crossings of process, supply, temperature and passives, outside CI, recorded in doc/crossings.md |
 | make settling | compression after 5 and 10 time constants and the 1% settling of the bias nodes at ss_cold, outside CI, recorded in doc/crossings.md |
 | make ground | TX loss and isolation with 0, 0.1 and 0.3 nH of common ground inductance at tt and ss_hot on the extracted macro, outside CI, recorded in doc/ground.md |
+| make antenna | 12 dBm into a 3:1 antenna at eight phases at every corner, outside CI, recorded in doc/antenna.md |
+| make power_curve | the power bench from 12 dBm up in 1 dB steps to each corner's 1 dB point or first limit, outside CI, recorded in doc/power_curve.md |
+| make esd | the rx bench with 100 and 200 fF at ANT at every corner, outside CI, for the datasheet |
+| make pins | the control inputs' switching levels, current and capacitance at every corner, outside CI, for the datasheet |
 | make model_curve | the model bench with transistor points at 12, 14 and 16 dBm at every corner, outside CI, recorded in doc/model_run.md |
 | make plots | runs the benches that the datasheet's plots show and writes the plots into doc/ with doc/plots.py |
 
@@ -143,7 +148,8 @@ DC path to VSS through rhigh.
 | 0 | 1 | RX | off | on | on | off |
 | 0 | 0 | isolate | off | off | on | on |
 | 1 | 1 | isolate | off | off | on | on |
-| VDD absent | | isolate | off | off | on | on |
+| VDD absent, VDDH on | | isolate | off | off | on | on |
+| VDDH absent, VDD on | | all off | off | off | off | off |
 
 Every mode change passes through isolate, one sensed step at a time:
 
@@ -152,13 +158,13 @@ Every mode change passes through isolate, one sensed step at a time:
 | TX to RX | TX shunts on; M_TX opens once their gates are on; the RX arm makes and M_SRX turns off once M_TX's gate is off |
 | RX to TX | RX arm opens and M_SRX turns on; M_TX makes once both are done; the TX shunts turn off once M_TX's gate is on |
 
-The hot_edges bench keeps 12 dBm on TX through both edges and holds every
-device within its rating and every step in order (rows hot_stress_lv,
-hot_stress_hv, hot_order). The RX port's burst and the rail and leakage 50 ns
-after an edge stay pending on the regulated VGH rail (signoff/pending). With
-12 dBm on TX in RX or isolate mode, an estimate from the on-resistance of the
-TX shunts and the source voltage puts about 3.2 V across the gates of the on TX
-shunts at ff_hot, over their 3.0 V rating. That case is not simulated.
+The power amplifier may stay on at 12 dBm through both edges, in RX mode and
+in isolate: the hot_edges and wrong_mode benches hold every device within its
+rating there at every corner. The RX port's burst through an edge and VGH 50 ns
+after an edge still miss at some corners (signoff/pending). With VDDH absent
+the shunts have no gate drive and every switch is off, so the RF ports are
+joined only through the off devices; the datasheet gives the figures of each
+supply state.
 
 ## Layout
 
@@ -169,8 +175,8 @@ few drawing helpers that they share.
 | Cell | Script | Size | Sign-off configuration |
 |---|---|---|---|
 | ottis_core | layout/core.py | 113.2 um x 78.5 um | signoff/ottis_core_layout.toml |
-| ottis_drv | layout/drivers.py | 159.9 um x 180.7 um | signoff/ottis_drv_layout.toml |
-| ottis | layout/top.py | 277.1 um x 180.7 um | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
+| ottis_drv | layout/drivers.py | 198.2 um x 219.3 um | signoff/ottis_drv_layout.toml |
+| ottis | layout/top.py | 315.4 um x 219.3 um | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
 
 In the core the six switches sit in one column, each in its own isolbox and
 ring, with the RF buses between them, so each device lies in line along its
@@ -195,16 +201,16 @@ the left still joins the drivers.
 
 | Pin (top cell) | Net | x (um) | y from (um) | y to (um) |
 |---|---|---|---|---|
-| ground | VSS | 243.52 | 78.10 | 84.10 |
-| RX | RX | 243.52 | 66.10 | 72.10 |
-| ground | VSS | 243.52 | 53.10 | 61.10 |
-| ANT | ANT | 243.52 | 42.10 | 48.10 |
-| ground | VSS | 243.52 | 31.10 | 37.10 |
-| TX | TX | 243.52 | 20.10 | 26.10 |
-| ground | VSS | 243.52 | 5.60 | 12.10 |
+| ground | VSS | 314.51 | 78.10 | 84.10 |
+| RX | RX | 314.51 | 66.10 | 72.10 |
+| ground | VSS | 314.51 | 53.10 | 61.10 |
+| ANT | ANT | 314.51 | 42.10 | 48.10 |
+| ground | VSS | 314.51 | 31.10 | 37.10 |
+| TX | TX | 314.51 | 20.10 | 26.10 |
+| ground | VSS | 314.51 | 5.60 | 12.10 |
 
-The x is the top cell's right edge, where each pin ends; every pin is labelled
-on TopMetal2 4 um inside it.
+The x is the core's right edge, where each pin ends; every pin is labelled on
+TopMetal2 4 um inside it. layout/top.py prints this table's spans as it draws.
 
 The shunts' returns are sized for 30 mA peak (12 dBm on TX with the TX shunts
 on) at the DC average current densities of the kit's technology LEF
@@ -307,13 +313,14 @@ transistors.
 |---|---|
 | ip/ | one SPICE subcircuit per block: ottis_core, ottis_ctrl, ottis_ls, ottis_sense, ottis_vgh, ottis_drv and the top level ottis |
 | layout/ | the layout scripts, the own extraction and the kit rule measurements |
-| benches/ | ngspice decks and their post scripts: rx, tx, power, power14, switching, hot_edges, idle, function, the drawn cells' core_tx and drivers, and power_long and settling for make settling; the model benches model_small.py and model.py |
+| benches/ | ngspice decks and their post scripts: rx, tx, power, power14, switching, hot_edges, wrong_mode, antenna, idle, function, vgh_loop, the drawn cells' core_tx and drivers; power_long and settling for make settling, power_curve, rx_esd and control for the sweeps; the model benches model_small.py and model.py |
 | measure/ | the Python measurement code used by the post scripts |
 | model/ | the Python model of the switch, its characterisation runs and the transistor runs that it is compared with |
 | crossings/ | the crossing corners and the script behind make crossings and make settling |
 | tests/ | pytest tests of the measurement, layout and extraction code, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits, the corners of the drawn cells and the pending list |
-| doc/ | the datasheet and its plots with their generators (plots.py, results.py), design review, design notes, the crossings record, the records of the first, the extracted and the model runs, and the layout picture |
+| sweeps/ | the antenna and power sweeps (sweeps.py) and the configuration of the runs outside CI (sweeps.toml) |
+| doc/ | the datasheet and its plots with their generators (plots.py, results.py, run_times.py), design review, design notes, the crossings, ground, antenna and power curve records, the records of the first, the extracted, the model and the latest CI runs, and the layout picture |
 
 ## Tools
 
