@@ -40,7 +40,7 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 The picture shows the top cell as drawn: the gate drivers (ottis_drv) on the
 left and the switch core (ottis_core) on the right, with ANT, TX and RX leaving
 the core's right edge on TopMetal2 between VSS ground pins. The top cell is
-315.4 um by 219.3 um, an area of 69,157 um2 (make layout at CIHASH, the commit
+315.4 um by 219.3 um, an area of 69,157 um2 (signoff's ottis.area_um2 in CI 2bf7979, the run
 of the results below). layout/top.py makes the picture.
 
 ## Results

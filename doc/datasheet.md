@@ -10,19 +10,21 @@ The switch is a hybrid-shunt SPDT. Thin-oxide sg13_lv NMOS form the series
 arms (M_TX on the TX arm, the stack M_RX1 and M_RX2 on the RX arm), and
 thick-oxide sg13_hv NMOS form the shunts (the stack M_STX1 and M_STX2 on TX,
 M_SRX on RX). Every gate, body and deep n-well is tied through its own rhigh
-resistor, so it follows the channel at 2.4 GHz. A 1.2 V decode with
-make-after-break delays drives the series gates, and two 1.2-to-3.3 V level
-shifters on a rail VGH below VDDH drive the shunt gates.
+resistor, so it follows the channel at 2.4 GHz. A 1.2 V decode drives the
+series gates, and two 1.2-to-3.3 V level shifters on a regulated rail VGH below
+VDDH drive the shunt gates. Every mode change runs as a sequence of sensed
+steps, so the power amplifier may stay on through an edge.
 
 ```
             VDD 1.2 V             VDDH 3.3 V
                |                      |
 TXEN --+   +------------+  commands  +----------+  VGH  +-----------+
 RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
-           +------------+            | (x2)     |       +-----------+
-             | GTX  GRX              +----------+
-             |                         | GSTX  GSRX
-             v                         v
+           +------------+            | (x2)     |       | regulator |
+             |      ^ STXON, SRXON   +----------+       +-----------+
+             |      +--[ottis_sense x2]<--+ GSTX  GSRX
+             | GTX  GRX                   |
+             v                            v
    TX ---[M_TX lv]---+---[M_RX1 lv]---[M_RX2 lv]---+--- RX
          |           |                              |
    [M_STX1 hv]      ANT                         [M_SRX hv]
@@ -33,14 +35,14 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 
 ![OTTIS top cell](layout_ottis.png)
 
-The top cell is 244.4 um by 161.1 um, an area of 39,373 um2 (make layout's drawn
-size at 3da6819; the figures of this datasheet are from the smaller layout of CI
-35ce94d). The gate drivers (ottis_drv) sit on the left and the switch core
-(ottis_core) on the right. ANT, TX and RX leave the core's right edge on
-TopMetal2, each between two VSS ground pins (ground, signal, ground), and every
-port is labelled on metal in the top cell; the README's port plan gives the pin
-coordinates. The chip's ground is yours: doc/ground.md gives TX loss and
-isolation with 0.1 and 0.3 nH of common ground inductance.
+The top cell is 315.4 um by 219.3 um, an area of 69,157 um2 (signoff's
+ottis.area_um2 on the drawn layout in CI 2bf7979). The gate drivers (ottis_drv)
+sit on the left and the switch core (ottis_core) on the right. ANT, TX and RX
+leave the core's right edge on TopMetal2, each between two VSS ground pins
+(ground, signal, ground), and every port is labelled on metal in the top cell;
+the README's port plan gives the pin spans. The chip's ground is yours:
+doc/ground.md gives TX loss and isolation with 0.1 and 0.3 nH of common ground
+inductance.
 
 ## Ports
 
@@ -297,8 +299,9 @@ and a high above 0.7 VDD leave at least 0.18 VDD of margin.
 The figures come from `make pins` (`signoff sim sweeps/sweeps.toml pins` at
 the four corners) at commit 73d1eec, on the extracted top cell. The benches put
 10 Gohm from every node to ground to help the operating point converge, which
-alone draws 0.12 nA at 1.2 V on the pin itself, so the input current is an
-upper bound; it is gate leakage and this shunt, and no DC path exists.
+draws 0.12 nA at 1.2 V on the pin itself, so the input current is an upper
+bound: a run of the same bench on the earlier decode, without the shunt, gave
+20 pA at tt. No DC path from the pins exists in the netlist.
 
 ## ESD
 
@@ -347,10 +350,10 @@ transistor benches only.
 
 ## Logic
 
-OTTIS contains no logic block. The decode (two inverters, two NOR gates, two
-NAND enables, the output drivers and the rhigh and MIM make delays) is
-transistor-level in ottis_ctrl and is simulated as transistors in every bench.
-It has no clock and holds no state besides the level shifters' latches. The
-make delays are analog, built from the kit's rhigh and MIM so that they track
-the core's gate RC over corners, which a standard-cell flow cannot represent.
-No RTL, logic bench, reset test or OpenROAD flow exists for this reason.
+OTTIS contains no clocked logic. The decode and its sequencing are static CMOS
+gates on VDD in ottis_ctrl, with the sense inverters of ottis_sense and the
+rhigh and MIM replicas of the series gates, all simulated as transistors in
+every bench. Each step waits on an analog level (a shunt gate line reaching the
+sense threshold, a replica crossing VDD/2), which a standard-cell flow cannot
+represent, and the only state is held in the level shifters' latches. No RTL,
+logic bench, reset test or OpenROAD flow exists for this reason.

@@ -429,6 +429,26 @@ substrate (well_forward_v), and every rating bench prints that figure. A
 higher deep n-well bias would move the limit up; the core has no rail above
 VDD today.
 
+**The other benches lost their operating point once the blocks were joined.**
+With the sensed decode, the regulated rail and the new ground together, rx at
+ss_hot and the model's gate-level deck at ff_hot stopped with "Transient op
+failed, timestep too small" and "gmin stepping failed" (`signoff sim
+signoff/ottis.toml rx tx power switching idle model_small` at the four corners,
+7185971). The decode holds loops through the sensed gate lines, and only the
+switching, hot-edge and drivers decks guided their operating point. Every deck
+that starts the whole macro from an operating point now sets .nodeset on the
+four gate lines at the starting mode's rails (rx, tx, power, wrong_mode,
+antenna, control, and the model's levels and transistor decks through
+model.characterise.mode_nodeset), and each configuration that simulates the
+whole macro carries the solver's 10 Gohm shunt. rx at ss_hot and model_small at
+ff_hot then ran (1.133 dB and 0.70 dB).
+
+**The solver shunt reads as input current.** The control pin bench measured
+20 pA held at tt on the earlier decode without the 10 Gohm shunt, and 0.63 nA
+on the sequenced macro with it (make pins at 73d1eec). The shunt on the pin itself draws 0.12 nA at 1.2 V; where the rest
+comes from (the shunt on nodes inside the device models, for one) was not
+separated. The datasheet gives the figure as an upper bound.
+
 ## Model
 
 **The model's characterisation refused a drivers' slip that it must show.** Its
