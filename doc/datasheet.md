@@ -75,8 +75,8 @@ DC path to VSS through rhigh.
 | power-up, VDDH before VDD | both low | isolate | function |
 | power-up with either input high | | not simulated | none |
 | VDD removed in TX mode, VDDH on | TXEN high | isolate | function |
-| VDD never applied, VDDH on | any | not simulated | none |
-| VDDH absent, VDD on | any | not simulated | none |
+| VDD never applied, VDDH on | both low | isolate: both shunt arms on | function |
+| VDDH absent, VDD on | both low | every switch off | function |
 
 The function bench powers the macro up with both inputs low, in each supply
 order, then steps through isolate, TX, RX, isolate with both inputs high and TX,
@@ -84,28 +84,35 @@ and finally removes VDD in TX mode. In each state it sends a tone through each
 path and counts a mode as working when the through path loses under 3 dB and
 the other throw is at least 20 dB below it. It prints isolate_ok for the
 isolate states, the VDD-removed state included, and no row holds that figure.
-After VDD is removed, nothing pulls the series gates low, and they float. In
-CI 35ce94d the highest series gate line sat 0.04 to 0.26 V above ground over
-the corners, and the TX to ANT gain stayed at -25.6 dB or below.
+After VDD is removed, nothing pulls the series gates low, and they float near
+ground. Two more runs apply one supply alone for 700 ns. With VDDH alone the
+rail starts by itself and the level shifters put both shunt arms on; with VDD
+alone VGH stays at 0 V, no shunt can turn on, and every switch is off, so the
+RF ports are joined only through the off devices. Both inputs are low in these
+runs. In CI 2bf7979:
+
+| Supply state | Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| VDDH alone | VGH (V) | 2.49 | 2.61 | 2.22 | 2.84 |
+| VDDH alone | TX to ANT / ANT to RX (dB) | -29.1 / -35.5 | -30.3 / -36.7 | -27.2 / -33.4 | -28.7 / -35.4 |
+| VDD alone | TX to ANT / ANT to RX (dB) | -21.8 / -25.3 | -21.7 / -25.1 | -21.9 / -25.3 | -21.9 / -25.5 |
 
 Every mode change passes through a state with both series arms off, one sensed
 step at a time. Each step waits for the gate that it depends on, read on the
 devices' own gates inside the core (one-period means; series gates at 10% and
 90% of VDD, shunt gates at 90% of VGH at that moment). The table gives the
 steps' times after the TXEN edge with 12 dBm on TX, from the hot_edges run at
-ff_hot, the corner with the least margin (`signoff sim signoff/ottis.toml
-hot_edges --corner tt,ss_cold,ss_hot,ff_hot -j 2` at 003cca5, extracted).
+ff_hot, the corner with the least margin, in CI 2bf7979 (extracted).
 
 | Edge | Step | Waits on | Starts | Margin |
 |---|---|---|---|---|
-| TX to RX | M_TX opens | TX shunt gates on, 9.4 ns | 10.7 ns | +1.33 ns |
-| TX to RX | RX arm makes, M_SRX turns off | M_TX gate off, 13.3 ns | 14.4 ns | +1.05 ns |
-| RX to TX | M_TX makes | RX gates off, 3.8 ns; M_SRX gate on, 9.6 ns | 10.5 ns | +0.90 ns |
-| RX to TX | TX shunts turn off | M_TX gate on, 13.6 ns | 16.4 ns | +2.78 ns |
+| TX to RX | M_TX opens | TX shunt gates on, 12.14 ns | 13.19 ns | +1.05 ns |
+| TX to RX | RX arm makes, M_SRX turns off | M_TX gate off, 15.79 ns | 16.91 ns | +1.12 ns |
+| RX to TX | M_TX makes | RX gates off, 3.83 ns; M_SRX gate on, 11.60 ns | 13.29 ns | +1.69 ns |
+| RX to TX | TX shunts turn off | M_TX gate on, 16.49 ns | 19.94 ns | +3.45 ns |
 
-The least margin is +5.66 ns at ss_cold, +3.24 ns at ss_hot and +2.78 ns at tt
-(row hot_order). Through both edges with 12 dBm on TX, the lv peak is 1.513 V
-and the hv peak 2.823 V, both at ff_hot.
+The least margin is 2.87 ns at tt, 5.42 ns at ss_cold and 3.34 ns at ss_hot
+(row hot_order).
 
 ## Operating conditions
 
@@ -222,61 +229,101 @@ build/plots/ and build/model_curve/ and passes the folders to the script. With
 and harmonics plots. It stops with a message on any missing or unreadable
 input.
 
-## Operating limits
+## Ratings
 
-12 dBm on TX may stay on through both mode changes: the hot_edges bench holds
-the device ratings and the order of the steps there at every corner. The RX
-port then sees, within 50 ns of an edge, up to 2.9 dB over the settled leakage
-of RX mode (tt), while VGH recovers from its sag; that row (hot_burst) is
-pending on the regulated rail, so mute the power amplifier across an edge where
-the LNA cannot take the RX-mode leakage plus 3 dB. With 12 dBm on TX in RX or isolate mode, an estimate from the
-on-resistance of the TX shunts and the source voltage puts about 3.2 V across
-the gates of the on TX shunts at ff_hot, over their 3.0 V rating. That case is
-not simulated.
+You may drive TX with up to 12 dBm of available power from 50 ohm in every
+state that the table lists. In each state a bench holds the peak |Vgs|, |Vgd|
+and |Vds| of every transistor, drivers included, to 1.6 V (sg13_lv) and 3.0 V
+(sg13_hv), the limits of the kit's model cards, at every corner on the extracted
+top cell. Each rating bench also prints the largest junction forward bias and
+the range of each isolated well's deep n-well. Figures are the worst over the
+corners in CI 2bf7979.
 
-14 dBm is checked for compression only. No row holds device voltages above
-12 dBm, so 12 dBm is the rated maximum. No bench applies power at ANT or RX, so
-the receive path is rated at small signal only.
+| Port | State | Rating | lv peak | hv peak | Bench and rows |
+|---|---|---|---|---|---|
+| TX | settled TX mode, 50 ohm at ANT | 12 dBm | 1.44 V (ff_hot) | 2.92 V (ss_cold) | power: stress_lv, stress_hv |
+| TX | through the TX to RX and RX to TX edges | 12 dBm | 1.51 V (ff_hot) | 2.92 V (ss_cold) | hot_edges: hot_stress_lv, hot_stress_hv, hot_order |
+| TX | settled RX mode, then isolate | 12 dBm | 1.42 V (ff_hot) | 2.96 V (ss_cold) | wrong_mode: wrong_mode_lv, wrong_mode_hv |
+| TX | TX mode into a 3:1 antenna at ANT | 12 dBm | 1.49 V (ff_hot) | 2.92 V (ss_cold) | antenna at phases 0 and 45 at ss_cold and ff_hot: antenna_lv, antenna_hv; every phase and corner in make antenna (doc/antenna.md) |
+| ANT | TX mode | a load of 50 ohm to 3:1 | as TX above | | tx, power, antenna |
+| ANT | RX mode | small signal | | | rx; no bench applies power |
+| RX | RX mode | small signal | | | rx; no bench applies power |
+| all | power-up in either supply order, one supply alone | no RF | 1.39 V (ff_hot) | 2.93 V (ff_hot) | function: powerup_lv, powerup_hv, single_supply_lv, single_supply_hv |
 
-With VDD removed and VDDH on, the macro falls to isolate and stays there. The
-series gates then float near ground rather than being driven, so isolation in
-this state rests on M_TX with 0.04 to 0.26 V on the gates (see Modes).
+With 12 dBm on TX the RX port receives, in CI 2bf7979:
+
+| State | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| settled RX mode (dBm) | -14.0 | -18.4 | -10.4 | -7.0 |
+| isolate (dBm) | -43.2 | -48.4 | -37.7 | -35.2 |
+| peak through the TX to RX edge, over settled RX mode (dB) | +1.37 | +0.34 | +1.25 | +1.24 |
+| 50 ns after the TX to RX edge, over settled RX mode (dB) | +0.73 | +0.34 | +0.84 | +0.56 |
+
+The burst row hot_burst holds the RX port's peak one-period power within 50 ns
+of each edge at most 1 dB over the larger of the settled levels on either side
+of that edge, and it is missed at tt, ss_hot and ff_hot (signoff/pending).
+Against the TX-mode level after the RX to TX edge alone the peak is 14 dB over
+at ff_hot, because the RX port starts that edge at the RX-mode level. The LNA
+must take the RX-mode leakage of the table plus 1.4 dB, or you mute the power
+amplifier across the TX to RX edge. At 3:1 the RX port receives up to 8 dB
+more than into 50 ohm (doc/antenna.md).
+
+The power bench prints a junction forward bias of 0.56 to 0.59 V at 12 dBm
+(M_STX1's body against TX on the negative peaks) and a deep n-well at least
+0.29 V above the substrate. Above 12 dBm no row holds the device voltages.
+make power_curve (doc/power_curve.md) runs TX mode into 50 ohm from 12 dBm up:
+the ratings hold to 18 dBm at ff_hot, where compression reaches 0.99 dB, and
+the runs stop where a deep n-well falls under the substrate, which injects into
+it in silicon and which the kit's isolbox model cannot simulate.
+
+### Absolute maximum ratings
+
+Stay within these in every state, power-up included. No bench goes beyond them,
+so no figure outside them is given.
+
+| Quantity | Minimum | Maximum | Basis |
+|---|---|---|---|
+| VDD | 0 V | 1.32 V | the specification's range, at every corner |
+| VDDH | 0 V | 3.63 V | the same |
+| TXEN, RXEN | 0 V | VDD | driven rail to rail in every bench |
+| TX available power from 50 ohm, any state | | 12 dBm | the states of the ratings table |
+| ANT, RX | | small signal | no bench applies power there |
+| Junction temperature | -40 C | 105 C | the corners |
+| VDDH ramp | 100 ns | | the function bench's ramps; no slower or faster ramp was run on this rail |
 
 ### VGH rail
 
 VGH is regulated by ottis_vgh: an hv PMOS pass device from VDDH whose gate a
 current comparator on the rail sets, a Miller capacitor that couples that gate
-to VGH so that a dip turns it on at once, and a shunt that takes an overshoot
+to VGH so that a dip turns the pass device on at once, a capacitor that holds
+the gate toward VDDH at power-up, and a 40:1 shunt that takes an overshoot
 down. It draws on VDDH alone, so it starts and holds the shunts on (isolate)
 with VDD absent. Its gate stays within 2.7 V of VDDH (two-diode clamp).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|
-| VGH in TX mode (V) | 2.51 | 2.68 | 2.52 | 2.33 | function.vgh_v, extracted |
-| Peak VGH through power-up (V) | 2.71 | 2.89 | 2.57 | 2.98 | function.powerup_vgh_peak_v, extracted |
-| Largest hv terminal voltage through power-up (V) | 2.71 | 2.98 | 2.58 | 2.98 | function.powerup_hv_v, extracted |
-| Loop phase margin, worst load (deg) | 63.0 | 62.3 | 63.9 | 85.3 | vgh_loop.pm_worst_deg, schematic |
-| Quiescent current, worst state (uA) | 5.13 | | | | idle.iq_ua, extracted |
+| VGH settled, hot_edges operating point (V) | | | | 2.16 | hot_edges log |
+| VGH at the end of the TX state, 1.1 us after power-up (V) | 2.50 | 2.65 | 2.34 | 2.79 | function.vgh_v (row vgh_max) |
+| Peak VGH through power-up (V) | 2.49 | 2.61 | 2.28 | 2.92 | function.powerup_vgh_peak_v |
+| VGH 700 ns after VDD first, off settled (%) | -0.5 | -1.7 | -3.0 | +7.8 | function.vdd_first_up_vgh_error_pct |
+| VGH 50 ns after an edge, off settled (%) | 4.9 | 4.9 | 7.6 | 5.8 | hot_edges.vgh_after_pct (row vgh_after_edge) |
+| Loop phase margin, worst load (deg) | 88.3 | 88.2 | 89.9 | 89.9 | vgh_loop.pm_worst_deg, schematic (row vgh_phase_margin) |
 
-The figures come from `signoff sim signoff/ottis.toml function|vgh_loop|idle`
-at each corner on commit 8cd78b2 (function at tt, ss_hot and ff_hot, and idle,
-on the extracted macro of that commit's `make layout`).
+The figures come from CI 2bf7979, on the extracted top cell except the loop
+bench, which breaks the loop at the rail's sense port in its schematic. The
+loop bench loads the rail with its 3 uA bleed alone and with 80 uA of gate
+charge (1.6 pC over about 20 ns), each with the 0.7 pF of shunt gates behind
+3 kohm.
 
-VGH comes up about 0.2 V above its settled level and takes longer than 200 ns
-to settle: 400 to 600 ns after VDDH is up it is still 3 to 6% high at tt and
-14 to 21% high at ff_hot (function.*_vgh_error_pct). Its set point spreads from
-2.13 V (ff_hot) to 2.68 V (ss_cold). A slower VDDH ramp did not lower the
-peak of an earlier cut of the rail (without the shunt) at ff_hot: 2.85 V with a
-500 ns ramp against 2.88 V with 100 ns, in a working deck of the drivers and
-core schematics. No minimum ramp time is given; the final rail was not run at
-other ramps.
-
-VGH supplies the gate charge of the shunts that switch on, so it sags at each
-edge and recovers in about 1 us. In the switching run at tt of `make plots` at ac25d95 it
-falls from 2.36 V to 2.05 V after the switch to TX and to 1.88 V after the
-switch to RX. Isolation 50 ns after a switch to TX is held by
-iso_after_tx_edge. The RX-mode leakage 50 ns after the switch to RX, with
-12 dBm on TX, is held by leakage_after_edge, pending on the regulated rail.
+The rail misses three of its own targets (signoff/pending). Its set point
+spreads from 2.16 V at ff_hot to 2.65 V at ss_cold instead of sitting near
+2.4 V, it comes down from its power-up peak at ff_hot over more than 700 ns
+instead of 200 ns, and 50 ns after an edge it is still 7.6% (ss_hot) and 5.8%
+(ff_hot) off settled. The overshoot shunt's PMOS holds 2.92 V drain to source at
+ss_cold in every state (2.96 V with 12 dBm on TX in RX mode), and it sets the
+hv peak of every rating row at ss_cold. No minimum VDDH
+ramp is given: the function bench ramps VDDH in 100 ns, and no other ramp was
+run on this rail.
 
 ## Control inputs
 
