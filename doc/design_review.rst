@@ -268,7 +268,9 @@ through with short ngspice runs on copies. Cases 15 to 17 bear on the model.
      - A short model bench prints the model's small-signal figures, and the
        second circuit fault aims at an own row there.
      - tests/faults/stx_command_copy.patch against row model_il_tx, in the
-       fault stage of signoff run (CI run of commit 35ce94d)
+       fault stage of signoff run (CI run of commit 35ce94d); with the
+       sequenced decode it gives no value and is a listed miss, and
+       tests/faults/stx_command_swap.patch stands beside it
      - yes
 
 Review of the drawn macro, and of the ratings and diversity plan

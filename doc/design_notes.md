@@ -449,6 +449,18 @@ on the sequenced macro with it (make pins at 73d1eec). The shunt on the pin itse
 comes from (the shunt on nodes inside the device models, for one) was not
 separated. The datasheet gives the figure as an upper bound.
 
+**The copied shunt command no longer reaches the model's TX loss.** In CI
+2bf7979 the planted fault stx_command_copy gave model_il_tx no value at any
+corner: "levels.sp failed (gmin stepping failed)", and at ff_hot only after
+about 11 minutes of ngspice's transient operating point. With the sensed
+sequencing the copied command closes an inverting loop (SRXOFF, the TX shunt's
+level shifter, GSTX, its sense STXON, back into SRXOFF), so the faulted decode
+oscillates and has no operating point. The fault stays in as a listed miss, and
+a second drivers' slip, stx_command_swap (the same level shifter with its two
+command lines swapped), leaves a stable state with the TX shunts on in TX mode
+and fails model_il_tx at every corner (4.0 to 6.0 dB in `signoff sim
+signoff/ottis.toml model_small` on a patched copy).
+
 ## Model
 
 **The model's characterisation refused a drivers' slip that it must show.** Its
