@@ -281,8 +281,8 @@ in states that no row held: a 3:1 antenna at eight phases, the power amplifier
 on through both edges and in the wrong mode, and 16 to 20 dBm, at tt, ff_hot
 and ss_cold. The plan for the ratings, the ground and the diversity throw was
 then worked through with short ngspice runs on copies. "Exists" says whether
-the test or run is in the project now; CI 2bf7979 is the CI run of the
-project's commit 2bf7979.
+the test or run is in the project now; CI 627bedb is the CI run of the
+project's commit 627bedb.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +305,7 @@ project's commit 2bf7979.
        buses and via stacks (0.67 ohm for M_SRX, 0.56 ohm for M_STX2). The
        extraction writes each shunt's return as resistors, with the kit's
        temperature coefficient of its parasitic resistors.
-     - tx and rx on the extracted top cell at every corner (CI 2bf7979); make
+     - tx and rx on the extracted top cell at every corner (CI 627bedb); make
        ground, doc/ground.md
      - yes
    * - 19
@@ -326,7 +326,7 @@ project's commit 2bf7979.
        before M_TX opens, the RX arm makes only after M_TX is off, and the
        reverse on the edge to TX.
      - hot_edges at every corner: rows hot_stress_lv, hot_stress_hv,
-       hot_order and hot_burst (CI 2bf7979); tests/faults/tx_make_without_rx_shunt.patch
+       hot_order and hot_burst (CI 627bedb); tests/faults/tx_make_without_rx_shunt.patch
      - yes
    * - 21
      - Open-loop rhigh and MIM make delays cannot order the edges at every
@@ -335,7 +335,7 @@ project's commit 2bf7979.
      - Each step waits on the sensed shunt gate line (ottis_sense, shifted
        down to VDD) or on a copy of the series gate's RC.
      - hot_order at every corner; t_to_rx_mismatch and t_to_rx_mismatch_hot,
-       10 samples at ss_cold and ss_hot (CI 2bf7979)
+       10 samples at ss_cold and ss_hot (CI 627bedb)
      - yes
    * - 22
      - With 12 dBm on TX in RX mode or isolate, the on TX shunts reach 2.98 V
@@ -343,7 +343,7 @@ project's commit 2bf7979.
      - major
      - VGH is regulated by ottis_vgh instead of following VDDH less one drop.
      - wrong_mode at every corner, rows wrong_mode_lv and wrong_mode_hv
-       (CI 2bf7979)
+       (CI 627bedb)
      - yes
    * - 23
      - A regulator adds devices that can exceed 3.0 V at power-up, and its
@@ -352,7 +352,7 @@ project's commit 2bf7979.
      - hv PMOS pass device with its gate clamped within 2.7 V of VDDH; a
        reference drawn from VDDH alone; loop gain and phase margin shown.
      - function: rows powerup_hv, powerup_lv, single_supply_hv,
-       single_supply_lv; vgh_loop: row vgh_phase_margin (CI 2bf7979)
+       single_supply_lv; vgh_loop: row vgh_phase_margin (CI 627bedb)
      - yes
    * - 24
      - A row on receive loss after the edge cannot fail; the VGH sag moves the
@@ -362,7 +362,7 @@ project's commit 2bf7979.
        leakage within 1 dB of settled. Both failed on the diode rail
        (doc/design_notes.md, hot-edge record).
      - hot_edges at every corner: rows vgh_after_edge and leakage_after_edge
-       (CI 2bf7979)
+       (CI 627bedb)
      - yes
    * - 25
      - CI time: the ratings and the diversity macro would take CI past 30
@@ -371,14 +371,14 @@ project's commit 2bf7979.
      - RX mode and isolate with the power amplifier on in one deck, the hot
        edges in one short bench, the 3:1 antenna at two phases and two
        corners in CI, the full sweep in make antenna.
-     - bench times per corner, doc/ci_run.md (CI 2bf7979)
+     - bench times per corner, doc/ci_run.md (CI 627bedb)
      - yes
    * - 26
      - A ground pin fits between the TX and ANT strips only at 2 um width and
        space and a run of at most 50 um.
      - minor
      - The ports fan out along the core's edge, 6 um wide with 5 um spaces.
-     - DRC of the three layout configurations and make rules (CI 2bf7979)
+     - DRC of the three layout configurations and make rules (CI 627bedb)
      - yes
    * - 27
      - Above 18 dBm the power transient stops with "timestep too small" at

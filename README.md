@@ -40,14 +40,14 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 The picture shows the top cell as drawn: the gate drivers (ottis_drv) on the
 left and the switch core (ottis_core) on the right, with ANT, TX and RX leaving
 the core's right edge on TopMetal2 between VSS ground pins. The top cell is
-315.4 um by 219.3 um, an area of 69,157 um2 (signoff's ottis.area_um2 in CI 2bf7979, the run
+315.4 um by 219.3 um, an area of 69,157 um2 (signoff's ottis.area_um2 in CI 627bedb, the run
 of the results below). layout/top.py makes the picture.
 
 ## Results
 
 Every figure below is the worst over the four corners of the specification,
 from the CI run (`.ci/run`, which runs `signoff run signoff/ottis.toml`) of
-commit 2bf7979, on the own extracted netlist of the drawn top cell, joining
+commit 627bedb, on the own extracted netlist of the drawn top cell, joining
 straps and the shunts' ground returns included. The model rows of the same run
 take the Python model, built from the arm tables and core S-parameters of each
 corner, against those transistors, and the VGH loop row takes the rail's
