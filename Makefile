@@ -1,7 +1,7 @@
 # OTTIS build and checks
 
 CONFIG := signoff/ottis.toml
-BENCHES := rx tx power power14 switching idle function
+BENCHES := rx tx power power14 switching hot_edges wrong_mode idle function vgh_loop
 CORNER ?= tt
 
 .PHONY: test typical signoff clean crossings settling rules python layout model_curve plots antenna power_curve esd pins \
