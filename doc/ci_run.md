@@ -9,7 +9,7 @@ ottis, except vgh_loop, which takes the rail's schematic.
 | Run | Commit | Result |
 |---|---|---|
 | CI 2bf7979 | 2bf7979 | exit 1 after 25.0 minutes: SIGNOFF FAIL for ottis, whose spec stage passed 33 of 35 items (the two pending rows hot_burst and vgh_after_edge missed) and whose fault stage caught 2 of 3 faults; stx_command_copy gave model_il_tx no value (doc/design_notes.md) |
-| CI 627bedb | 627bedb | exit 0 after 34.9 minutes and 110 CPU minutes, with the antenna and power sweeps sharing the cores for its first 25 minutes: SIGNOFF OPEN for ottis (spec 33 of 35 and faults 3 of 4, each miss on signoff/pending), ottis_core_layout and ottis_layout (the tool: LVS rows), SIGNOFF PASS for ottis_drv_layout; stx_command_swap, tx_make_without_rx_shunt, rx2_gate_line and top_gate_swap were caught |
+| CI 627bedb | 627bedb | every signoff verdict OPEN or PASS (exit 0 each; the exit code of .ci/run itself was not captured) after 34.9 minutes and 110 CPU minutes, with the antenna and power sweeps sharing the cores for its first 25 minutes: SIGNOFF OPEN for ottis (spec 33 of 35 and faults 3 of 4, each miss on signoff/pending), ottis_core_layout and ottis_layout (the tool: LVS rows), SIGNOFF PASS for ottis_drv_layout; stx_command_swap, tx_make_without_rx_shunt, rx2_gate_line and top_gate_swap were caught |
 
 The circuits, benches and layouts of the two commits are the same, and the
 spec stage of both gave the same value for every row. The datasheet and the
