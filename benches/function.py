@@ -8,8 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, main, rail_started, run_folder, simulated_netlist
-from measure.netlist import find_instances
+from measure.bench import gate_error, macro_parts, main, rail_started, run_folder
 from measure.ngspice import find_plot, read_raw
 from measure.rail import rail_start_up
 from measure.spectrum import fundamental, mean_between
@@ -109,8 +108,7 @@ def start_up(time, vgh, vddh, settled, name):
 def measure_function():
     folder = run_folder()
     figures = {}
-    _, others = simulated_netlist(folder)
-    nets = macro_nets(others, "xdut")
+    devices, boxes, nets = macro_parts(folder)
 
     # A matched through path has a gain of -6.02 dB from the source EMF.
     # A shunt gate at a dead VGH reads as at its rail, so a mode counts only once VGH is up.
@@ -134,11 +132,6 @@ def measure_function():
                 isolate_ok &= gains["ant_rx"] <= through_rx - OTHER_BELOW_DB
 
     # device ratings through both power-ups and in each single-supply state
-    devices, _ = simulated_netlist(folder)
-    devices = [device for device in devices if device.path.startswith("xdut.")]
-    boxes = [box for box in find_instances(others, "isolbox") if box.name.startswith("xdut.")]
-    print(f"scanning {sum(d.kind == 'lv' for d in devices)} lv and {sum(d.kind == 'hv' for d in devices)} hv "
-          "transistors of the simulated netlist", flush=True)
     peaks = {}
     for run, group in (("vdd_first_up", "powerup"), ("vddh_first_up", "powerup"),
                        ("vddh_only", "single_supply"), ("vdd_only", "single_supply")):

@@ -8,12 +8,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
+from measure.bench import gate_error, macro_parts, main, run_folder
 from measure.edges import single_edge
 from measure.hot_edges import (core_net, dbm, event_time, first_crossing, peak_between, period_average, period_power,
                                power_at, rail_deviation, settled_power, step_margin)
 from measure.ngspice import find_plot, read_raw
-from measure.netlist import find_instances
 from measure.stress import rating_figures
 
 FREQUENCY = 2.4e9
@@ -97,9 +96,7 @@ def print_step(title, ready, starts, edge):
 
 def measure_hot_edges():
     folder = run_folder()
-    devices, others = simulated_netlist(folder)
-    nets = macro_nets(others, "xdut")
-    devices = [device for device in devices if device.path.startswith("xdut.")]
+    devices, boxes, nets = macro_parts(folder)
     figures = {}
 
     # edges of the hot run
@@ -135,7 +132,6 @@ def measure_hot_edges():
 
     # ratings through both edges
     print("ratings through both edges:", flush=True)
-    boxes = [box for box in find_instances(others, "isolbox") if box.name.startswith("xdut.")]
     figures.update(rating_figures(devices, boxes, hot))
 
     # step ordering

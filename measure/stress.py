@@ -123,15 +123,15 @@ def rating_figures(devices, isolation_boxes, waves, prefix=""):
     figures[f"{prefix}junction_forward_v"] = junction.value
 
     # deep n-well of each isolated well, and its junction to the substrate
-    worst = Peak(-np.inf, "", "sub-dnw")
-    for box in isolation_boxes:
-        low, high = float(np.min(net_wave(waves, box.nets[1]))), float(np.max(net_wave(waves, box.nets[1])))
-        print(f"deep n-well of {box.name}: {low:.3f} to {high:.3f} V", flush=True)
-        forward = float(np.max(net_wave(waves, box.nets[2]) - net_wave(waves, box.nets[1])))
-        if forward > worst.value:
-            worst = Peak(forward, box.name, "sub-dnw")
     if not isolation_boxes:
         raise MeasurementError("no isolation boxes to scan")
+    worst = Peak(-np.inf, "", "sub-dnw")
+    for box in isolation_boxes:
+        deep = net_wave(waves, box.nets[1])
+        print(f"deep n-well of {box.name}: {np.min(deep):.3f} to {np.max(deep):.3f} V", flush=True)
+        forward = float(np.max(net_wave(waves, box.nets[2]) - deep))
+        if forward > worst.value:
+            worst = Peak(forward, box.name, "sub-dnw")
     print(f"largest deep n-well to substrate forward bias: {worst.device} {worst.value:.3f} V", flush=True)
     figures[f"{prefix}well_forward_v"] = worst.value
     return figures
