@@ -10,9 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import MeasurementError
 from measure.bench import gate_error, macro_parts, main, run_folder
 from measure.edges import single_edge
-from measure.hot_edges import (core_net, dbm, event_time, first_crossing, peak_between, period_average, period_power,
-                               power_at, rail_deviation, settled_power, step_margin)
+from measure.hot_edges import (SERIES_OFF, SERIES_ON, SHUNT_ON, dbm, gate_means, peak_between, period_average,
+                               period_power, power_at, rail_deviation, settled_power, step_margin, to_receive_steps,
+                               to_transmit_steps)
 from measure.ngspice import find_plot, read_raw
+from measure.saves import check_saved, terminal_nets
 from measure.stress import rating_figures
 
 FREQUENCY = 2.4e9
@@ -22,29 +24,13 @@ AFTER = 50e-9                   # the after-edge rows look here
 BURST = 50e-9                   # an edge's burst is sought from the edge to here
 GATE_TOLERANCE = 0.1            # mode check on the gate lines, V
 
-# Events are read on one-period means of the devices' own gates inside the
-# core, behind their Rg, since the gates carry the carrier through Rg.
-SERIES_ON = 0.9                 # share of VDD: a series device is on
-SERIES_OFF = 0.1                # share of VDD: a series device is off, or starts to make
-SHUNT_ON = 0.9                  # share of VGH at that moment: a shunt is on, or starts to turn off
-GATES = ("gate_tx", "gate_rx1", "gate_rx2", "gate_stx1", "gate_stx2", "gate_srx")
+# top-level nets that the deck saves beside the transistor terminals
+SAVED = ("ant", "tx", "rx", "txen", "rxen", "vdd")
 
 
 def transient(path):
     plot = find_plot(read_raw(path), "transient")
     return {name: np.real(plot[name]) for name in plot.names()}
-
-
-def means(waves, nets, start, stop):
-    """One-period means of the gates, VGH and VDD over a stretch."""
-    time = waves["time"]
-    averaged = {}
-    for gate in GATES:
-        centres, averaged[gate] = period_average(time, waves[core_net(waves, gate)], FREQUENCY, start, stop)
-    for rail in ("vgh", "vdd"):
-        centres, averaged[rail] = period_average(time, waves[nets[rail]], FREQUENCY, start, stop)
-    averaged["time"] = centres
-    return averaged
 
 
 def check_mode(waves, nets, mode, start, stop):
@@ -55,34 +41,6 @@ def check_mode(waves, nets, mode, start, stop):
           f"{error * 1e3:.1f} mV from its rail", flush=True)
     if error > GATE_TOLERANCE:
         raise MeasurementError(f"not in {mode.upper()} mode at {stop * 1e9:.1f} ns ({gate} off by {error:.3f} V)")
-
-
-def to_receive_steps(gates, vdd, edge, stop):
-    """TX to RX: TX shunts on before M_TX opens; M_TX off before the RX arm makes."""
-    time, vgh = gates["time"], gates["vgh"]
-    shunts_on = {gate: event_time(time, gates[gate], SHUNT_ON * vgh, True, edge, stop)
-                 for gate in ("gate_stx1", "gate_stx2")}
-    tx_opens = {"gate_tx": first_crossing(time, gates["gate_tx"], SERIES_ON * vdd, False, edge, stop)}
-    tx_off = {"gate_tx": event_time(time, gates["gate_tx"], SERIES_OFF * vdd, False, edge, stop)}
-    rx_makes = {gate: first_crossing(time, gates[gate], SERIES_OFF * vdd, True, edge, stop)
-                for gate in ("gate_rx1", "gate_rx2")}
-    rx_makes["gate_srx"] = first_crossing(time, gates["gate_srx"], SHUNT_ON * vgh, False, edge, stop)
-    return [("TX shunts on before M_TX opens", shunts_on, tx_opens),
-            ("M_TX off before the RX arm makes", tx_off, rx_makes)]
-
-
-def to_transmit_steps(gates, vdd, edge, stop):
-    """RX to TX: RX arm open and M_SRX on before M_TX makes; M_TX on before the TX shunts turn off."""
-    time, vgh = gates["time"], gates["vgh"]
-    rx_open = {gate: event_time(time, gates[gate], SERIES_OFF * vdd, False, edge, stop)
-               for gate in ("gate_rx1", "gate_rx2")}
-    rx_open["gate_srx"] = event_time(time, gates["gate_srx"], SHUNT_ON * vgh, True, edge, stop)
-    tx_makes = {"gate_tx": first_crossing(time, gates["gate_tx"], SERIES_OFF * vdd, True, edge, stop)}
-    tx_on = {"gate_tx": event_time(time, gates["gate_tx"], SERIES_ON * vdd, True, edge, stop)}
-    shunts_off = {gate: first_crossing(time, gates[gate], SHUNT_ON * vgh, False, edge, stop)
-                  for gate in ("gate_stx1", "gate_stx2")}
-    return [("RX arm open and M_SRX on before M_TX makes", rx_open, tx_makes),
-            ("M_TX on before the TX shunts turn off", tx_on, shunts_off)]
 
 
 def print_step(title, ready, starts, edge):
@@ -101,6 +59,8 @@ def measure_hot_edges():
 
     # edges of the hot run
     hot = transient(folder / "hot.raw")
+    saved = check_saved(hot, terminal_nets(devices, boxes), SAVED + tuple(nets.values()))
+    print(f"hot run: {saved} vectors saved", flush=True)
     time = hot["time"]
     vdd = float(np.mean(hot[nets["vdd"]]))
     to_receive = single_edge(time, hot["txen"], vdd / 2, rising=False)
@@ -135,7 +95,7 @@ def measure_hot_edges():
     figures.update(rating_figures(devices, boxes, hot))
 
     # step ordering
-    gates = means(hot, nets, time[0], end)
+    gates = gate_means(hot, nets, FREQUENCY, time[0], end)
     print(f"TX to RX steps (gates against {SERIES_ON:.0%}/{SERIES_OFF:.0%} of VDD and {SHUNT_ON:.0%} of VGH):",
           flush=True)
     margins = []

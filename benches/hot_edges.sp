@@ -59,8 +59,12 @@ xdut ant tx rx txen rxen vdd vddh 0 ottis
 .control
 set num_threads=1
 
+* list the transistor terminals
+shell python3 $ROOT/benches/save_terminals.py ant tx rx txen rxen vdd
+source terminals.cir
+
 * TX, edge to RX, hold, edge back to TX
-save all
+save $terminals
 tran 10p $&tstop_hot $&tstart_hot
 write hot.raw
 
@@ -73,7 +77,7 @@ alterparam rxen1=1
 alterparam txen2=0
 alterparam rxen2=1
 reset
-save all
+save v(rx) v(vdd) v(xdut.gtx) v(xdut.grx) v(xdut.gstx) v(xdut.gsrx) v(xdut.xdrv.vgh)
 tran 10p $&tstop_settled $&tstart_settled
 write settled.raw
 .endc

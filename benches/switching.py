@@ -11,11 +11,12 @@ from measure import MeasurementError
 from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
 from measure.edges import single_edge
 from measure.envelope import envelope, final_level, isolation_at, isolation_db, level_error_db, settling_time
+from measure.hot_edges import gate_means, receiver_step, step_margin, to_receive_steps, to_transmit_steps
 from measure.ngspice import find_plot, read_raw
 from measure.spectrum import mean_between, value_at
 
 FREQUENCY = 2.4e9
-WINDOW = 250e-9
+WINDOW = 100e-9                 # after each edge, as the deck's window
 ISOLATION_DELAY = 50e-9
 RAIL_DRIFT = 2e-3
 REFERENCE = (-20e-9, -4e-9)
@@ -73,6 +74,30 @@ def timing(waves, nets, before_path, after_path, mode, rising_txen):
     return before, final, settle, error, edge
 
 
+def print_step(title, ready, starts, edge):
+    margin = step_margin(ready, starts)
+    waited = ", ".join(f"{gate} {(value - edge) * 1e9:.2f}" for gate, value in ready.items())
+    started = ", ".join(f"{gate} {(value - edge) * 1e9:.2f}" for gate, value in starts.items())
+    print(f"  {title}: margin {margin * 1e9:+.2f} ns (waits on {waited}; starts {started} ns after the edge)",
+          flush=True)
+    return margin
+
+
+def ordering(waves, nets, edge, to_receive):
+    """Margins of the LNA-protecting step and of the TX node's step on one edge, printed with every step."""
+    time = waves["time"]
+    vdd = mean_between(time, waves[nets["vdd"]], time[-1] - FINAL, time[-1])
+    gates = gate_means(waves, nets, FREQUENCY, edge - 10e-9, time[-1])
+    stop = edge + WINDOW
+    steps = (to_receive_steps if to_receive else to_transmit_steps)(gates, vdd, edge, stop)
+    print(f"{'TX to RX' if to_receive else 'RX to TX'} steps:", flush=True)
+    margins = [print_step(title, ready, starts, edge) for title, ready, starts in steps]
+    # the TX node's step: shunts on before M_TX opens, or M_TX on before the shunts release
+    tx_node = margins[0] if to_receive else margins[1]
+    lna = print_step(*receiver_step(gates, vdd, edge, stop, to_receive), edge)
+    return lna, tx_node
+
+
 def measure_switching():
     folder = run_folder()
     figures = {}
@@ -99,6 +124,12 @@ def measure_switching():
     figures["iso_edge_db"] = iso_after
     figures["iso_settled_db"] = iso_settled
     figures["iso_edge_change_db"] = iso_after - iso_settled
+
+    # step ordering on the core's gates
+    to_tx_lna, to_tx_node = ordering(to_tx, nets, tx_edge, False)
+    to_rx_lna, to_rx_node = ordering(to_rx, nets, rx_edge, True)
+    figures["order_lna_ns"] = min(to_tx_lna, to_rx_lna) * 1e9
+    figures["order_tx_node_ns"] = min(to_tx_node, to_rx_node) * 1e9
 
     # compare each final level with the level reached from the settled start
     errors = {"tx": level_error_db(tx_final, tx_reference), "rx": level_error_db(rx_final, rx_reference)}

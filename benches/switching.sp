@@ -12,8 +12,9 @@
 * Every run starts from the operating point with both supplies on, so VGH, the deep
 * n-wells and the bodies are settled at the first edge. Power-up itself, where VGH takes
 * about 1 us, is the function and idle benches' part. The carriers start 30 ns before
-* the first edge.
-.param tsettle=50n tedge=100p window=250n
+* the first edge. The window after the edge holds a 50 ns switch, the 50 ns isolation
+* point and the final level's last 10 ns; benches/switching.py's WINDOW is the same.
+.param tsettle=50n tedge=100p window=100n
 .param t1={tsettle} t2=1
 .param tcarrier={t1-30n} tswap={t1-3n} tfade=2n
 
@@ -58,13 +59,16 @@ xdut ant tx rx txen rxen vdd vddh 0 ottis
 .csparam tstop_timing={t1+window+5n}
 
 * The timing runs leave the step to the error control (50 ps at most); a 10 ps cap
-* moved the settling times by under 1 ps and the levels by 0.02 dB.
+* moved the settling times by under 1 ps and the levels by 0.02 dB. The core's
+* gates are saved for the step ordering.
 .control
 set num_threads=1
 
 * RX to TX with small carriers
 save v(ant) v(rx) v(tx) v(pa) v(antenna) v(txen) v(rxen) v(vdd)
 + v(xdut.gtx) v(xdut.grx) v(xdut.gstx) v(xdut.gsrx) v(xdut.xdrv.vgh)
++ v(xdut.xcore.gate_tx) v(xdut.xcore.gate_rx1) v(xdut.xcore.gate_rx2)
++ v(xdut.xcore.gate_stx1) v(xdut.xcore.gate_stx2) v(xdut.xcore.gate_srx)
 tran 50p $&tstop_timing
 write to_tx.raw
 
@@ -81,6 +85,8 @@ alterparam anton1=1
 reset
 save v(ant) v(rx) v(tx) v(pa) v(antenna) v(txen) v(rxen) v(vdd)
 + v(xdut.gtx) v(xdut.grx) v(xdut.gstx) v(xdut.gsrx) v(xdut.xdrv.vgh)
++ v(xdut.xcore.gate_tx) v(xdut.xcore.gate_rx1) v(xdut.xcore.gate_rx2)
++ v(xdut.xcore.gate_stx1) v(xdut.xcore.gate_stx2) v(xdut.xcore.gate_srx)
 tran 50p $&tstop_timing
 write to_rx.raw
 

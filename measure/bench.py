@@ -6,6 +6,8 @@ import sys
 import traceback
 from pathlib import Path
 
+import numpy as np
+
 from measure.errors import MeasurementError
 from measure.netlist import find_instances, read_netlist
 from measure.ngspice import find_plot, read_raw
@@ -86,6 +88,24 @@ def gate_error(voltages, nets, mode, gates=("gtx", "grx", "gstx", "gsrx")):
         if error > worst[0]:
             worst = (error, gate)
     return worst
+
+
+def mode_error_between(waves, nets, mode, start, stop):
+    """Largest distance of a gate line's mean over a stretch from its rail for a mode, and its gate."""
+    time = np.asarray(waves["time"], dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no data between {start:g} and {stop:g} s for the mode check")
+
+    def mean(net):
+        if net not in waves:
+            raise MeasurementError(f"the run holds no wave of {net}")
+        values = np.asarray(waves[net], dtype=float)[inside]
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{net} holds non-finite values")
+        return float(np.mean(values))
+
+    return gate_error(mean, nets, mode)
 
 
 def mode_drift(voltages, nets, mode):

@@ -164,3 +164,72 @@ def rail_deviation(centres, rail, when, settled):
     if not centres[0] <= when <= centres[-1]:
         raise MeasurementError(f"{when:g} s lies outside the rail windows {centres[0]:g} to {centres[-1]:g} s")
     return float(abs(np.interp(when, centres, rail) - settled) / settled)
+
+
+# Step events are read on one-period means of the devices' own gates inside the
+# core, behind their Rg, since the gates carry the carrier through Rg.
+SERIES_ON = 0.9                 # share of VDD: a series device is on
+SERIES_OFF = 0.1                # share of VDD: a series device is off, or starts to make
+SHUNT_ON = 0.9                  # share of VGH at that moment: a shunt is on, or starts to turn off
+CORE_GATES = ("gate_tx", "gate_rx1", "gate_rx2", "gate_stx1", "gate_stx2", "gate_srx")
+
+
+def gate_means(waves, nets, frequency, start, stop):
+    """One-period means of the core's gates, VGH and VDD over a stretch, with their window centres as time."""
+    time = waves["time"]
+    averaged = {}
+    for gate in CORE_GATES:
+        centres, averaged[gate] = period_average(time, waves[core_net(waves, gate)], frequency, start, stop)
+    for rail in ("vgh", "vdd"):
+        centres, averaged[rail] = period_average(time, waves[nets[rail]], frequency, start, stop)
+    averaged["time"] = centres
+    return averaged
+
+
+def to_receive_steps(gates, vdd, edge, stop):
+    """TX to RX: TX shunts on before M_TX opens; M_TX off before the RX arm makes."""
+    time, vgh = gates["time"], gates["vgh"]
+    shunts_on = {gate: event_time(time, gates[gate], SHUNT_ON * vgh, True, edge, stop)
+                 for gate in ("gate_stx1", "gate_stx2")}
+    tx_opens = {"gate_tx": first_crossing(time, gates["gate_tx"], SERIES_ON * vdd, False, edge, stop)}
+    tx_off = {"gate_tx": event_time(time, gates["gate_tx"], SERIES_OFF * vdd, False, edge, stop)}
+    rx_makes = {gate: first_crossing(time, gates[gate], SERIES_OFF * vdd, True, edge, stop)
+                for gate in ("gate_rx1", "gate_rx2")}
+    rx_makes["gate_srx"] = first_crossing(time, gates["gate_srx"], SHUNT_ON * vgh, False, edge, stop)
+    return [("TX shunts on before M_TX opens", shunts_on, tx_opens),
+            ("M_TX off before the RX arm makes", tx_off, rx_makes)]
+
+
+def to_transmit_steps(gates, vdd, edge, stop):
+    """RX to TX: RX arm open and M_SRX on before M_TX makes; M_TX on before the TX shunts turn off."""
+    time, vgh = gates["time"], gates["vgh"]
+    rx_open = {gate: event_time(time, gates[gate], SERIES_OFF * vdd, False, edge, stop)
+               for gate in ("gate_rx1", "gate_rx2")}
+    rx_open["gate_srx"] = event_time(time, gates["gate_srx"], SHUNT_ON * vgh, True, edge, stop)
+    tx_makes = {"gate_tx": first_crossing(time, gates["gate_tx"], SERIES_OFF * vdd, True, edge, stop)}
+    tx_on = {"gate_tx": event_time(time, gates["gate_tx"], SERIES_ON * vdd, True, edge, stop)}
+    shunts_off = {gate: first_crossing(time, gates[gate], SHUNT_ON * vgh, False, edge, stop)
+                  for gate in ("gate_stx1", "gate_stx2")}
+    return [("RX arm open and M_SRX on before M_TX makes", rx_open, tx_makes),
+            ("M_TX on before the TX shunts turn off", tx_on, shunts_off)]
+
+
+def receiver_step(gates, vdd, edge, stop, to_receive):
+    """The step that protects the LNA on one edge.
+
+    The RX arm may conduct only while M_TX is off and the TX shunts are on:
+    TX to RX, it makes only after both; RX to TX, it is off before M_TX makes
+    or a TX shunt starts to release.
+    """
+    time, vgh = gates["time"], gates["vgh"]
+    shunts = ("gate_stx1", "gate_stx2")
+    arm = ("gate_rx1", "gate_rx2")
+    if to_receive:
+        ready = {"gate_tx": event_time(time, gates["gate_tx"], SERIES_OFF * vdd, False, edge, stop)}
+        ready.update({gate: event_time(time, gates[gate], SHUNT_ON * vgh, True, edge, stop) for gate in shunts})
+        starts = {gate: first_crossing(time, gates[gate], SERIES_OFF * vdd, True, edge, stop) for gate in arm}
+        return "M_TX off and TX shunts on before the RX arm makes", ready, starts
+    ready = {gate: event_time(time, gates[gate], SERIES_OFF * vdd, False, edge, stop) for gate in arm}
+    starts = {"gate_tx": first_crossing(time, gates["gate_tx"], SERIES_OFF * vdd, True, edge, stop)}
+    starts.update({gate: first_crossing(time, gates[gate], SHUNT_ON * vgh, False, edge, stop) for gate in shunts})
+    return "RX arm off before M_TX makes or a TX shunt releases", ready, starts

@@ -9,7 +9,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, mode_drift, rail_started
+from measure.bench import gate_error, macro_nets, mode_drift, mode_error_between, rail_started
 from measure.netlist import read_netlist
 from measure.edges import delay, single_edge
 from measure.spectrum import mean_between
@@ -174,3 +174,23 @@ def test_input_capacitance():
     assert input_capacitance(current, 10e6, voltage=2.0) == pytest.approx(50e-15, rel=1e-9)
     with pytest.raises(MeasurementError):
         input_capacitance(complex("nan"), 10e6)
+
+
+@pytest.mark.parametrize("late_gate", ["g2", "g4"])
+def test_mode_error_between_reads_the_means_of_a_stretch(late_gate):
+    # every line at its TX rail, but one that is off by 0.3 V until 50 ns
+    time = np.linspace(0, 100e-9, 1001)
+    waves = {"time": time, **{net: np.full_like(time, level) for net, level in TX_VOLTAGES.items()}}
+    waves[late_gate] = waves[late_gate] + np.where(time < 50e-9, 0.3, 0.0)
+    gate = {"g2": "grx", "g4": "gsrx"}[late_gate]
+    assert mode_error_between(waves, NETS, "tx", 10e-9, 40e-9) == (pytest.approx(0.3), gate)
+    error, _ = mode_error_between(waves, NETS, "tx", 60e-9, 90e-9)
+    assert error == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        mode_error_between(waves, NETS, "tx", 200e-9, 300e-9)
+    waves[late_gate][700] = np.nan
+    with pytest.raises(MeasurementError):
+        mode_error_between(waves, NETS, "tx", 60e-9, 90e-9)
+    del waves["g1"]
+    with pytest.raises(MeasurementError):
+        mode_error_between(waves, NETS, "tx", 10e-9, 40e-9)

@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.hot_edges import (core_net, dbm, event_time, first_crossing, peak_between, period_average,
-                               period_power, power_at, rail_deviation, settled_power, step_margin)
+from measure.hot_edges import (CORE_GATES, core_net, dbm, event_time, first_crossing, gate_means, peak_between,
+                               period_average, period_power, power_at, rail_deviation, receiver_step, settled_power,
+                               step_margin, to_receive_steps, to_transmit_steps)
 
 CARRIER = 2.4e9
 
@@ -145,3 +146,84 @@ def test_core_net_names():
         core_net({"xdut.gtx": 0}, "gate_tx")
     with pytest.raises(MeasurementError):
         core_net({"xdut.xcore.gate_tx": 0, "xdut.xcore_gate_tx": 0}, "gate_tx")
+
+
+def sequence(events, stop=100e-9, vdd=1.2, vgh=2.4):
+    """One-period gate means of an edge: each gate ramps between its rails over 1 ns from its time."""
+    time = np.linspace(0, stop, 10001)
+    gates = {"time": time, "vgh": np.full_like(time, vgh)}
+    for gate, (start_level, end_level, when) in events.items():
+        rail = vgh if gate in ("gate_stx1", "gate_stx2", "gate_srx") else vdd
+        gates[gate] = rail * np.interp(time, [when, when + 1e-9], [start_level, end_level])
+    return gates
+
+
+def to_receive(tx_off, shunts_on, rx_makes):
+    """TX to RX from t = 0: shunts rise, M_TX falls, the RX arm rises and M_SRX falls, each from its time."""
+    return sequence({"gate_stx1": (0, 1, shunts_on), "gate_stx2": (0, 1, shunts_on + 0.5e-9),
+                     "gate_tx": (1, 0, tx_off), "gate_rx1": (0, 1, rx_makes), "gate_rx2": (0, 1, rx_makes),
+                     "gate_srx": (1, 0, rx_makes + 2e-9)})
+
+
+def test_receiver_step_to_rx_takes_the_later_of_m_tx_and_shunts():
+    # M_TX off (under 10%) at 20.9 ns, shunts on at 10.9 and 11.4 ns; the RX arm over 10% at 23.1 ns
+    gates = to_receive(20e-9, 10e-9, 23e-9)
+    title, ready, starts = receiver_step(gates, 1.2, 0.0, 100e-9, True)
+    assert "RX arm makes" in title
+    assert step_margin(ready, starts) == pytest.approx(23.1e-9 - 20.9e-9, abs=0.02e-9)
+    # shunts later than M_TX: now they set the margin, which turns negative
+    gates = to_receive(10e-9, 22.5e-9, 23e-9)
+    title, ready, starts = receiver_step(gates, 1.2, 0.0, 100e-9, True)
+    assert step_margin(ready, starts) == pytest.approx(23.1e-9 - 23.9e-9, abs=0.02e-9)
+
+
+@pytest.mark.parametrize("tx_makes, shunts_release, expected", [(15e-9, 25e-9, 15.1e-9 - 6.9e-9),
+                                                                 (25e-9, 12e-9, 12.1e-9 - 6.9e-9)])
+def test_receiver_step_to_tx_takes_the_earlier_start(tx_makes, shunts_release, expected):
+    # RX gates under 10% at 6.9 ns; M_TX over 10% or a shunt under 90% of VGH, whichever first
+    gates = sequence({"gate_rx1": (1, 0, 6e-9), "gate_rx2": (1, 0, 5e-9), "gate_srx": (0, 1, 10e-9),
+                      "gate_tx": (0, 1, tx_makes), "gate_stx1": (1, 0, shunts_release),
+                      "gate_stx2": (1, 0, shunts_release + 1e-9)})
+    title, ready, starts = receiver_step(gates, 1.2, 0.0, 100e-9, False)
+    assert "RX arm off" in title
+    assert step_margin(ready, starts) == pytest.approx(expected, abs=0.02e-9)
+
+
+def test_steps_fail_when_a_gate_never_moves():
+    gates = to_receive(20e-9, 10e-9, 23e-9)
+    gates["gate_rx1"] = np.zeros_like(gates["time"])
+    with pytest.raises(MeasurementError):
+        receiver_step(gates, 1.2, 0.0, 100e-9, True)
+    gates = to_receive(20e-9, 10e-9, 23e-9)
+    gates["gate_tx"] = np.full_like(gates["time"], 1.2)
+    with pytest.raises(MeasurementError):
+        to_receive_steps(gates, 1.2, 0.0, 100e-9)
+
+
+def test_hot_order_steps_on_a_known_sequence():
+    # TX shunts on (90%) at 10.9 and 11.4 ns, M_TX under 90% at 20.1 ns: +8.7 ns
+    gates = to_receive(20e-9, 10e-9, 23e-9)
+    steps = to_receive_steps(gates, 1.2, 0.0, 100e-9)
+    assert step_margin(*steps[0][1:]) == pytest.approx(20.1e-9 - 11.4e-9, abs=0.02e-9)
+    # M_TX under 10% at 20.9 ns, the RX arm over 10% at 23.1 ns
+    assert step_margin(*steps[1][1:]) == pytest.approx(23.1e-9 - 20.9e-9, abs=0.02e-9)
+    gates = sequence({"gate_rx1": (1, 0, 5e-9), "gate_rx2": (1, 0, 5e-9), "gate_srx": (0, 1, 10e-9),
+                      "gate_tx": (0, 1, 15e-9), "gate_stx1": (1, 0, 25e-9), "gate_stx2": (1, 0, 25e-9)})
+    steps = to_transmit_steps(gates, 1.2, 0.0, 100e-9)
+    # M_SRX on at 10.9 ns against M_TX over 10% at 15.1 ns; M_TX on at 15.9 ns against the shunts at 25.1 ns
+    assert step_margin(*steps[0][1:]) == pytest.approx(15.1e-9 - 10.9e-9, abs=0.02e-9)
+    assert step_margin(*steps[1][1:]) == pytest.approx(25.1e-9 - 15.9e-9, abs=0.02e-9)
+
+
+def test_gate_means_of_schematic_and_extracted_names():
+    time = uneven_time(20e-9)
+    ripple = 0.2 * np.sin(2 * np.pi * CARRIER * time)
+    waves = {"time": time, "vgh": 2.4 + ripple, "vdd": np.full_like(time, 1.2)}
+    for index, gate in enumerate(CORE_GATES):
+        waves[f"xdut.xcore_{gate}"] = 0.1 * index + ripple
+    means = gate_means(waves, {"vgh": "vgh", "vdd": "vdd"}, CARRIER, 1e-9, 19e-9)
+    assert np.allclose(means["gate_rx2"], 0.2, atol=2e-3)
+    assert np.allclose(means["vgh"], 2.4, atol=2e-3)
+    del waves["xdut.xcore_gate_srx"]
+    with pytest.raises(MeasurementError, match="gate_srx"):
+        gate_means(waves, {"vgh": "vgh", "vdd": "vdd"}, CARRIER, 1e-9, 19e-9)
