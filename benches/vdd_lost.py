@@ -55,8 +55,10 @@ def measure_run(name, fall_time, waves, nets):
     late = [gate for gate, (_, reached) in shunts.items() if not reached]
     print(f"  M_TX's gate under {THRESHOLD:.2f} V at {(opens - start) * 1e9:.2f} ns after VDD starts to fall", flush=True)
     for gate, (when, reached) in shunts.items():
-        state = "over" if reached else "still under, at the run's end"
-        print(f"  {gate} {state} 90% of VGH at {(when - start) * 1e9:.2f} ns", flush=True)
+        if reached:
+            print(f"  {gate} over 90% of VGH from {(when - start) * 1e9:.2f} ns", flush=True)
+        else:
+            print(f"  {gate} still under 90% of VGH at the run's end, {(when - start) * 1e9:.2f} ns", flush=True)
     margin = opens - on
     bound = " at most (a shunt is not on by the run's end)" if late else ""
     print(f"  TX shunts on {margin * 1e9:+.2f} ns before M_TX opens{bound}", flush=True)

@@ -461,6 +461,138 @@ command lines swapped), leaves a stable state with the TX shunts on in TX mode
 and fails model_il_tx at every corner (4.0 to 6.0 dB in `signoff sim
 signoff/ottis.toml model_small` on a patched copy).
 
+### Reversal, VDD-lost and ordering benches
+
+These benches drive the macro through what a radio may do to it between
+settled modes, with the power amplifier on at 12 dBm: a request reversed
+before its sequence ends, a runt on a control line, and VDD lost in TX mode.
+You run each one as any other bench:
+
+```
+signoff sim signoff/ottis.toml BENCH --corner tt --samples 0
+```
+
+| Bench | Runs | Own rows |
+|---|---|---|
+| reversal_to_rx | early and late from settled TX, settled RX for the reference | reversal_to_rx_lv, _hv, _burst, _mode |
+| reversal_to_tx | early and late from settled RX, whose start is the reference | reversal_to_tx_lv, _hv, _burst, _mode |
+| vdd_lost | VDD falls to 0 in 10 ns (fast) and 100 ns (slow) in TX mode, 200 ns run on after | vdd_lost_lv, _hv, _order |
+| switching | to_tx and to_rx, 100 ns after each edge, the core's gates saved | order_mismatch, t_to_tx_mismatch, t_to_tx_mismatch_hot |
+
+Each reversal run settles for 60 ns and carries four events, each 60 ns after
+the last crossing of the one before. benches/reversal.inc holds the points and
+widths for both benches; change them there only.
+
+| Run | Request reversed after its first edge | Runt |
+|---|---|---|
+| early | 2, 9 and 20 ns | 0.3 ns on TXEN |
+| late | 5, 14 and 28 ns | 2 ns on RXEN |
+
+From TX a TXEN runt asks for isolate with both controls low and an RXEN runt
+with both high; from RX it is the other way round. The reversal post prints,
+for each event, the RX port's peak one-period power over settled RX mode, the
+time for which the RX arm conducts (an RX gate's one-period mean over 10% of
+VDD) while M_TX conducts (over 10% of VDD) or a TX shunt is released (under 90%
+of VGH), printed as exposed_ns, and how far each gate line sits from its rail
+just before the next event.
+
+The LNA-protecting step of an edge is the one that the figure order_lna_ns
+holds: TX to RX, M_TX off and both TX shunts on before the RX arm makes; RX to
+TX, the RX arm off before M_TX makes or a TX shunt releases. The TX shunts
+against M_TX protect only the TX node; the switching post prints them as
+order_tx_node_ns and no row holds them.
+
+The rating decks (hot_edges, reversal_to_rx, reversal_to_tx, vdd_lost) save
+only transistor and isolation-box terminals, the gate lines, VGH and the ports.
+Their control section runs benches/save_terminals.py, which reads the run's
+own netlist and writes terminals.cir; the deck sources it and saves
+$terminals. Sourcing a file loads it as a circuit, so the file drops that
+circuit with remcirc at once. A missing list stops ngspice, and each post fails
+if the raw file holds a vector beyond the list.
+
+Results on the present decode, extracted macro, commit 74bbea8:
+
+| Row | Corner | Figure | Limit |
+|---|---|---|---|
+| reversal_to_rx_lv | ff_hot | 1.53 V | at most 1.6 V |
+| reversal_to_rx_hv | ss_hot | 3.03 V, missed | at most 3.0 V |
+| reversal_to_rx_burst | tt | 13.4 dB, missed (ff_hot 9.5 dB) | at most 1 dB |
+| reversal_to_rx_mode | ss_hot | 0.024 V | at most 0.1 V |
+| reversal_to_tx_lv | ff_hot | 1.52 V | at most 1.6 V |
+| reversal_to_tx_hv | ss_hot | 3.02 V, missed (tt 3.02 V, ss_cold 3.01 V) | at most 3.0 V |
+| reversal_to_tx_burst | ff_hot | 6.7 dB, missed (tt 6.6 dB, ss_hot 4.8 dB) | at most 1 dB |
+| reversal_to_tx_mode | ss_hot | 0.006 V | at most 0.1 V |
+| vdd_lost_lv, _hv, _order | every corner | not measured: ngspice stops, see below | 1.6 V, 3.0 V, at least 0 ns |
+| order_mismatch | ff_hot, 10 samples | 0.61 to 1.23 ns, 6 under 1 ns, missed (1.07 ns nominal) | at least 1 ns |
+| t_to_tx_mismatch | ss_cold, 10 samples | 47.4 to 49.4 ns | at most 50 ns |
+| t_to_tx_mismatch_hot | ss_hot, 10 samples | 32.1 to 33.0 ns | at most 50 ns |
+
+The reversal and VDD-lost figures come from `signoff sim signoff/ottis.toml
+BENCH --corner tt --samples 0` and `... --corner ss_cold,ss_hot,ff_hot
+--samples 0`, the switching rows from `signoff sim signoff/ottis.toml switching
+--samples 10 -j 2`. The switching post prints order_lna_ns nominal at every
+corner: 3.02 ns at tt, 7.73 ns at ss_cold, 3.43 ns at ss_hot and 1.07 ns at
+ff_hot; order_tx_node_ns is 0.15 to 1.01 ns in the ff_hot samples.
+
+CPU time of one run at tt, on one core in one sitting (user time of `signoff
+sim`, post included):
+
+| Bench | Before (01fc73b) | Now (74bbea8) |
+|---|---|---|
+| switching | 61.3 s, 250 ns window | 31.2 s, 100 ns window |
+| hot_edges | 120.6 s, every node saved | 103.0 s, terminals saved |
+| reversal_to_rx | | 173.8 s |
+| reversal_to_tx | | 192.3 s |
+| vdd_lost | | 61.4 s, stopped by ngspice |
+
+**A reversed request lets M_TX make while the RX arm conducts.** In
+reversal_to_rx at tt, the request to RX reversed 28 ns after TXEN fell, just as
+the RX arm had made, let M_TX's gate rise 0.5 ns later while both RX gates
+were still at 1.0 V, and M_SRX's gate went on falling for 6 ns more: the RX arm
+conducted 3.6 ns with the TX path open and the RX port peaked at +0.1 dBm, 13.4
+dB over settled RX mode. The request to TX reversed 20 or 28 ns after its edge
+does the same the other way (exposed 3.4 and 8.9 ns, 6.6 dB at tt). At ss_cold
+the 28 ns point still falls before the RX arm makes, so reversal_to_rx shows no
+exposure there; reversal_to_tx shows it at every corner, at ss_cold for 4.1 ns
+with a burst of 0.64 dB, under the row's 1 dB, so the printed exposed_ns is the
+stricter figure. No fix is taken here: the decode is being redesigned, and
+these rows are its check.
+
+**A level shifter's forced-on device passes the hv rating after an early
+reversal.** XMX2 of xlstx (reversal_to_rx) and of xlsrx (reversal_to_tx)
+reaches 3.00 to 3.03 V drain to source at tt, ss_cold and ss_hot; hot_edges,
+with the same carrier through complete edges, stays at 2.92 V or less. In the
+three runs looked at, the peak came 0.8 to 1.4 ns after the edge that reversed
+a request 5 or 9 ns old. No fix is taken here.
+
+**VDD lost: ngspice stops once the TX node opens.** In both vdd_lost runs, at
+every corner, M_TX's gate falls under 0.52 V (6.4 to 9.0 ns after VDD starts
+to fall in 10 ns, 43 to 52 ns in 100 ns) while both TX shunt gates stay at
+0 V, and the TX node's peak rises from about 1.27 V to 1.65 to 1.81 V. The run
+then stops with "timestep too small" at TX (12 to 29 ns after the fall starts
+in the fast run, 58 to 85 ns in the slow one) with M_STX1's body junction
+forward-biased by 0.69 to 0.75 V and M_TX's deep n-well 0.15 to 0.34 V under
+the substrate, as at 19 dBm in the power bench. A check that cannot run
+fails, so the three vdd_lost rows fail on the present decode. On a scratch
+copy of the deck with 0 dBm on TX (`signoff sim signoff/ottis.toml vdd_lost
+--corner tt --samples 0`) the runs go through: M_TX opens 9.0 and 58.9 ns after
+the fall starts; in the slow run the TX shunt gates reach 90% of VGH 261 ns
+after the fall starts, 202 ns after M_TX opens (shunts_margin_ns -202 ns), and
+in the fast run they are not there by the run's end, 209 ns after the fall.
+The figures come from the partial runs above and that copy, not from the
+bench's rows.
+
+**Ordering margin under mismatch at ff_hot.** The LNA-protecting step has 1.07
+ns at ff_hot nominal and 0.61 to 1.23 ns in the 10 samples, so order_mismatch
+misses. The TX to RX edge sets it: M_TX's gate under 10% of VDD against the RX
+arm's first rise.
+
+**The switching window.** Each switching run now ends 100 ns after its edge
+instead of 250 ns. At tt and ss_cold the times, the isolation 50 ns after the
+edge are the same with both windows (t_to_tx 29.872 and 47.785 ns, t_to_rx
+28.868 and 46.552 ns), the final levels agree within 0.0002 dB, and the
+ss_cold samples give t_to_tx 47.4 to 49.4 ns as before.
+
 ## Model
 
 **The model's characterisation refused a drivers' slip that it must show.** Its
