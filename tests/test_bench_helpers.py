@@ -194,3 +194,38 @@ def test_mode_error_between_reads_the_means_of_a_stretch(late_gate):
     del waves["g1"]
     with pytest.raises(MeasurementError):
         mode_error_between(waves, NETS, "tx", 10e-9, 40e-9)
+
+
+@pytest.mark.parametrize("bench, arguments", [("hot_edges", []), ("reversal", ["tx"]), ("reversal", ["rx"]),
+                                              ("reversal", []), ("vdd_lost", [])])
+def test_new_post_scripts_fail_without_data(tmp_path, bench, arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py"), *arguments], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_save_list_script_on_a_macro(tmp_path):
+    # the case's three transistors, the macro's gate lines and rails, and the nets asked for
+    (tmp_path / "run.sp").write_text((CASES / "macro_extracted.sp").read_text())
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "save_terminals.py"), "RX", "txen"],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    print(result.stdout.strip())
+    assert result.returncode == 0
+    text = (tmp_path / "terminals.cir").read_text()
+    listed = text.split("set terminals = ( ")[1].split(" )")[0].split()
+    assert sorted(listed) == sorted(["ant", "xdut.gtx", "tx", "xdut.xdrv.vgh", "vddh", "xdut.gsrx", "xdut.grx",
+                                     "xdut.gstx", "vdd", "rx", "txen"])
+    assert "remcirc" in text
+
+
+def test_save_list_script_fails_without_a_netlist(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "save_terminals.py")], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    print(result.stdout.strip())
+    assert result.returncode != 0
+    assert result.stdout.startswith("Error")
+    assert not (tmp_path / "terminals.cir").exists()
