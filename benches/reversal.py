@@ -75,7 +75,7 @@ def measure_run(name, waves, nets, start_mode, reference):
         raise MeasurementError(f"the {name} run ends {(time[-1] - events[-1].end) * 1e9:.1f} ns after its last "
                                f"event, not {AFTER * 1e9:.0f}")
 
-    # settled start and the RX port's level there
+    # check the settled start and its RX level
     first = events[0].start
     check_mode(waves, nets, start_mode, first + SETTLED[0], first + SETTLED[1])
     centres, power = period_power(time, waves["rx"], FREQUENCY, time[0], time[-1])
@@ -85,7 +85,7 @@ def measure_run(name, waves, nets, start_mode, reference):
     print(f"{name} run: RX port {dbm(before):.2f} dBm settled in {start_mode.upper()}, "
           f"reference {dbm(reference):.2f} dBm settled in RX", flush=True)
 
-    # every event up to the next one
+    # measure each event up to the next
     gates = gate_means(waves, nets, FREQUENCY, time[0], time[-1])
     receiving, open_path = exposure_flags(gates, vdd)
     results = []
@@ -112,7 +112,7 @@ def measure_reversal():
     devices, boxes, nets = macro_parts(folder)
     terminals = terminal_nets(devices, boxes)
 
-    # settled RX reference: its own run, or each run's start
+    # take the settled RX reference: its own run, or each run's start
     reference = settled_receive(folder, nets) if start_mode == "tx" else None
 
     figures = {}
@@ -124,7 +124,7 @@ def measure_reversal():
               flush=True)
         results += measure_run(name, waves, nets, start_mode, reference)
 
-        # ratings over the whole run
+        # rate the whole run
         print(f"{name} run ratings:", flush=True)
         for key, value in rating_figures(devices, boxes, waves).items():
             figures[key] = max(value, figures.get(key, -np.inf))

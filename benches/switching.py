@@ -125,7 +125,7 @@ def measure_switching():
     figures["iso_settled_db"] = iso_settled
     figures["iso_edge_change_db"] = iso_after - iso_settled
 
-    # step ordering on the core's gates
+    # order the steps on the core's gates
     to_tx_lna, to_tx_node = ordering(to_tx, nets, tx_edge, False)
     to_rx_lna, to_rx_node = ordering(to_rx, nets, rx_edge, True)
     figures["order_lna_ns"] = min(to_tx_lna, to_rx_lna) * 1e9

@@ -40,13 +40,13 @@ def measure_run(name, fall_time, waves, nets):
     if not 0.9 * fall_time < gone - start < 1.1 * fall_time:
         raise MeasurementError(f"VDD falls in {(gone - start) * 1e9:.1f} ns, not {fall_time * 1e9:.0f}")
 
-    # TX mode before the fall
+    # check TX mode before the fall
     error, gate = mode_error_between(waves, nets, "tx", start + SETTLED[0], start + SETTLED[1])
     print(f"  TX mode before the fall: gate line {gate} {error * 1e3:.1f} mV from its rail", flush=True)
     if error > GATE_TOLERANCE:
         raise MeasurementError(f"the {name} run is not in TX mode before VDD falls ({gate} off by {error:.3f} V)")
 
-    # M_TX opening and the TX shunts coming on, on the core's gate means
+    # time M_TX opening and the TX shunts on the core's gate means
     gates = gate_means(waves, nets, FREQUENCY, time[0], time[-1])
     opens = first_below(gates["time"], gates["gate_tx"], THRESHOLD, start)
     shunts = {gate: on_for_good(gates["time"], gates[gate], SHUNT_ON * gates["vgh"], start)
@@ -63,7 +63,7 @@ def measure_run(name, fall_time, waves, nets):
     bound = " at most (a shunt is not on by the run's end)" if late else ""
     print(f"  TX shunts on {margin * 1e9:+.2f} ns before M_TX opens{bound}", flush=True)
 
-    # TX node and VGH
+    # print the TX node and VGH
     tx = np.abs(waves["tx"])
     before = float(np.max(tx[time < start]))
     after = float(np.max(tx[time >= start]))
@@ -89,7 +89,7 @@ def measure_vdd_lost():
         margins.append(margin)
         peaks.append(peak)
 
-        # ratings over the whole run
+        # rate the whole run
         print(f"{name} run ratings:", flush=True)
         for key, value in rating_figures(devices, boxes, waves).items():
             figures[key] = max(value, figures.get(key, -np.inf))
