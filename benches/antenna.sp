@@ -59,10 +59,18 @@ save v(ant) v(tx) v(pa) v(rx) i(lantenna) v(vdd) v(xdut.gtx) v(xdut.grx) v(xdut.
 tran 6p $&small_stop $&small_start 6p
 write small.raw
 
-* large-signal run, every net for the ratings
+* large-signal run, with every transistor terminal for the ratings
+* The list comes from the netlist of this run (measure/saves.py).
+shell python3 $ROOT/measure/saves.py saves.txt ant pa rx
+fopen list saves.txt r
+fread net $list length
+while $length >= 0
+  save $net
+  fread net $list length
+end
+fclose $list
 alterparam pin=$&pin_large
 reset
-save all i(lantenna)
 tran 6p $&large_stop $&large_start 6p
 write large.raw
 .endc
