@@ -4,22 +4,38 @@
 .param hold=250n
 .include $ROOT/benches/power.inc
 .csparam pin_large={pin_large}
-.csparam tstart={hold}
-* Run 5% past the 10 periods, since the first saved point falls just after tstart.
-.csparam tstop={hold+1.05*window}
+* The small-signal run starts settled, from the operating point, and 30 ns
+* lets the gate and load ringing pass, as in benches/antenna.sp.
+.csparam small_start=30n
+.csparam small_stop={30n+1.05*window}
+* Run 5% past the 10 periods, since the first saved point falls just after the start.
+.csparam large_start={hold}
+.csparam large_stop={hold+1.05*window}
 
 .control
 set num_threads=1
-save all
+
+* save the transistor terminals and the nets the post reads
+* The list comes from the netlist of this run (measure/saves.py); v(pa) is
+* saved by name too, so that a missing list leaves too few nets to measure.
+shell python3 $ROOT/measure/saves.py saves.txt ant pa
+save v(pa)
+fopen list saves.txt r
+fread net $list length
+while $length >= 0
+  save $net
+  fread net $list length
+end
+fclose $list
 
 * small-signal run from the operating point
-tran 6p $&tstop $&tstart 6p
+tran 6p $&small_stop $&small_start 6p
 write small.raw
 
 * large-signal run
 alterparam pin=$&pin_large
 reset
-tran 6p $&tstop $&tstart 6p
+tran 6p $&large_stop $&large_start 6p
 write large.raw
 .endc
 .end
