@@ -38,37 +38,48 @@ def tone_gains(waves, end, window, source, nodes):
             for node in nodes}
 
 
-def check_order(path, nets):
-    """Through and isolation levels in each state of one supply order."""
+def read_waves(path):
+    """Every saved wave of one run, by name."""
     plot = find_plot(read_raw(path), "transient")
-    waves = {name: np.real(plot[name]) for name in plot.names()}
+    return {name: np.real(plot[name]) for name in plot.names()}
+
+
+def first_state(waves, name):
+    """The waves of a run up to the end of its first state; fails on a run that stops before it."""
+    time = waves["time"]
+    end = START + STATE
+    if time[-1] < end * (1 - 1e-3):
+        raise MeasurementError(f"{name} stops at {time[-1] * 1e9:.0f} ns, before {end * 1e9:.0f} ns")
+    keep = time <= end * (1 + 1e-9)
+    return {key: wave[keep] for key, wave in waves.items()}
+
+
+def check_order(waves, order, nets):
+    """Through and isolation levels in each state of one supply order."""
     time = waves["time"]
 
     states = {}
-    for index, name in enumerate(STATES):
+    for index, state in enumerate(STATES):
         end = START + (index + 1) * STATE
         gains = tone_gains(waves, end, TX_TONE, "pa", ("ant", "rx"))
         gains.update({f"ant_{node}": value for node, value in
                       tone_gains(waves, end, ANT_TONE, "antenna", ("rx", "tx")).items()})
         error, gate = gate_error(lambda net: mean_between(time, waves[net], end - 24e-9, end - 21e-9),
-                                 nets, MODES[name], ("gtx", "grx", "gstx", "gsrx"))
+                                 nets, MODES[state], ("gtx", "grx", "gstx", "gsrx"))
         gains["gate_error"] = error
         gains["vgh"] = mean_between(time, waves[nets["vgh"]], end - 24e-9, end - 21e-9)
         gains["vgh_started"] = rail_started(gains["vgh"], mean_between(time, waves["vddh"], end - 24e-9, end - 21e-9))
-        states.setdefault(name, []).append(gains)
-        print(f"{path.stem} {name}: TX>ANT {gains['ant']:.2f} TX>RX {gains['rx']:.2f} ANT>RX {gains['ant_rx']:.2f} "
+        states.setdefault(state, []).append(gains)
+        print(f"{order} {state}: TX>ANT {gains['ant']:.2f} TX>RX {gains['rx']:.2f} ANT>RX {gains['ant_rx']:.2f} "
               f"ANT>TX {gains['ant_tx']:.2f} dB, gate error {error:.3f} V ({gate}), VGH {gains['vgh']:.3f} V", flush=True)
     return states
 
 
-def supply_run(path, devices, boxes, nets, name):
-    """Device peaks, gate lines, VGH and path gains of one run that ends with the first state."""
-    plot = find_plot(read_raw(path), "transient")
-    waves = {key: np.real(plot[key]) for key in plot.names()}
+def supply_run(waves, folder, devices, boxes, nets, name):
+    """Device peaks, gate lines, VGH and path gains of one run up to the end of the first state."""
+    waves = first_state(waves, name)
     time = waves["time"]
     end = START + STATE
-    if time[-1] < end * (1 - 1e-3):
-        raise MeasurementError(f"{path.name} stops at {time[-1] * 1e9:.0f} ns, before {end * 1e9:.0f} ns")
 
     # every transistor's peaks, written to the run folder, the worst printed
     rows = []
@@ -76,7 +87,7 @@ def supply_run(path, devices, boxes, nets, name):
         for pair, value in terminal_peaks(device, waves).items():
             rows.append((value, device.path, device.kind, pair))
     rows.sort(reverse=True)
-    table = path.with_suffix(".stress.txt")
+    table = folder / f"{name}.stress.txt"
     table.write_text("".join(f"{value:.4f} {kind} {device} {pair}\n" for value, device, kind, pair in rows))
     figures = rating_figures(devices, boxes, waves)
     print(f"{name}: every transistor's peak |Vgs|, |Vgd|, |Vds| in {table.name}", flush=True)
@@ -114,8 +125,9 @@ def measure_function():
     # A shunt gate at a dead VGH reads as at its rail, so a mode counts only once VGH is up.
     matched = 20 * np.log10(0.5)
     tx_ok, rx_ok, isolate_ok, vgh = True, True, True, []
+    waves = {order: read_waves(folder / f"{order}.raw") for order in ("vdd_first", "vddh_first")}
     for order in ("vdd_first", "vddh_first"):
-        states = check_order(folder / f"{order}.raw", nets)
+        states = check_order(waves[order], order, nets)
         through_tx = min(gains["ant"] for gains in states["tx"])
         through_rx = min(gains["ant_rx"] for gains in states["rx"])
         settled_vgh = states["tx"][-1]["vgh"]
@@ -131,11 +143,12 @@ def measure_function():
                 isolate_ok &= gains["ant"] <= through_tx - OTHER_BELOW_DB
                 isolate_ok &= gains["ant_rx"] <= through_rx - OTHER_BELOW_DB
 
-    # device ratings through both power-ups and in each single-supply state
+    # device ratings through both power-ups (the full runs' first state) and in each single-supply state
     peaks = {}
-    for run, group in (("vdd_first_up", "powerup"), ("vddh_first_up", "powerup"),
-                       ("vddh_only", "single_supply"), ("vdd_only", "single_supply")):
-        stress, time, vgh_wave, vddh_wave = supply_run(folder / f"{run}.raw", devices, boxes, nets, run)
+    for run, source, group in (("vdd_first_up", "vdd_first", "powerup"), ("vddh_first_up", "vddh_first", "powerup"),
+                               ("vddh_only", "vddh_only", "single_supply"), ("vdd_only", "vdd_only", "single_supply")):
+        run_waves = waves[source] if source in waves else read_waves(folder / f"{source}.raw")
+        stress, time, vgh_wave, vddh_wave = supply_run(run_waves, folder, devices, boxes, nets, run)
         for kind in ("lv", "hv"):
             key = f"{group}_{kind}_v"
             peaks[key] = max(peaks.get(key, 0.0), stress[f"vpeak_{kind}_v"])

@@ -48,41 +48,37 @@ set num_threads=1
 * A 1 ns step let the transient stop with "timestep too small" on an isolbox
 * diode while VDD falls at some crossings; 0.2 ns ran through at each of them.
 
-* VDD first
+* save the transistor terminals and the nets the post reads
+* The list comes from the netlist of this run (measure/saves.py). The
+* power-up ratings are read from the two full runs up to the end of the
+* first state, where both controls are low and the first state's tones
+* still give the path gains.
+shell python3 $ROOT/measure/saves.py saves.txt ant rx tx pa antenna txen rxen vdd vddh
 save v(ant) v(rx) v(tx) v(pa) v(antenna) v(txen) v(rxen) v(vdd) v(vddh)
-+ v(xdut.gtx) v(xdut.grx) v(xdut.gstx) v(xdut.gsrx) v(xdut.xdrv.vgh)
+fopen list saves.txt r
+fread net $list length
+while $length >= 0
+  save $net
+  fread net $list length
+end
+fclose $list
+
+* VDD first
 tran 0.2n $&tstop
 write vdd_first.raw
 
 * VDDH first
 alterparam vddfirst=0
 reset
-save v(ant) v(rx) v(tx) v(pa) v(antenna) v(txen) v(rxen) v(vdd) v(vddh)
-+ v(xdut.gtx) v(xdut.grx) v(xdut.gstx) v(xdut.gsrx) v(xdut.xdrv.vgh)
 tran 0.2n $&tstop
 write vddh_first.raw
 
-* Each power-up and each single supply runs again to the end of the first
-* state, with every node saved for the device ratings; both controls are low
-* there, and the first state's tones still give the path gains.
-
-* power-up, VDDH first
-reset
-save all
-tran 0.2n $&t1
-write vddh_first_up.raw
-
-* power-up, VDD first
-alterparam vddfirst=1
-reset
-save all
-tran 0.2n $&t1
-write vdd_first_up.raw
+* Each single supply runs again to the end of the first state.
 
 * VDDH alone
+alterparam vddfirst=1
 alterparam vddon=0
 reset
-save all
 tran 0.2n $&t1
 write vddh_only.raw
 
@@ -90,7 +86,6 @@ write vddh_only.raw
 alterparam vddon=1
 alterparam vddhon=0
 reset
-save all
 tran 0.2n $&t1
 write vdd_only.raw
 .endc
