@@ -289,9 +289,14 @@ def kit_models(header):
 
 
 def write_spiceinit(folder, header):
-    """Load the kit's compact models for decks run in folder."""
+    """Load the kit's compact models for decks run in folder, and end a failed operating point at once."""
     osdi = kit_models(header) / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    # ngspice's default transient operating point (optran 1 1 1 100n 10u 0) runs
+    # for many minutes on a macro that oscillates, such as a planted fault. With a
+    # step of 0 it is off, and the operating point ends after Newton, gmin and
+    # source stepping, each limited by iteration counts; every deck of the model
+    # converges in gmin stepping at every corner.
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "optran 1 1 1 0 0 0"]
     for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
         if not (osdi / name).is_file():
             raise MeasurementError(f"the kit's model {osdi / name} is missing")

@@ -3,7 +3,9 @@
 The same method as benches/power.sp on the netlist of a model bench: TX mode
 through 50 ohm, a 50 ohm source on TX, ANT and RX loaded by 50 ohm; each run
 holds its power 250 ns, then the ANT fundamental is taken over 10 periods.
-A -10 dBm run is the reference. All runs go one after the other in one ngspice.
+A -10 dBm run is the reference; it starts settled, from the operating point,
+and is taken after 30 ns, as in benches/power.sp. All runs go one after the
+other in one ngspice.
 
     python3 model/transistors.py --header H --netlist N --folder F 12 16
 """
@@ -34,6 +36,7 @@ REFERENCE_DBM = -10.0
 HARMONIC_DBM = 12.0
 # five time constants of the slowest bias node, as in benches/power.sp
 HOLD = 250e-9
+REFERENCE_HOLD = 30e-9
 STEP = 6e-12
 GATE_TOLERANCE = 0.05
 SAVED = ["ant", "pa", "tx", "rx", "xdut.gtx", "xdut.grx", "xdut.gstx", "xdut.gsrx", "xdut.xdrv_vgh", "vdd"]
@@ -54,7 +57,6 @@ def waveform_name(power_dbm):
 
 def power_deck(header, netlist, powers_dbm):
     """Transient runs of the flat macro at the reference power, then at each power."""
-    stop = HOLD + 1.05 * PERIODS / FREQUENCY
     lines = deck_head("OTTIS transistor compression", header, netlist)
     lines += ["* source power",
               f".param pin={REFERENCE_DBM:g} frequency={FREQUENCY:g}",
@@ -67,9 +69,10 @@ def power_deck(header, netlist, powers_dbm):
               f"xdut ant tx rx txen rxen vdd vddh 0 {TOP}", mode_nodeset("xdut", "tx"), "",
               ".control", "set num_threads=1", "save " + " ".join(SAVED)]
     # Run 5% past the 10 periods, since the first saved point falls just after the hold.
-    for power in [REFERENCE_DBM] + list(powers_dbm):
+    for power, hold in [(REFERENCE_DBM, REFERENCE_HOLD)] + [(power, HOLD) for power in powers_dbm]:
+        stop = hold + 1.05 * PERIODS / FREQUENCY
         lines += [f"alterparam pin={power:g}", "reset",
-                  f"tran {STEP:g} {stop:g} {HOLD:g} {STEP:g}", f"write {waveform_name(power)}"]
+                  f"tran {STEP:g} {stop:g} {hold:g} {STEP:g}", f"write {waveform_name(power)}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
