@@ -1,7 +1,6 @@
 # OTTIS build and checks
 
 CONFIG := signoff/ottis.toml
-BENCHES := rx tx power power14 switching hot_edges wrong_mode idle function vgh_loop
 CORNER ?= tt
 
 .PHONY: test typical signoff clean crossings settling rules python layout model_curve plots antenna power_curve esd pins \
@@ -15,14 +14,33 @@ python:
 test: python
 	python3 -m pytest -v tests
 
-# run every bench at one corner and print the table
+# benches of make typical, longest first
+BENCHES := switching hot_edges power power14 wrong_mode function idle rx tx vgh_loop
+TYPICAL := build/typical
+JOBS ?= $(shell nproc)
+
+# run every bench at one corner side by side, print the whole table, then fail if a row missed
+# signoff sim prints nothing until its last run ends, so the loop reports each
+# run whose post script has started, that is, whose simulation is done.
 typical: python layout
-	@for bench in $(BENCHES); do \
-		echo "make: $$bench at $(CORNER)"; \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
-	done
-	@head -n 2 build/signoff/ottis.sim.rx/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/ottis.sim.$$bench/spec/table.md; done
+	@echo "make typical: $(words $(BENCHES)) benches at $(CORNER) on $(JOBS) cores, runs in $(TYPICAL)/spec"
+	@mkdir -p $(TYPICAL); rm -f $(TYPICAL).log $(TYPICAL).done; \
+	start=$$(date +%s); \
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out $(TYPICAL) \
+		> $(TYPICAL).log 2>&1 & sim=$$!; \
+	touch $(TYPICAL).done; \
+	while kill -0 $$sim 2>/dev/null; do \
+		sleep 10; \
+		for run in $(TYPICAL)/spec/*/*; do \
+			[ -f $$run/post.log ] && ! grep -qx "$$run" $(TYPICAL).done && echo "$$run" >> $(TYPICAL).done && \
+				echo "make typical: $$(( $$(date +%s) - start )) s, simulated $${run#$(TYPICAL)/spec/}"; \
+		done; \
+	done; \
+	wait $$sim; status=$$?; \
+	cat $(TYPICAL).log; \
+	cat $(TYPICAL)/spec/table.md || status=1; \
+	echo "make typical: $$(( $$(date +%s) - start )) s, signoff sim exit $$status"; \
+	exit $$status
 
 # run the shortest benches at the crossings, outside CI
 crossings:
