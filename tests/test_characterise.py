@@ -266,6 +266,40 @@ def test_missing_inputs_fail(tmp_path):
         ch.characterise(tmp_path / "none.spice", CELLS, tmp_path, CORNER)
 
 
+# A current into a capacitor has no DC solution; ngspice's default transient
+# operating point would charge it for 10 us and report 10 V.
+NO_SOLUTION = """* operating point without a DC solution
+i1 0 a dc 1u
+{element}
+.control
+op
+write op.raw
+.endc
+.end
+"""
+
+
+def test_operating_point_without_a_solution_fails(tmp_path):
+    print("running an operating point that only a transient could give", flush=True)
+    runner = ch.Runner(tmp_path / "run", KIT)
+    assert "optran 1 1 1 0 0 0" in (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+    with pytest.raises(MeasurementError, match="failed"):
+        runner.run("capacitor", NO_SOLUTION.format(element="c1 a 0 1p"), ["op.raw"])
+    runner.run("resistor", NO_SOLUTION.format(element="r1 a 0 1meg"), ["op.raw"])
+    plot = ch.find_plot(ch.read_raw(tmp_path / "run" / "op.raw"), "operating point")
+    assert float(np.real(plot["a"][0])) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_transistor_runs_hold_their_power():
+    deck = tr.power_deck(KIT, CELLS, [12.0, 16.0])
+    runs = [line.split() for line in deck.splitlines() if line.startswith("tran ")]
+    stop = 1.05 * tr.PERIODS / tr.FREQUENCY
+    assert [float(run[3]) for run in runs] == [30e-9, 250e-9, 250e-9]
+    assert [float(run[2]) for run in runs] == pytest.approx([30e-9 + stop, 250e-9 + stop, 250e-9 + stop], rel=1e-5)
+    assert [line for line in deck.splitlines() if line.startswith("alterparam")] == \
+        ["alterparam pin=-10", "alterparam pin=12", "alterparam pin=16"]
+
+
 # transistor compression from made-up waveforms
 
 def write_raw(path, time_axis, vectors):

@@ -105,8 +105,12 @@ top cell's TX loss (top_il_tx).
 
 On a fresh machine with the tools below, two commands do all the set-up. The
 first installs the Python packages of requirements.txt, draws and extracts the
-macro, runs every bench at the typical corner on the extracted top cell and
-prints its table. The second installs the same packages and runs the tests.
+macro, runs every bench of its list (BENCHES in the Makefile) at the typical
+corner on the extracted top cell, side by side with one thread per core,
+reports each run as its simulation ends, and prints the whole table, each
+missed row marked missed; it exits non-zero after the table if a row missed
+(today the pending row hot_burst). The second installs the same packages and
+runs the tests.
 
 ```
 make typical
