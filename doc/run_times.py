@@ -4,6 +4,8 @@ Prints a markdown table of the wall time of every ngspice run with its post
 script, per bench and corner, from the run folders that `signoff run` or
 `signoff sim` leaves: from run.sp (or the first file) to the last file written.
 With one thread per run and no more runs than cores, this is the run's CPU time.
+The planted faults' runs of `signoff run` (faults/NAME/run/spec) follow the
+benches, each as "BENCH, fault NAME".
 
     python3 doc/run_times.py build/signoff/ottis
 """
@@ -37,18 +39,29 @@ def split_name(name):
     raise TimesError(f"run folder {name!r} names no corner")
 
 
+def collect_spec(spec, times, suffix=""):
+    """Add the runs of one spec folder to times, each bench's name followed by suffix."""
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
+            corner, variant = split_name(folder.name)
+            times.setdefault(bench.name + suffix, {}).setdefault(corner, []).append((variant, run_seconds(folder)))
+
+
 def collect(run_folder):
     """Seconds of each run by bench, then by corner: a list of (variant, seconds)."""
     spec = Path(run_folder) / "spec"
     if not spec.is_dir():
         raise TimesError(f"{spec} is missing")
     times = {}
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        for folder in sorted(path for path in bench.iterdir() if path.is_dir()):
-            corner, variant = split_name(folder.name)
-            times.setdefault(bench.name, {}).setdefault(corner, []).append((variant, run_seconds(folder)))
+    collect_spec(spec, times)
     if not times:
         raise TimesError(f"{spec} holds no runs")
+
+    # planted faults' runs
+    faults = Path(run_folder) / "faults"
+    for fault in sorted(faults.iterdir()) if faults.is_dir() else []:
+        if (fault / "run" / "spec").is_dir():
+            collect_spec(fault / "run" / "spec", times, f", fault {fault.name}")
     return times
 
 

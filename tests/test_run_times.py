@@ -44,3 +44,16 @@ def test_missing_or_empty_folder_fails(tmp_path):
     (tmp_path / "spec" / "tx" / "tt" / "run.sp").write_text("")
     with pytest.raises(TimesError):
         collect(tmp_path)
+
+
+def test_fault_runs_follow_the_benches(tmp_path):
+    make_run(tmp_path / "spec" / "model_small" / "ff_hot", 1000, 1010)
+    make_run(tmp_path / "faults" / "stx_command_copy" / "run" / "spec" / "model_small" / "ff_hot", 3000, 3600)
+    make_run(tmp_path / "faults" / "stx_command_copy" / "run" / "spec" / "model_small" / "tt", 3000, 3012)
+    (tmp_path / "faults" / "rx2_gate_line").mkdir()
+    times = collect(tmp_path)
+    assert list(times) == ["model_small", "model_small, fault stx_command_copy"]
+    assert times["model_small, fault stx_command_copy"]["ff_hot"] == [("", pytest.approx(600))]
+    text = table(times)
+    assert "| model_small, fault stx_command_copy | 12 s |  |  | 600 s | 10.2 |" in text
+    assert "| all | | | | | 10.4 |" in text
