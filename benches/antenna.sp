@@ -59,18 +59,24 @@ save v(ant) v(tx) v(pa) v(rx) i(lantenna) v(vdd) v(xdut.gtx) v(xdut.grx) v(xdut.
 tran 6p $&small_stop $&small_start 6p
 write small.raw
 
-* large-signal run, with every transistor terminal for the ratings
-* The list comes from the netlist of this run (measure/saves.py).
+* read the save list: the transistor terminals and the nets the post reads
+* The list comes from the netlist of this run (measure/saves.py). reset drops
+* every save, so the run saves the list after it. It starts with i(lantenna),
+* so that a missing list leaves too few nets to measure.
 shell python3 $ROOT/measure/saves.py saves.txt ant pa rx
+set saves = ( i(lantenna) )
 fopen list saves.txt r
 fread net $list length
 while $length >= 0
-  save $net
+  set saves = ( $saves $net )
   fread net $list length
 end
 fclose $list
+
+* large-signal run, with every transistor terminal for the ratings
 alterparam pin=$&pin_large
 reset
+save $saves
 tran 6p $&large_stop $&large_start 6p
 write large.raw
 .endc

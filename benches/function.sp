@@ -48,28 +48,32 @@ set num_threads=1
 * A 1 ns step let the transient stop with "timestep too small" on an isolbox
 * diode while VDD falls at some crossings; 0.2 ns ran through at each of them.
 
-* save the transistor terminals and the nets the post reads
-* The list comes from the netlist of this run (measure/saves.py). The
-* power-up ratings are read from the two full runs up to the end of the
-* first state, where both controls are low and the first state's tones
-* still give the path gains.
+* read the save list: the transistor terminals and the nets the post reads
+* The list comes from the netlist of this run (measure/saves.py). reset drops
+* every save, so each run saves the list again. It starts with the nets the
+* post reads by name, so that a missing list leaves too few nets to measure.
+* The power-up ratings are read from the two full runs up to the end of the
+* first state, where both controls are low and the first state's tones still
+* give the path gains.
 shell python3 $ROOT/measure/saves.py saves.txt ant rx tx pa antenna txen rxen vdd vddh
-save v(ant) v(rx) v(tx) v(pa) v(antenna) v(txen) v(rxen) v(vdd) v(vddh)
+set saves = ( v(ant) v(rx) v(tx) v(pa) v(antenna) v(txen) v(rxen) v(vdd) v(vddh) )
 fopen list saves.txt r
 fread net $list length
 while $length >= 0
-  save $net
+  set saves = ( $saves $net )
   fread net $list length
 end
 fclose $list
 
 * VDD first
+save $saves
 tran 0.2n $&tstop
 write vdd_first.raw
 
 * VDDH first
 alterparam vddfirst=0
 reset
+save $saves
 tran 0.2n $&tstop
 write vddh_first.raw
 
@@ -79,6 +83,7 @@ write vddh_first.raw
 alterparam vddfirst=1
 alterparam vddon=0
 reset
+save $saves
 tran 0.2n $&t1
 write vddh_only.raw
 
@@ -86,6 +91,7 @@ write vddh_only.raw
 alterparam vddon=1
 alterparam vddhon=0
 reset
+save $saves
 tran 0.2n $&t1
 write vdd_only.raw
 .endc

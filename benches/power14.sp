@@ -15,26 +15,29 @@
 .control
 set num_threads=1
 
-* save the transistor terminals and the nets the post reads
-* The list comes from the netlist of this run (measure/saves.py); v(pa) is
-* saved by name too, so that a missing list leaves too few nets to measure.
+* read the save list: the transistor terminals and the nets the post reads
+* The list comes from the netlist of this run (measure/saves.py). reset drops
+* every save, so each run saves the list again. It starts with v(pa), so that
+* a missing list leaves too few nets to measure.
 shell python3 $ROOT/measure/saves.py saves.txt ant pa
-save v(pa)
+set saves = ( v(pa) )
 fopen list saves.txt r
 fread net $list length
 while $length >= 0
-  save $net
+  set saves = ( $saves $net )
   fread net $list length
 end
 fclose $list
 
 * small-signal run from the operating point
+save $saves
 tran 6p $&small_stop $&small_start 6p
 write small.raw
 
 * large-signal run
 alterparam pin=$&pin_large
 reset
+save $saves
 tran 6p $&large_stop $&large_start 6p
 write large.raw
 .endc

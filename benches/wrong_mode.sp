@@ -45,19 +45,20 @@ xdut ant tx rx txen rxen vdd vddh 0 ottis
 .control
 set num_threads=1
 
-* save the transistor terminals and the nets the post reads
-* The list comes from the netlist of this run (measure/saves.py); v(pa) is
-* saved by name too, so that a missing list leaves too few nets to measure.
+* read the save list: the transistor terminals and the nets the post reads
+* The list comes from the netlist of this run (measure/saves.py). It starts
+* with v(pa), so that a missing list leaves too few nets to measure.
 shell python3 $ROOT/measure/saves.py saves.txt ant pa rx rxen vdd
-save v(pa)
+set saves = ( v(pa) )
 fopen list saves.txt r
 fread net $list length
 while $length >= 0
-  save $net
+  set saves = ( $saves $net )
   fread net $list length
 end
 fclose $list
 
+save $saves
 tran 10p $&tstop $&tstart
 write wrong_mode.raw
 .endc

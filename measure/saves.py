@@ -1,11 +1,19 @@
 """Save lists of transistor terminals
 
 A rating deck writes its own save list at the start of its control section,
-from the netlist that the run simulates, and reads it back one line at a time:
+from the netlist that the run simulates, reads it into a variable one line at
+a time, and saves it before each run (reset drops every save):
 
     shell python3 $ROOT/measure/saves.py saves.txt ant pa rx
+    set saves = ( v(pa) )
     fopen list saves.txt r
-    ...
+    fread net $list length
+    while $length >= 0
+      set saves = ( $saves $net )
+      fread net $list length
+    end
+    fclose $list
+    save $saves
 
 The list holds every terminal of every transistor of the macro (as connected
 and on the wiring's nets), the nets of its isolation boxes, its gate lines,

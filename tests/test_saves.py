@@ -60,9 +60,11 @@ def test_missing_netlist_fails_and_leaves_no_list(tmp_path):
     assert not (folder / "saves.txt").exists()
 
 
-def test_deck_saves_exactly_its_list(tmp_path):
+def test_deck_saves_exactly_its_list_before_and_after_reset(tmp_path):
+    print("running the save list case twice, with a reset between", flush=True)
     folder = case_folder(tmp_path)
     run_ngspice((folder / "run.sp").read_text(), folder)
-    plot = read_raw(folder / "saves.raw")[0]
-    assert sorted(plot.names()) == sorted(["time"] + CASE_NETS)
-    assert abs(max(plot["xdut.tx__xcore_xm_tx"]) - 1.0) < 0.01
+    for name in ("saves.raw", "again.raw"):
+        plot = read_raw(folder / name)[0]
+        assert sorted(plot.names()) == sorted(["time"] + CASE_NETS)
+        assert abs(max(plot["xdut.tx__xcore_xm_tx"]) - 1.0) < 0.01

@@ -12,15 +12,20 @@ xdut ant tx rx txen rxen vdd vddh 0 ottis
 .control
 set num_threads=1
 shell python3 $ROOT/measure/saves.py saves.txt ant
-save v(tx)
+set saves = ( v(tx) )
 fopen list saves.txt r
 fread net $list length
 while $length >= 0
-  save $net
+  set saves = ( $saves $net )
   fread net $list length
 end
 fclose $list
+save $saves
 tran 10p 1n
 write saves.raw
+reset
+save $saves
+tran 10p 1n
+write again.raw
 .endc
 .end
