@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasurementError
-from measure.bench import gate_error, macro_parts, main, rail_started, run_folder
+from measure.bench import gate_error, macro_parts, main, rail_started, run_folder, waves_until
 from measure.ngspice import find_plot, read_raw
 from measure.rail import rail_start_up
 from measure.spectrum import fundamental, mean_between
@@ -44,16 +44,6 @@ def read_waves(path):
     return {name: np.real(plot[name]) for name in plot.names()}
 
 
-def first_state(waves, name):
-    """The waves of a run up to the end of its first state; fails on a run that stops before it."""
-    time = waves["time"]
-    end = START + STATE
-    if time[-1] < end * (1 - 1e-3):
-        raise MeasurementError(f"{name} stops at {time[-1] * 1e9:.0f} ns, before {end * 1e9:.0f} ns")
-    keep = time <= end * (1 + 1e-9)
-    return {key: wave[keep] for key, wave in waves.items()}
-
-
 def check_order(waves, order, nets):
     """Through and isolation levels in each state of one supply order."""
     time = waves["time"]
@@ -77,7 +67,7 @@ def check_order(waves, order, nets):
 
 def supply_run(waves, folder, devices, boxes, nets, name):
     """Device peaks, gate lines, VGH and path gains of one run up to the end of the first state."""
-    waves = first_state(waves, name)
+    waves = waves_until(waves, START + STATE, name)
     time = waves["time"]
     end = START + STATE
 

@@ -6,6 +6,8 @@ import sys
 import traceback
 from pathlib import Path
 
+import numpy as np
+
 from measure.errors import MeasurementError
 from measure.netlist import find_instances, read_netlist
 from measure.ngspice import find_plot, read_raw
@@ -109,6 +111,15 @@ def rail_started(vgh, vddh, share=0.5):
     if not (math.isfinite(vgh) and math.isfinite(vddh)) or vddh <= 0:
         raise MeasurementError(f"VGH {vgh} V or VDDH {vddh} V is not a usable level")
     return share * vddh <= vgh <= vddh
+
+
+def waves_until(waves, end, name):
+    """The waves of a run up to time end; fails on a run that stops before it."""
+    time = np.asarray(waves["time"], dtype=float)
+    if time.size < 2 or time[-1] < end * (1 - 1e-3):
+        raise MeasurementError(f"{name} stops at {time[-1] * 1e9:.0f} ns, before {end * 1e9:.0f} ns")
+    keep = time <= end * (1 + 1e-9)
+    return {key: np.asarray(wave)[keep] for key, wave in waves.items()}
 
 
 def check_operating_point(folder, others, mode, macros=("xdut",), tolerance=0.05):

@@ -9,7 +9,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, mode_drift, rail_started
+from measure.bench import gate_error, macro_nets, mode_drift, rail_started, waves_until
 from measure.netlist import read_netlist
 from measure.edges import delay, single_edge
 from measure.spectrum import mean_between
@@ -174,3 +174,14 @@ def test_input_capacitance():
     assert input_capacitance(current, 10e6, voltage=2.0) == pytest.approx(50e-15, rel=1e-9)
     with pytest.raises(MeasurementError):
         input_capacitance(complex("nan"), 10e6)
+
+
+def test_waves_cut_at_the_end_of_a_state():
+    time = np.linspace(0, 1e-6, 5001)
+    waves = {"time": time, "ramp": time * 1e6}
+    cut = waves_until(waves, 0.7e-6, "run")
+    assert cut["time"][-1] == pytest.approx(0.7e-6, rel=1e-9)
+    assert cut["ramp"][-1] == pytest.approx(0.7, rel=1e-9)
+    assert len(cut["ramp"]) == 3501
+    with pytest.raises(MeasurementError):
+        waves_until(waves, 1.2e-6, "short run")
