@@ -48,3 +48,53 @@ minutes on the oscillating faulted decode. The whole run took 25.0 minutes and
 94 CPU minutes. CI 627bedb took 34.9 minutes beside the sweeps; alone it would
 take about the 25 minutes of CI 2bf7979 plus the one more fault, whose
 model_small runs take under a minute.
+
+## CPU time of the changed benches
+
+The rating, power and model benches were made cheaper without a change of
+row, sample or figure:
+
+| Bench | Change |
+|---|---|
+| power, power14 | the small-signal run starts 30 ns after the operating point, not 250 ns (the 12 and 14 dBm runs still hold 250 ns); only transistor terminals are saved |
+| model | the -10 dBm transistor reference run is taken the same way |
+| model, model_small | ngspice's transient operating point is off, so the planted fault stx_command_copy fails in seconds |
+| function | the power-up ratings come from the two full runs, which save the transistor terminals; the two power-up reruns with every node saved are gone |
+| wrong_mode, antenna | only transistor terminals, boxes, gate lines and the nets the posts read are saved (about 100 vectors, not 844) |
+
+Each deck writes its save list at run time from its own netlist
+(measure/saves.py), so the list follows the layout.
+
+The table gives ngspice's and the post scripts' CPU seconds per run, from
+`signoff sim signoff/ottis.toml wrong_mode antenna function power power14 model
+model_small --corner tt --samples 0 -j 1` on a copy of 01fc73b (before) and of
+857b8e8 (after), the two side by side, one core each, with no other job on
+those cores. The ff_hot column comes from the same command at `--corner
+tt,ff_hot` while other runs shared the machine, so it is rougher. Every
+figure of both corners was the same before and after, the compressions to
+within 1e-7 dB.
+
+| Bench | tt before | tt after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| power | 169 s | 95 s | 237 s | 99 s |
+| power14 | 174 s | 105 s | 227 s | 94 s |
+| function | 104 s | 81 s | 120 s | 79 s |
+| model | 196 s | 141 s | 303 s | 240 s |
+| model_small | 10 s | 10 s | 5 s | 5 s |
+| wrong_mode | 148 s | 134 s | 182 s | 123 s |
+| antenna, phase 0 | 103 s | 104 s | 104 s | 99 s |
+| antenna, phase 45 | 108 s | 111 s | 100 s | 100 s |
+| all seven at tt | 1020 s | 789 s | | |
+
+The save lists cut the output, not the simulation: wrong_mode's run folder
+holds 24 MB in place of 199 MB, antenna's 7 MB in place of 53 MB, and their CPU
+time moves only within the machine's spread of about 10%.
+
+The planted fault stx_command_copy took 357.5 CPU s and 10 min 9 s at ff_hot
+before, where its gate-level deck ran into the model's 600 s time-out, and
+15.6 CPU s and 25 s after (doc/design_notes.md).
+
+`make typical` on a fresh clone of 92d407c with an empty HOME, on 2 cores
+(`taskset -c 4,5`), took 7 min 3 s with the package install and the layout,
+361 s for its ten benches side by side; it printed the whole table, with
+hot_burst missed (1.37 dB), and exited non-zero after it.

@@ -461,6 +461,19 @@ command lines swapped), leaves a stable state with the TX shunts on in TX mode
 and fails model_il_tx at every corner (4.0 to 6.0 dB in `signoff sim
 signoff/ottis.toml model_small` on a patched copy).
 
+**The copied shunt command now fails at once.** The model's decks turn
+ngspice's transient operating point off (`optran 1 1 1 0 0 0` in the
+.spiceinit that model/characterise.py writes, commit c615124), so the faulted
+gate-level deck stops after Newton, gmin and source stepping, each limited by
+iteration counts. `signoff sim signoff/ottis.toml model_small --corner ff_hot
+--samples 0` on a patched copy took 357.5 CPU s and 10 min 9 s before (the deck
+ran into the runner's 600 s time-out, on cores shared with other runs) and
+15.6 CPU s and 25 s after ("levels.sp failed (gmin stepping failed)"); tt,
+ss_cold and ss_hot fail the same way, 29.3 CPU s for the three. Unfaulted,
+every deck of model and model_small at tt and ff_hot and of model_small at
+ss_cold and ss_hot converged in gmin stepping (at 857b8e8), so their figures
+do not move.
+
 ## Model
 
 **The model's characterisation refused a drivers' slip that it must show.** Its
