@@ -59,10 +59,14 @@ save v(ant) v(tx) v(pa) v(rx) i(lantenna) v(vdd) v(xdut.gtx) v(xdut.grx) v(xdut.
 tran 6p $&small_stop $&small_start 6p
 write small.raw
 
-* large-signal run, every net for the ratings
+* list the transistor terminals
+shell python3 $ROOT/benches/save_terminals.py ant pa rx
+source terminals.cir
+
+* large-signal run, with every transistor terminal for the ratings
 alterparam pin=$&pin_large
 reset
-save all i(lantenna)
+save $terminals i(lantenna)
 tran 6p $&large_stop $&large_start 6p
 write large.raw
 .endc

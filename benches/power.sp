@@ -4,22 +4,31 @@
 .param hold=250n
 .include $ROOT/benches/power.inc
 .csparam pin_large={pin_large}
-.csparam tstart={hold}
-* Run 5% past the 10 periods, since the first saved point falls just after tstart.
-.csparam tstop={hold+1.05*window}
+* The small-signal run starts settled, from the operating point, and 30 ns
+* lets the gate and load ringing pass, as in benches/antenna.sp.
+.csparam small_start=30n
+.csparam small_stop={30n+1.05*window}
+* Run 5% past the 10 periods, since the first saved point falls just after the start.
+.csparam large_start={hold}
+.csparam large_stop={hold+1.05*window}
 
 .control
 set num_threads=1
-save all
+
+* list the transistor terminals
+shell python3 $ROOT/benches/save_terminals.py ant pa
+source terminals.cir
 
 * small-signal run from the operating point
-tran 6p $&tstop $&tstart 6p
+save $terminals
+tran 6p $&small_stop $&small_start 6p
 write small.raw
 
 * large-signal run
 alterparam pin=$&pin_large
 reset
-tran 6p $&tstop $&tstart 6p
+save $terminals
+tran 6p $&large_stop $&large_start 6p
 write large.raw
 .endc
 .end

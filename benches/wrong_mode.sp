@@ -44,7 +44,12 @@ xdut ant tx rx txen rxen vdd vddh 0 ottis
 
 .control
 set num_threads=1
-save all
+
+* list the transistor terminals
+shell python3 $ROOT/benches/save_terminals.py ant pa rx rxen vdd
+source terminals.cir
+
+save $terminals
 tran 10p $&tstop $&tstart
 write wrong_mode.raw
 .endc

@@ -131,6 +131,15 @@ def rail_started(vgh, vddh, share=0.5):
     return share * vddh <= vgh <= vddh
 
 
+def waves_until(waves, end, name):
+    """The waves of a run up to time end; fails on a run that stops before it."""
+    time = np.asarray(waves["time"], dtype=float)
+    if time.size < 2 or time[-1] < end * (1 - 1e-3):
+        raise MeasurementError(f"{name} stops at {time[-1] * 1e9:.0f} ns, before {end * 1e9:.0f} ns")
+    keep = time <= end * (1 + 1e-9)
+    return {key: np.asarray(wave)[keep] for key, wave in waves.items()}
+
+
 def check_operating_point(folder, others, mode, macros=("xdut",), tolerance=0.05):
     """Fail unless every gate line of each macro sits at its rail for the mode at the operating point."""
     operating_point = find_plot(read_raw(folder / "op.raw"), "operating point")

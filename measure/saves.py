@@ -1,4 +1,13 @@
-"""Save lists of transistor terminals"""
+"""Save lists of transistor terminals
+
+A rating deck saves only what its post reads. Its control section writes the
+list from the netlist that the run simulates, sources it and saves it before
+each run (reset drops every save):
+
+    shell python3 $ROOT/benches/save_terminals.py NET ...
+    source terminals.cir
+    save $terminals
+"""
 
 import re
 
@@ -8,21 +17,25 @@ from measure.errors import MeasurementError
 PLAIN_NET = re.compile(r"[a-z0-9_.]+")
 
 
-def terminal_nets(devices, boxes):
-    """Flat nets of every transistor terminal and isolation box, once each, ground left out.
+def terminal_nets(devices, boxes, nets=None, extra=()):
+    """Sorted flat nets of every transistor terminal (device side and wiring side), box, and named net.
 
-    An isolation box gives its p-well, deep n-well and substrate nets.
+    An isolation box gives its p-well, deep n-well and substrate nets; ground is left out.
     """
     if not devices:
         raise MeasurementError("no transistors to list")
-    nets = []
+    found = set()
     for device in devices:
-        nets += [device.terminals[terminal] for terminal in ("d", "g", "s", "b")]
+        found.update(device.terminals.values())
+        found.update(device.wire_terminals.values())
     for box in boxes:
         if len(box.nets) < 3:
             raise MeasurementError(f"isolation box {box.name} has {len(box.nets)} nets, not 3")
-        nets += box.nets[:3]
-    return [net for net in dict.fromkeys(nets) if net != "0"]
+        found.update(box.nets[:3])
+    found.update((nets or {}).values())
+    found.update(net.lower() for net in extra)
+    found.discard("0")
+    return sorted(found)
 
 
 def save_script(nets, variable="terminals"):

@@ -9,7 +9,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, mode_drift, mode_error_between, rail_started
+from measure.bench import gate_error, macro_nets, mode_drift, mode_error_between, rail_started, waves_until
 from measure.netlist import read_netlist
 from measure.edges import delay, single_edge
 from measure.spectrum import mean_between
@@ -229,3 +229,12 @@ def test_save_list_script_fails_without_a_netlist(tmp_path):
     assert result.returncode != 0
     assert result.stdout.startswith("Error")
     assert not (tmp_path / "terminals.cir").exists()
+def test_waves_cut_at_the_end_of_a_state():
+    time = np.linspace(0, 1e-6, 5001)
+    waves = {"time": time, "ramp": time * 1e6}
+    cut = waves_until(waves, 0.7e-6, "run")
+    assert cut["time"][-1] == pytest.approx(0.7e-6, rel=1e-9)
+    assert cut["ramp"][-1] == pytest.approx(0.7, rel=1e-9)
+    assert len(cut["ramp"]) == 3501
+    with pytest.raises(MeasurementError):
+        waves_until(waves, 1.2e-6, "short run")
