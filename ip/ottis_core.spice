@@ -21,14 +21,14 @@ XRW_TX well_tx VDD VSS rhigh w=0.5u l=26.2u b=0
 * RX series stack, ANT side
 * Two 320 um devices: 3.9 ohm on at tt, 5.6 ohm at ss_hot; off, each holds half the TX swing.
 XM_RX1 ANT gate_rx1 mid_rx body_rx1 sg13_lv_nmos w=320u l=0.13u ng=64
-XRG_RX1 GRX gate_rx1 VSS rhigh w=0.5u l=1.14u b=0
+XRG_RX1 GRX gate_rx1 VSS rhigh w=0.5u l=0.77u b=0
 XRB_RX1 body_rx1 VSS VSS rhigh w=0.5u l=3.0u b=0
 XD_RX1 body_rx1 well_rx1 VSS isolbox w=37u l=9u
 XRW_RX1 well_rx1 VDD VSS rhigh w=0.5u l=26.2u b=0
 
 * RX series stack, RX side
 XM_RX2 mid_rx gate_rx2 RX body_rx2 sg13_lv_nmos w=320u l=0.13u ng=64
-XRG_RX2 GRX gate_rx2 VSS rhigh w=0.5u l=1.14u b=0
+XRG_RX2 GRX gate_rx2 VSS rhigh w=0.5u l=0.77u b=0
 XRB_RX2 body_rx2 VSS VSS rhigh w=0.5u l=3.0u b=0
 XD_RX2 body_rx2 well_rx2 VSS isolbox w=37u l=9u
 XRW_RX2 well_rx2 VDD VSS rhigh w=0.5u l=26.2u b=0
@@ -37,14 +37,14 @@ XRW_RX2 well_rx2 VDD VSS rhigh w=0.5u l=26.2u b=0
 * Rg of 7.5 kohm keeps the on-gate time constant near 4 ns at ss_cold.
 * On, the stack is 35 ohm at tt and 69 ohm at ss_hot.
 XM_STX1 TX gate_stx1 mid_stx body_stx1 sg13_hv_nmos w=130u l=0.6u ng=26
-XRG_STX1 GSTX gate_stx1 VSS rhigh w=0.5u l=2.22u b=0
+XRG_STX1 GSTX gate_stx1 VSS rhigh w=0.5u l=0.83u b=0
 XRB_STX1 body_stx1 VSS VSS rhigh w=0.5u l=3.0u b=0
 XD_STX1 body_stx1 well_stx1 VSS isolbox w=31u l=9u
 XRW_STX1 well_stx1 VDD VSS rhigh w=0.5u l=26.2u b=0
 
 * TX shunt stack, VSS side
 XM_STX2 mid_stx gate_stx2 VSS body_stx2 sg13_hv_nmos w=130u l=0.6u ng=26
-XRG_STX2 GSTX gate_stx2 VSS rhigh w=0.5u l=2.22u b=0
+XRG_STX2 GSTX gate_stx2 VSS rhigh w=0.5u l=0.83u b=0
 XRB_STX2 body_stx2 VSS VSS rhigh w=0.5u l=3.0u b=0
 XD_STX2 body_stx2 well_stx2 VSS isolbox w=31u l=9u
 XRW_STX2 well_stx2 VDD VSS rhigh w=0.5u l=26.2u b=0
@@ -53,7 +53,7 @@ XRW_STX2 well_stx2 VDD VSS rhigh w=0.5u l=26.2u b=0
 * 100 um: Ron 23 ohm at tt and 45 ohm at the low VGH of ss_hot.
 XM_SRX RX gate_srx VSS body_srx sg13_hv_nmos w=100u l=0.6u ng=20
 * Rg of 10 kohm gives 4.2 ns on-gate time constant at ss_cold.
-XRG_SRX GSRX gate_srx VSS rhigh w=0.5u l=3.0u b=0
+XRG_SRX GSRX gate_srx VSS rhigh w=0.5u l=0.98u b=0
 XRB_SRX body_srx VSS VSS rhigh w=0.5u l=3.0u b=0
 XD_SRX body_srx well_srx VSS isolbox w=25u l=9u
 XRW_SRX well_srx VDD VSS rhigh w=0.5u l=26.2u b=0

@@ -1,19 +1,25 @@
 * OTTIS control decode and sequencing
-* tx = TXEN and not RXEN, rx = RXEN and not TXEN. Each step of a mode change
-* waits for the gate that it depends on: STXON and SRXON say that the TX and RX
-* shunt gates are on (ottis_sense), and rhigh-MIM replicas of the series gates'
-* Rg and gate capacitance say where those gates are.
-*   GTX    = (tx or not STXON) and RX gates off and SRXON
-*   STXOFF = tx and TX gate on
+* tx = TXEN and not RXEN, rx = RXEN and not TXEN. The RX arm, which protects the
+* LNA, conducts only while M_TX is off and the TX shunts are on; each of its
+* waits reads the gate's real state in both directions. STXON and SRXON say that
+* the TX and RX shunt gates are on (ottis_sense, reset at once by an off command
+* or a low line), STXHIGH that the TX shunt line has risen, and rhigh-MIM
+* replicas of the series gates, charged at once and discharged through their
+* RC, say that a series gate is off.
+*   GTX    = (tx or not STXHIGH) and RX gates off and SRXON
+*   STXOFF = tx and RX gates off and SRXON
 *   GRX    = SRXOFF = rx and TX gate off and STXON
-* TX to RX: the TX shunts turn on at once, M_TX opens once they are on, and the
-* RX arm makes once M_TX is off. RX to TX: the RX arm opens and M_SRX turns on
-* at once, M_TX makes once both are done, and the TX shunts turn off once M_TX
-* is on. The term "not STXON" holds M_TX on while the TX shunts come up; no
-* other state has the TX shunts off, so it needs no latch. Isolate and missing
-* VGH (no shunt sensed on) keep both series gates low. STXOFF is high in TX
-* mode, SRXOFF in RX mode; each B output is the complement for its level shifter.
-.subckt ottis_ctrl TXEN RXEN STXON SRXON GTX GRX STXOFF STXOFFB SRXOFF SRXOFFB VDD VSS
+* TX to RX: the TX shunt line rises at once, M_TX opens once the line is up
+* while the shunt gates rise behind it, and the RX arm makes once M_TX is off and
+* the TX shunt gates are on. RX to TX: the RX arm opens and M_SRX turns on at
+* once; M_TX makes and the TX shunts are released together once both are done,
+* and the level shifter's delay keeps M_TX ahead. The term "not STXHIGH" holds
+* M_TX on while the TX shunt line is low, so the TX node is never left open to
+* the power amplifier through a reversal. Isolate and missing VGH (no shunt
+* sensed on) keep both series gates low. STXOFF is high in TX mode, SRXOFF in RX
+* mode; each B output is the complement for its level shifter, and STXRESETB and
+* SRXRESETB (low while a shunt is commanded off) reset the shunt senses.
+.subckt ottis_ctrl TXEN RXEN STXON SRXON STXHIGH GTX GRX STXOFF STXOFFB SRXOFF SRXOFFB STXRESETB SRXRESETB VDD VSS
 
 * invert inputs
 XMTIP TXB TXEN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -38,35 +44,34 @@ XMTQP TXMB TXM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMTQN TXMB TXM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * replicate the TX gate
-* GTX through rhigh into a MIM, like M_TX's gate behind its 5 kohm Rg. Sized so
-* that TXG crosses VDD/2 once the gate has risen past 90% (its slower edge, with
-* the channel's charge) or fallen below 10%. At ss_cold the detector's threshold
-* moves about 15% from VDD/2 (Vtn + |Vtp| is above VDD), which adds 3 to 5 ns,
-* so the length is the shortest that keeps ff_hot in order.
-XRTG GTX TXG VSS rhigh w=0.5u l=9.5u b=0
-XCTG TXG VSS cap_cmim w=11.5u l=11.5u
+* GTX's driver input charges TXG to VDD at once; TXG discharges through rhigh
+* into the gate of an lv NMOS, like M_TX's gate behind its 5 kohm Rg, so TXG
+* crosses the detector's threshold once the gate has fallen below 10%, and a
+* gate that has begun to rise is never read as off. A MOS gate, not a MIM, so
+* that the replica follows the real gate's capacitance over process.
+XRTG GTX TXG VSS rhigh w=0.5u l=12.3u b=0
+XMTGX VSS TXG VSS VSS sg13_lv_nmos w=8u l=2u ng=1
+XMTGC TXG TXOKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
-* detect TX gate on and off
+* detect TX gate off
 XMTGP TXOFFS TXG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMTGN TXOFFS TXG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMTOP TXONS TXOFFS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMTON TXONS TXOFFS VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * replicate the RX gates
-* GRX into the same kind of RC as the RX gates' 4 kohm Rg; only their fall is
-* waited on.
-XRRG GRX RXG VSS rhigh w=0.5u l=11u b=0
-XCRG RXG VSS cap_cmim w=11.5u l=11.5u
+* The same, for the RX gates' 4 kohm Rg.
+XRRG GRX RXG VSS rhigh w=0.5u l=9.1u b=0
+XMRGX VSS RXG VSS VSS sg13_lv_nmos w=8u l=2u ng=1
+XMRGC RXG SRXRESETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * detect RX gates off
 XMRGP RXOFFS RXG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMRGN RXOFFS RXG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* hold M_TX until the TX shunts are on, hold = nand(not tx, STXON)
+* hold M_TX until the TX shunt line is up, hold = nand(not tx, STXHIGH)
 XMHP1 TXHOLD TXMB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMHP2 TXHOLD STXON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMHP2 TXHOLD STXHIGH VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMHN1 TXHOLD TXMB HN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMHN2 HN1 STXON VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMHN2 HN1 STXHIGH VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * enable TX, okb = nand(hold, RX gates off, SRXON)
 XMTAP1 TXOKB TXHOLD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -76,17 +81,19 @@ XMTAN1 TXOKB TXHOLD TN2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMTAN2 TN2 RXOFFS TN3 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMTAN3 TN3 SRXON VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
-* release the TX shunts, offb = nand(tx, TX gate on)
-XMSAP1 STXOKB TXM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMSAP2 STXOKB TXONS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMSAN1 STXOKB TXM SN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMSAN2 SN1 TXONS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* release the TX shunts, offb = nand(tx, RX gates off, SRXON)
+XMSAP1 STXRESETB TXM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMSAP2 STXRESETB RXOFFS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMSAP3 STXRESETB SRXON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMSAN1 STXRESETB TXM SN1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMSAN2 SN1 RXOFFS SN2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMSAN3 SN2 SRXON VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * enable RX, okb = nand(rx, TX gate off, STXON)
-XMRAP1 RXOKB RXM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMRAP2 RXOKB TXOFFS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMRAP3 RXOKB STXON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMRAN1 RXOKB RXM RN2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMRAP1 SRXRESETB RXM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMRAP2 SRXRESETB TXOFFS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMRAP3 SRXRESETB STXON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMRAN1 SRXRESETB RXM RN2 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMRAN2 RN2 TXOFFS RN3 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMRAN3 RN3 STXON VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
@@ -96,8 +103,8 @@ XMGTP GTX TXOKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMGTN GTX TXOKB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * drive GRX
-XMGRP GRX RXOKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XMGRN GRX RXOKB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XMGRP GRX SRXRESETB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XMGRN GRX SRXRESETB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * drive TX shunt commands
 * Each line drives the hv input gates of one level shifter. A command that
@@ -105,14 +112,14 @@ XMGRN GRX RXOKB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 * detector nodes 0.3 to 0.5 V below VSS, which put 3.2 V across its hv devices
 * at ff_hot. The short, narrow pull-downs make each fall about 1.5 ns at tt; at
 * 0.15/1.5 um it took 10 ns and held up every shunt turning on.
-XMSTP STXOFF STXOKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMSTN STXOFF STXOKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMSTP STXOFF STXRESETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMSTN STXOFF STXRESETB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMSTBP STXOFFB STXOFF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMSTBN STXOFFB STXOFF VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 
 * drive RX shunt commands
-XMSRP SRXOFF RXOKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMSRN SRXOFF RXOKB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMSRP SRXOFF SRXRESETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMSRN SRXOFF SRXRESETB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMSRBP SRXOFFB SRXOFF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMSRBN SRXOFFB SRXOFF VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 .ends ottis_ctrl
