@@ -49,23 +49,37 @@ XMTQN TXMB TXM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * crosses the detector's threshold once the gate has fallen below 10%, and a
 * gate that has begun to rise is never read as off. A MOS gate, not a MIM, so
 * that the replica follows the real gate's capacitance over process.
-XRTG GTX TXG VSS rhigh w=0.5u l=12.3u b=0
+XRTG GTX TXG VSS rhigh w=0.5u l=8u b=0
 XMTGX VSS TXG VSS VSS sg13_lv_nmos w=8u l=2u ng=1
 XMTGC TXG TXOKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * detect TX gate off
-XMTGP TXOFFS TXG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMTGN TXOFFS TXG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* A narrow PMOS against a wide NMOS switches near Vtn, which is high where the
+* real gate's tail below threshold is quick (ss_cold) and low where it is slow
+* (ff_hot), so the detector makes up for part of the replica's spread. A CMOS
+* inverter near VDD/2 left 6.8 ns of margin at ss_cold for 1.3 ns at ff_hot.
+* Two inverters then drive the wiring.
+XMTGP TXOFF1 TXG VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMTGN TXOFF1 TXG VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMTG2P TXOFF2 TXOFF1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMTG2N TXOFF2 TXOFF1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMTG3P TXOFFS TXOFF2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMTG3N TXOFFS TXOFF2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * replicate the RX gates
 * The same, for the RX gates' 4 kohm Rg.
-XRRG GRX RXG VSS rhigh w=0.5u l=9.1u b=0
+XRRG GRX RXG VSS rhigh w=0.5u l=7.2u b=0
 XMRGX VSS RXG VSS VSS sg13_lv_nmos w=8u l=2u ng=1
 XMRGC RXG SRXRESETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * detect RX gates off
-XMRGP RXOFFS RXG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMRGN RXOFFS RXG VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* As for the TX gate.
+XMRGP RXOFF1 RXG VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMRGN RXOFF1 RXG VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMRG2P RXOFF2 RXOFF1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMRG2N RXOFF2 RXOFF1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRG3P RXOFFS RXOFF2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMRG3N RXOFFS RXOFF2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * hold M_TX until the TX shunt line is up, hold = nand(not tx, STXHIGH)
 XMHP1 TXHOLD TXMB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -107,19 +121,24 @@ XMGRP GRX SRXRESETB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XMGRN GRX SRXRESETB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * drive TX shunt commands
-* Each line drives the hv input gates of one level shifter. A command that
-* fell in 100 ps dumped enough channel charge to pull the shifter's latch and
-* detector nodes 0.3 to 0.5 V below VSS, which put 3.2 V across its hv devices
-* at ff_hot. The short, narrow pull-downs make each fall about 1.5 ns at tt; at
-* 0.15/1.5 um it took 10 ns and held up every shunt turning on.
+* Each line drives the hv input gates of one level shifter and about 0.1 pF of
+* wiring. OFF and OFFB switch together from one internal node, so that each
+* shifter input's charge dummy takes back the other's charge as it is dumped. A
+* command that fell in 100 ps once pulled the shifter's latch nodes 0.3 to
+* 0.5 V below VSS; 1/0.13 um pull-downs into the wiring give about 0.5 ns, and
+* the slow 0.3/0.5 um ones they replace took 2 ns and held up every shunt.
+XMSIP STXOFFI STXRESETB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMSIN STXOFFI STXRESETB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSTP STXOFF STXRESETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMSTN STXOFF STXRESETB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
-XMSTBP STXOFFB STXOFF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMSTBN STXOFFB STXOFF VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMSTN STXOFF STXRESETB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSTBP STXOFFB STXOFFI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMSTBN STXOFFB STXOFFI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * drive RX shunt commands
+XMSRIP SRXOFFI SRXRESETB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMSRIN SRXOFFI SRXRESETB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSRP SRXOFF SRXRESETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMSRN SRXOFF SRXRESETB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
-XMSRBP SRXOFFB SRXOFF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMSRBN SRXOFFB SRXOFF VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XMSRN SRXOFF SRXRESETB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSRBP SRXOFFB SRXOFFI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMSRBN SRXOFFB SRXOFFI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 .ends ottis_ctrl
