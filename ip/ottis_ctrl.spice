@@ -49,7 +49,7 @@ XMTQN TXMB TXM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * crosses the detector's threshold once the gate has fallen below 10%, and a
 * gate that has begun to rise is never read as off. A MOS gate, not a MIM, so
 * that the replica follows the real gate's capacitance over process.
-XRTG GTX TXG VSS rhigh w=0.5u l=8u b=0
+XRTG GTX TXG VSS rhigh w=0.5u l=6.38u b=0
 XMTGX VSS TXG VSS VSS sg13_lv_nmos w=8u l=2u ng=1
 XMTGC TXG TXOKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
@@ -59,8 +59,8 @@ XMTGC TXG TXOKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * (ff_hot), so the detector makes up for part of the replica's spread. A CMOS
 * inverter near VDD/2 left 6.8 ns of margin at ss_cold for 1.3 ns at ff_hot.
 * Two inverters then drive the wiring.
-XMTGP TXOFF1 TXG VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMTGN TXOFF1 TXG VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMTGP TXOFF1 TXG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMTGN TXOFF1 TXG VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XMTG2P TXOFF2 TXOFF1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMTG2N TXOFF2 TXOFF1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMTG3P TXOFFS TXOFF2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
@@ -68,14 +68,14 @@ XMTG3N TXOFFS TXOFF2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * replicate the RX gates
 * The same, for the RX gates' 4 kohm Rg.
-XRRG GRX RXG VSS rhigh w=0.5u l=7.2u b=0
+XRRG GRX RXG VSS rhigh w=0.5u l=5.74u b=0
 XMRGX VSS RXG VSS VSS sg13_lv_nmos w=8u l=2u ng=1
 XMRGC RXG SRXRESETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * detect RX gates off
 * As for the TX gate.
-XMRGP RXOFF1 RXG VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMRGN RXOFF1 RXG VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMRGP RXOFF1 RXG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMRGN RXOFF1 RXG VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XMRG2P RXOFF2 RXOFF1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMRG2N RXOFF2 RXOFF1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMRG3P RXOFFS RXOFF2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1

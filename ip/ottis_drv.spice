@@ -21,9 +21,9 @@ XSSRX GSRX SRXRESETB SRXON SRXHIGH SRXLB SRXSG VDD VSS ottis_sense
 * rhigh into an hv PMOS gate, so that the replica follows the shunts' Rg and hv
 * gate capacitance over process; SG falls from VDD as the gate rises. Each is
 * the shortest that keeps its step in order at ff_hot.
-XRSTX STXLB STXSG VSS rhigh w=0.5u l=13.2u b=0
+XRSTX STXLB STXSG VSS rhigh w=0.5u l=5.89u b=0
 XMSTX VDD STXSG VDD VDD sg13_hv_pmos w=10u l=4u ng=1
-XRSRX SRXLB SRXSG VSS rhigh w=0.5u l=8.35u b=0
+XRSRX SRXLB SRXSG VSS rhigh w=0.5u l=5.14u b=0
 XMSRX VDD SRXSG VDD VDD sg13_hv_pmos w=10u l=4u ng=1
 
 * regulate VGH

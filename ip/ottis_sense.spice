@@ -29,8 +29,8 @@ XMRC SG RESETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * detect the gate on
 * Switches near Vtn, then buffered, as the series gates' detectors in ottis_ctrl.
-XMOP ON1 SG VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMON ON1 SG VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMOP ON1 SG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMON ON1 SG VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XMO2P ON2 ON1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMO2N ON2 ON1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMO3P ON ON2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
