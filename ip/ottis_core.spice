@@ -7,8 +7,10 @@
 * rhigh sizes: w=0.5u gives about 320 ohm + 3.24 kohm per um of l at typical.
 * Rw is 85 kohm, which stays above 50 kohm at rhigh bcs and 105 C (0.61x).
 * isolbox sizes enclose the device's fingers with 2 um of well edge on each side.
-* Rg of 5 kohm (M_TX) and 4 kohm (M_RX) keep the on-gate time constant under 3 ns at ss_cold,
+* Rg of 5 kohm (M_TX) and 2.8 kohm (M_RX) keep the on-gate time constant under 3 ns at ss_cold,
 * and far above the 0.3 to 0.6 kohm gate reactance at 2.4 GHz, so the gates bootstrap.
+* M_TX's Rg stays at 5 kohm: its gate rides the channel's swing at 12 dBm, and half of it
+* takes M_TX past the lv rating. The RX arm's 30% lower Rg costs about 0.08 dB of RX loss.
 
 * TX series switch
 * 240 um in 48 fingers of 5 um: Ron 2.6 ohm at tt, 3.7 ohm at ss_hot.
@@ -34,7 +36,8 @@ XD_RX2 body_rx2 well_rx2 VSS isolbox w=37u l=9u
 XRW_RX2 well_rx2 VDD VSS rhigh w=0.5u l=26.2u b=0
 
 * TX shunt stack, TX side
-* Rg of 7.5 kohm keeps the on-gate time constant near 4 ns at ss_cold.
+* Rg of 3 kohm keeps the on-gate time constant near 1.6 ns at ss_cold, still ten times
+* the gates' reactance at 2.4 GHz (7.5 kohm took 4 ns and held up each mode change).
 * On, the stack is 35 ohm at tt and 69 ohm at ss_hot.
 XM_STX1 TX gate_stx1 mid_stx body_stx1 sg13_hv_nmos w=130u l=0.6u ng=26
 XRG_STX1 GSTX gate_stx1 VSS rhigh w=0.5u l=0.83u b=0
@@ -52,7 +55,8 @@ XRW_STX2 well_stx2 VDD VSS rhigh w=0.5u l=26.2u b=0
 * RX shunt
 * 100 um: Ron 23 ohm at tt and 45 ohm at the low VGH of ss_hot.
 XM_SRX RX gate_srx VSS body_srx sg13_hv_nmos w=100u l=0.6u ng=20
-* Rg of 10 kohm gives 4.2 ns on-gate time constant at ss_cold.
+* Rg of 3.5 kohm gives about 1.5 ns on-gate time constant at ss_cold, twelve times the
+* gate's reactance at 2.4 GHz (10 kohm gave 4.2 ns).
 XRG_SRX GSRX gate_srx VSS rhigh w=0.5u l=0.98u b=0
 XRB_SRX body_srx VSS VSS rhigh w=0.5u l=3.0u b=0
 XD_SRX body_srx well_srx VSS isolbox w=25u l=9u
