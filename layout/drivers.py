@@ -263,8 +263,13 @@ class Drivers:
             if (since_tap > TAP_EVERY or microns(parameters["l"]) > LONG) and not pair_next:
                 x = self.place_tap(tap_kind, tap_net, x - DEVICE_GAP + TAP_GAP, device_y) + TAP_GAP
                 since_tap = 0.0
-        self.place_tap(tap_kind, tap_net, x - DEVICE_GAP + TAP_GAP, device_y)
-        right_edge = x - DEVICE_GAP + TAP_GAP + 1.0
+        # close the row with a tap, unless the last device already got one: two taps
+        # side by side leave a notch in nBuLay under NBL.b
+        if since_tap > 0:
+            self.place_tap(tap_kind, tap_net, x - DEVICE_GAP + TAP_GAP, device_y)
+            right_edge = x - DEVICE_GAP + TAP_GAP + 1.0
+        else:
+            right_edge = x - TAP_GAP
         for kind_, tx, net, ty, width in self.terminals[start:]:
             if kind_ == "above":
                 top = max(top, ty + 0.13)
