@@ -87,6 +87,110 @@ stopped with "timestep too small" on the TX isolbox while VDD was removed in TX
 mode. The step control, not the circuit, was at fault: the same deck passed at
 -39 C. The bench now steps at 0.2 ns at most.
 
+### Decode on real gate states
+
+The decode of ip/ottis_ctrl.spice, ip/ottis_sense.spice and ip/ottis_drv.spice
+protects the LNA with one ordering: the RX arm conducts only while M_TX is off
+and the TX shunts are on, and it stops before M_TX conducts or the TX shunts
+release. The other steps only keep the TX node from being left open, and now
+overlap.
+
+| Signal | Logic | Wait it stands for |
+|---|---|---|
+| GTX | (tx or not STXHIGH) and RXOFFS and SRXON | M_TX opens once the TX shunt line is up; it makes once the RX gates are off and M_SRX is on |
+| STXOFF | tx and RXOFFS and SRXON | the TX shunts release with M_TX's make; the level shifter's delay keeps M_TX ahead |
+| GRX, SRXOFF | rx and TXOFFS and STXON | the RX arm makes once M_TX is off and the TX shunt gates are on |
+
+| Reading | How it reads both directions |
+|---|---|
+| TXOFFS, RXOFFS | rhigh into an lv NMOS gate, charged at once by the gate driver's input and discharged through the RC: a gate that has begun to rise is never read as off |
+| STXON, SRXON | rhigh from the line's hv inverter into an hv PMOS gate; reset at once by an off command (STXRESETB, SRXRESETB) or a low line: a shunt whose line or command has fallen is never read as on |
+| STXHIGH | lv inverter on the line's hv inverter |
+
+**Each mode change ran three waits in series.** TX to RX waited for the TX
+shunts, then M_TX, then the RX arm; RX to TX for the RX arm and M_SRX, then
+M_TX, then the TX shunts. On the extracted macro at ss_cold t_to_tx was 47.8 ns
+and t_to_rx 46.6 ns. M_TX now opens once the TX shunt line has risen, the RX
+make waits on the TX-gate replica and the TX shunt sense in parallel, and the
+TX shunts release with M_TX's make. The shunts' Rg went from 7.5 and 10 kohm to
+3 and 3.5 kohm (still ten times their gate reactance at 2.4 GHz) and the RX
+arm's from 4 to 2.8 kohm; M_TX keeps 5 kohm.
+
+**Replicas read a reversed gate as settled.** A replica that rose and fell
+through one RC read a gate that had begun to rise as off at once, and the shunt
+sense read M_SRX as on for several ns after its line fell. See the reading
+table above for the fix.
+
+**A MIM replica spread more than the gate it stands for.** rhigh moves 2.35
+times between ff_hot and ss_cold in both the gate and its replica, but the MIM
+adds its own 10% each way while the gate's tail below threshold is quicker at
+ss_cold. The series replicas now load an lv NMOS gate and the shunt replicas
+an hv PMOS gate. On the schematic this took the TX replica's ss_cold to
+ff_hot delay ratio from 3.0 to 1.9, against 1.8 for M_TX's own fall to 10%.
+
+**Detectors near VDD/2 switched late at ss_cold.** With the drawn wiring (about
+20 to 55 fF on each detector output) a 1 um PMOS switched only once a replica
+was down to a quarter of VDD. Each detector's first stage is now a 1/4 um
+inverter that switches near Vtn, which is high where the real gate's tail is
+quick. Two inverters then drive the wiring.
+
+**An hv inverter on VDD took 9 ns to say the line was up.** At ss_cold (VDD
+1.08 V, hv thresholds near 0.9 V), the hv inverter reading LB was slow into
+38 fF of wiring. STXHIGH comes from an lv inverter now. The kick of the line's
+edge on LB is tens of mV with the drawn wiring on LB, and the lv peak through
+the hot edges is 1.49 V at ff_hot.
+
+**The shift commands took 2 ns to fall into their wiring.** The 0.3/0.5 um
+pull-downs drive about 0.1 pF of drawn wiring on each command. They are now
+1/0.13 um, and OFF and OFFB come from one node, so each shifter input's dummy
+takes back the other's charge at the same moment. The hv peak through the hot
+edges is 2.79 V at ff_hot. The level shifter itself still takes about 4 ns on
+the drawn macro (its node A carries 70 fF of wiring), against about 1 ns on the
+schematic.
+
+**A replica's charging switch was left on a floating net.** A first cut gated
+the RX replica's PMOS from a net that the decode no longer drove, and the TX-mode
+operating point came out with both shunts on. The gate now comes from
+SRXRESETB.
+
+**A drivers row closed with two taps side by side.** A row whose last device
+got a tap then got a second one, and nBuLay's notch between them failed NBL.b
+in ottis_drv. layout/drivers.py now closes a row with a tap only where the last
+device has none.
+
+Results at 1452793 (switching ss_cold) and eaf9d0b (the rest; the same netlists,
+before the tap fix), on the extracted macro after `make layout`:
+
+| Bench and command | Corner | Figures |
+|---|---|---|
+| `signoff sim signoff/ottis.toml switching --corner ss_cold --samples 0` | ss_cold | t_to_tx 17.10 ns, t_to_rx 22.15 ns (47.8 and 46.6 ns before) |
+| `signoff sim signoff/ottis.toml switching --corner ss_cold,ff_hot --samples 0 -j 2` | ff_hot | t_to_tx 14.35 ns, t_to_rx 15.91 ns, switching_final, switching_gates and iso_after_tx_edge met |
+| `signoff sim signoff/ottis.toml hot_edges --corner tt,ff_hot --samples 0 -j 2` | tt | M_TX off before the RX arm makes +2.50 ns, RX arm off and M_SRX on before M_TX makes +2.00 ns; TX shunts on before M_TX opens -1.40 ns, M_TX on before the TX shunts turn off -1.79 ns; lv 1.370 V, hv 2.707 V, burst +1.75 dB, VGH after 4.29%, leakage after +0.59 dB |
+| the same | ff_hot | +1.73 ns, +3.06 ns; -0.14 ns, -0.62 ns; lv 1.490 V, hv 2.791 V, burst +1.34 dB, VGH after 5.17%, leakage after +0.49 dB |
+| `signoff sim signoff/ottis.toml idle --corner tt --samples 0` | tt | iq 8.11 uA |
+| `signoff sim signoff/ottis.toml function --corner tt --samples 0` | tt | modes 2, isolate 1, powerup lv 1.314 V, hv 2.500 V |
+| `signoff sim signoff/ottis_drv_layout.toml drivers --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2` | all four | t_gsrx 6.36, 7.04, 9.41, 7.07 ns |
+
+The two negative steps are the TX-node overlaps that this decode takes on
+purpose, so hot_order, which holds all four steps at 0 ns, is missed. Mismatch
+samples were not run.
+
+Reversal checks ran on copies of the hot-edge deck in the run folder (12 dBm on
+TX, the request turned back 2, 5, 8, 12, 16, 22 and 30 ns after the first edge,
+both directions, tt). In these copies the RX gates inside the core (one-period
+means) never rose above 10% of VDD while M_TX's gate was above 10% of VDD or a
+TX shunt gate was below 90% of VGH. The highest RX gate in those states was
+0.046 V. The fault of the old decode gave +0.3 dBm at RX. In these runs the RX
+port peaked at -11.4 dBm, against settled RX-mode leakage of -13.4 dBm.
+
+Not built: the VDD-lost path (the TX shunts still come on only through the level
+shifter's forced-on path). Not shown: an operating point without aids. On the
+schematic of the drivers with the core, TX mode solved without .nodeset or
+rshunt at tt and ss_cold once the floating replica gate was fixed. A later cut
+at ss_cold and the extracted macro starting in RX mode at ss_cold (even with
+rshunt) stopped in ngspice's transient operating point, so the decks keep
+their aids.
+
 ## VGH rail
 
 The rail of ip/ottis_vgh.spice is an hv PMOS pass device from VDDH, held where
