@@ -11,8 +11,8 @@ from measure import MeasurementError
 from measure.bench import gate_error, macro_parts, main, run_folder
 from measure.edges import single_edge
 from measure.hot_edges import (SERIES_OFF, SERIES_ON, SHUNT_ON, dbm, gate_means, peak_between, period_average,
-                               period_power, power_at, rail_deviation, settled_power, step_margin, to_receive_steps,
-                               to_transmit_steps)
+                               period_power, power_at, print_step, rail_deviation, receiver_step, settled_power,
+                               to_receive_steps, to_transmit_steps)
 from measure.ngspice import find_plot, read_raw
 from measure.saves import check_saved, terminal_nets
 from measure.stress import rating_figures
@@ -41,15 +41,6 @@ def check_mode(waves, nets, mode, start, stop):
           f"{error * 1e3:.1f} mV from its rail", flush=True)
     if error > GATE_TOLERANCE:
         raise MeasurementError(f"not in {mode.upper()} mode at {stop * 1e9:.1f} ns ({gate} off by {error:.3f} V)")
-
-
-def print_step(title, ready, starts, edge):
-    margin = step_margin(ready, starts)
-    waited = ", ".join(f"{gate} {(value - edge) * 1e9:.2f}" for gate, value in ready.items())
-    started = ", ".join(f"{gate} {(value - edge) * 1e9:.2f}" for gate, value in starts.items())
-    print(f"  {title}: margin {margin * 1e9:+.2f} ns (waits on {waited}; starts {started} ns after the edge)",
-          flush=True)
-    return margin
 
 
 def measure_hot_edges():
@@ -98,13 +89,15 @@ def measure_hot_edges():
     gates = gate_means(hot, nets, FREQUENCY, time[0], end)
     print(f"TX to RX steps (gates against {SERIES_ON:.0%}/{SERIES_OFF:.0%} of VDD and {SHUNT_ON:.0%} of VGH):",
           flush=True)
-    margins = []
-    for title, ready, starts in to_receive_steps(gates, vdd, to_receive, to_transmit):
-        margins.append(print_step(title, ready, starts, to_receive))
+    tx_node = [print_step(*to_receive_steps(gates, vdd, to_receive, to_transmit)[0], to_receive)]
+    lna = [print_step(*receiver_step(gates, vdd, to_receive, to_transmit, True), to_receive)]
     print("RX to TX steps:", flush=True)
-    for title, ready, starts in to_transmit_steps(gates, vdd, to_transmit, end):
-        margins.append(print_step(title, ready, starts, to_transmit))
-    figures["order_margin_ns"] = min(margins) * 1e9
+    tx_node.append(print_step(*to_transmit_steps(gates, vdd, to_transmit, end)[1], to_transmit))
+    lna.append(print_step(*receiver_step(gates, vdd, to_transmit, end, False), to_transmit))
+
+    # The TX shunts and M_TX overlap by design; only the ratings hold the TX node.
+    figures["order_margin_ns"] = min(lna) * 1e9
+    figures["order_tx_node_ns"] = min(tx_node) * 1e9
 
     # RX burst through each edge against the settled leakage on either side of it
     # The RX port starts each edge at the settled level of the mode before it, so

@@ -11,7 +11,7 @@ from measure import MeasurementError
 from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
 from measure.edges import single_edge
 from measure.envelope import envelope, final_level, isolation_at, isolation_db, level_error_db, settling_time
-from measure.hot_edges import gate_means, receiver_step, step_margin, to_receive_steps, to_transmit_steps
+from measure.hot_edges import gate_means, print_step, receiver_step, to_receive_steps, to_transmit_steps
 from measure.ngspice import find_plot, read_raw
 from measure.spectrum import mean_between, value_at
 
@@ -72,15 +72,6 @@ def timing(waves, nets, before_path, after_path, mode, rising_txen):
     # shunt gates at the end of the window
     error, gate = gate_error(lambda net: mean_between(time, waves[net], time[-1] - 2e-9, time[-1]), nets, mode, SHUNTS)
     return before, final, settle, error, edge
-
-
-def print_step(title, ready, starts, edge):
-    margin = step_margin(ready, starts)
-    waited = ", ".join(f"{gate} {(value - edge) * 1e9:.2f}" for gate, value in ready.items())
-    started = ", ".join(f"{gate} {(value - edge) * 1e9:.2f}" for gate, value in starts.items())
-    print(f"  {title}: margin {margin * 1e9:+.2f} ns (waits on {waited}; starts {started} ns after the edge)",
-          flush=True)
-    return margin
 
 
 def ordering(waves, nets, edge, to_receive):

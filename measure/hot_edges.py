@@ -156,6 +156,16 @@ def step_margin(ready, starts):
     return float(min(starts.values()) - max(ready.values()))
 
 
+def print_step(title, ready, starts, edge):
+    """Print one step's events after the edge and its margin; return the margin."""
+    margin = step_margin(ready, starts)
+    waited = ", ".join(f"{gate} {(value - edge) * 1e9:.2f}" for gate, value in ready.items())
+    started = ", ".join(f"{gate} {(value - edge) * 1e9:.2f}" for gate, value in starts.items())
+    print(f"  {title}: margin {margin * 1e9:+.2f} ns (waits on {waited}; starts {started} ns after the edge)",
+          flush=True)
+    return margin
+
+
 def rail_deviation(centres, rail, when, settled):
     """Share by which a one-period mean rail differs from its settled value at a moment."""
     if not settled > 0:
@@ -217,9 +227,10 @@ def to_transmit_steps(gates, vdd, edge, stop):
 def receiver_step(gates, vdd, edge, stop, to_receive):
     """The step that protects the LNA on one edge.
 
-    The RX arm may conduct only while M_TX is off and the TX shunts are on:
-    TX to RX, it makes only after both; RX to TX, it is off before M_TX makes
-    or a TX shunt starts to release.
+    The RX arm may conduct, and M_SRX release RX, only while M_TX is off and
+    the TX shunts are on: TX to RX, the RX arm makes and M_SRX starts to turn
+    off only after both; RX to TX, the RX arm is off and M_SRX on before M_TX
+    makes or a TX shunt starts to release.
     """
     time, vgh = gates["time"], gates["vgh"]
     shunts = ("gate_stx1", "gate_stx2")
@@ -228,8 +239,10 @@ def receiver_step(gates, vdd, edge, stop, to_receive):
         ready = {"gate_tx": event_time(time, gates["gate_tx"], SERIES_OFF * vdd, False, edge, stop)}
         ready.update({gate: event_time(time, gates[gate], SHUNT_ON * vgh, True, edge, stop) for gate in shunts})
         starts = {gate: first_crossing(time, gates[gate], SERIES_OFF * vdd, True, edge, stop) for gate in arm}
+        starts["gate_srx"] = first_crossing(time, gates["gate_srx"], SHUNT_ON * vgh, False, edge, stop)
         return "M_TX off and TX shunts on before the RX arm makes", ready, starts
     ready = {gate: event_time(time, gates[gate], SERIES_OFF * vdd, False, edge, stop) for gate in arm}
+    ready["gate_srx"] = event_time(time, gates["gate_srx"], SHUNT_ON * vgh, True, edge, stop)
     starts = {"gate_tx": first_crossing(time, gates["gate_tx"], SERIES_OFF * vdd, True, edge, stop)}
     starts.update({gate: first_crossing(time, gates[gate], SHUNT_ON * vgh, False, edge, stop) for gate in shunts})
-    return "RX arm off before M_TX makes or a TX shunt releases", ready, starts
+    return "RX arm off and M_SRX on before M_TX makes or a TX shunt releases", ready, starts

@@ -177,16 +177,25 @@ def test_receiver_step_to_rx_takes_the_later_of_m_tx_and_shunts():
     assert step_margin(ready, starts) == pytest.approx(23.1e-9 - 23.9e-9, abs=0.02e-9)
 
 
-@pytest.mark.parametrize("tx_makes, shunts_release, expected", [(15e-9, 25e-9, 15.1e-9 - 6.9e-9),
-                                                                 (25e-9, 12e-9, 12.1e-9 - 6.9e-9)])
+@pytest.mark.parametrize("tx_makes, shunts_release, expected", [(15e-9, 25e-9, 15.1e-9 - 10.9e-9),
+                                                                 (25e-9, 12e-9, 12.1e-9 - 10.9e-9)])
 def test_receiver_step_to_tx_takes_the_earlier_start(tx_makes, shunts_release, expected):
-    # RX gates under 10% at 6.9 ns; M_TX over 10% or a shunt under 90% of VGH, whichever first
+    # RX gates under 10% at 6.9 ns and M_SRX over 90% at 10.9 ns; M_TX over 10% or a shunt
+    # under 90% of VGH, whichever first
     gates = sequence({"gate_rx1": (1, 0, 6e-9), "gate_rx2": (1, 0, 5e-9), "gate_srx": (0, 1, 10e-9),
                       "gate_tx": (0, 1, tx_makes), "gate_stx1": (1, 0, shunts_release),
                       "gate_stx2": (1, 0, shunts_release + 1e-9)})
     title, ready, starts = receiver_step(gates, 1.2, 0.0, 100e-9, False)
     assert "RX arm off" in title
     assert step_margin(ready, starts) == pytest.approx(expected, abs=0.02e-9)
+
+
+def test_receiver_step_to_rx_holds_m_srx_until_both():
+    # M_SRX starts to release at 21.1 ns, before the RX arm makes at 23.1 ns and before M_TX is off at 22.9 ns
+    gates = to_receive(22e-9, 10e-9, 23e-9)
+    gates["gate_srx"] = 2.4 * np.interp(gates["time"], [21e-9, 22e-9], [1, 0])
+    _, ready, starts = receiver_step(gates, 1.2, 0.0, 100e-9, True)
+    assert step_margin(ready, starts) == pytest.approx(21.1e-9 - 22.9e-9, abs=0.02e-9)
 
 
 def test_steps_fail_when_a_gate_never_moves():
