@@ -51,7 +51,10 @@ XMTQN TXMB TXM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * that the replica follows the real gate's capacitance over process.
 XRTG GTX TXG VSS rhigh w=0.5u l=6.38u b=0
 XMTGX VSS TXG VSS VSS sg13_lv_nmos w=8u l=2u ng=1
-XMTGC TXG TXOKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* The charge switch is wide so that a runt on GTX (a request reversed as its
+* make begins) still charges TXG past the detector; at 2 um a 0.6 ns runt left
+* TXG at 0.53 V, read as off while M_TX's gate was at 0.22 V.
+XMTGC TXG TXOKB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
 
 * detect TX gate off
 * A narrow PMOS against a wide NMOS switches near Vtn, which is high where the
@@ -70,7 +73,7 @@ XMTG3N TXOFFS TXOFF2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * The same, for the RX gates' 4 kohm Rg.
 XRRG GRX RXG VSS rhigh w=0.5u l=5.74u b=0
 XMRGX VSS RXG VSS VSS sg13_lv_nmos w=8u l=2u ng=1
-XMRGC RXG SRXRESETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMRGC RXG SRXRESETB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
 
 * detect RX gates off
 * As for the TX gate.

@@ -153,6 +153,16 @@ the RX replica's PMOS from a net that the decode no longer drove, and the TX-mod
 operating point came out with both shunts on. The gate now comes from
 SRXRESETB.
 
+**A runt on GTX was read as off.** In reversal_to_tx at tt (`signoff sim
+signoff/ottis.toml reversal_to_tx --corner tt` at dfa9720), a request reversed
+back to RX 9 ns after the RX-to-TX edge met the sequence as it completed: the
+decode's race gave GTX a 0.6 ns runt to 0.93 V, M_TX's gate rose to 0.22 V,
+and the 2 um charging switch took the TX replica only to 0.53 V, under its
+detector's threshold. The RX arm made at once and overlapped M_TX's gate above
+10% of VDD for 1.04 ns (printed as exposed_ns; the RX peak of that event came
+14 ns later). Both replicas' charging switches are 6 um now, and the same run
+shows no overlap at any event.
+
 **A drivers row closed with two taps side by side.** A row whose last device
 got a tap then got a second one, and nBuLay's notch between them failed NBL.b
 in ottis_drv. layout/drivers.py now closes a row with a tap only where the last
