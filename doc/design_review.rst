@@ -400,3 +400,108 @@ project's commit 627bedb.
        built yet.
      - reading; make pins, make esd, the idle bench at every corner
      - partly
+
+Review of the rated macro, and of the gate-drive plan
+-----------------------------------------------------
+
+The rated macro was read netlist by netlist, its CI was run on a clean clone
+with an empty HOME, and whole-macro runs on the extracted top cell were made in
+states that no row held: requests reversed part way through a sequence, slow
+control edges, a 10 us supply ramp and the power amplifier on in the wrong
+mode. The plan for the gate drive was then worked through by one reviewer with
+the requirements, the netlists and the design notes. CI @RUN@ is the CI run of
+the project's commit @RUN@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 20 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 29
+     - A request reversed shortly after a make: the RX-gate replica rose and
+       fell through one RC, and the shunt sense read M_SRX as on for a few ns
+       after its line fell, so M_TX made while the RX gates were near 0.9 V
+       (+0.3 dBm at RX, 14 dB over settled RX-mode leakage, tt).
+     - major
+     - Each series replica charges at once through a switch on its driver's
+       input and discharges through its RC; each shunt sense resets at once
+       on an off command or a low line. A 0.6 ns runt on GTX from a reversal
+       that meets a completing sequence was read as off with a 2 um charging
+       switch; the switches are 6 um.
+     - reversal_to_rx and reversal_to_tx at every corner: rows
+       reversal_*_lv, _hv, _burst and _mode, and exposed_ns printed (CI
+       @RUN@); tests/faults/@FAULT@.patch
+     - yes
+   * - 30
+     - A lower Rg on M_TX, or a bypass across it, overstresses or clamps its
+       gate at 12 dBm and into 3:1.
+     - major
+     - Rg of M_TX stays 5 kohm. The RX arm's Rg went from 4 to 2.8 kohm and
+       the shunts' from 7.5 and 10 kohm to 3 and 3.5 kohm. No bypass is
+       built.
+     - power, antenna and hot_edges at every corner (CI @RUN@)
+     - yes
+   * - 31
+     - VDD lost in TX mode with 12 dBm on TX: M_TX opens once VDD is under
+       about 0.45 V, but the TX shunts come on only through the level
+       shifter's forced-on path, 100 to 200 ns later.
+     - major
+     - @VDDFIX@
+     - vdd_lost at every corner: rows vdd_lost_lv, vdd_lost_hv and
+       vdd_lost_order (CI @RUN@)
+     - @VDDEXISTS@
+   * - 32
+     - A shunt line held by a source follower with no other load never
+       settles.
+     - major
+     - Not built yet: the shunt drive still runs from the regulated VGH rail.
+     - hot_edges: rows hot_burst and vgh_after_edge (pending)
+     - no
+   * - 33
+     - CI of the rated SPDT took 55 minutes and 294 CPU minutes on one machine
+       of this kind; the listed-miss fault spent about 13 minutes in an
+       operating point that never converged.
+     - major
+     - Rating decks save only transistor terminals, the switching window is
+       100 ns, the power benches' small-signal run starts 30 ns after the
+       operating point, the function bench reads its power-up ratings from
+       its full runs, and the model's decks turn the transient operating
+       point off, so the faulted model_small fails in seconds.
+     - doc/ci_run.md: CI of 01fc73b and CI @RUN@ on the same machine
+     - yes
+   * - 34
+     - The listed-miss fault's patch said that the TX loss must fail; the
+       faulted macro oscillates instead.
+     - minor
+     - The patch says what the faulted macro does.
+     - reading
+     - yes
+   * - 35
+     - The rail settles slowly after power-up (2 to 8 us at ff_hot).
+     - minor
+     - Not built yet: the rail is unchanged.
+     - function bench at every corner (rail:targets pending)
+     - no
+   * - 36
+     - The step ordering under mismatch: 0.25 to 0.87 ns in 10 samples at
+       ff_hot against 1.05 ns nominal.
+     - major
+     - The decode's RX make waits on the TX-gate replica and the TX-shunt
+       sense in parallel, M_TX opens once the TX shunt line is up, and the TX
+       shunts release with M_TX's make; only the LNA-protecting steps are
+       ordered, and the rating rows hold the TX node.
+     - switching, 10 mismatch samples at ff_hot: row order_mismatch; hot_order
+       at every corner (CI @RUN@)
+     - yes
+   * - 37
+     - t_to_tx under mismatch (47.4 to 49.4 ns at ss_cold) is held by no row.
+     - major
+     - The shorter chain above; own rows t_to_tx_mismatch (ss_cold) and
+       t_to_tx_mismatch_hot (ss_hot).
+     - switching, 10 mismatch samples at ss_cold and ss_hot (CI @RUN@)
+     - yes

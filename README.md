@@ -166,12 +166,18 @@ DC path to VSS through rhigh.
 | VDD absent, VDDH on | | isolate | off | off | on | on |
 | VDDH absent, VDD on | | all off | off | off | off | off |
 
-Every mode change passes through isolate, one sensed step at a time:
+Every mode change passes through a state with both series arms off. The RX
+arm conducts only while M_TX is off and the TX shunts are on, and each step
+that guards this waits for the real state of the gate that it depends on:
 
-| Edge | Steps, each waiting for the one before |
+| Edge | Steps |
 |---|---|
-| TX to RX | TX shunts on; M_TX opens once their gates are on; the RX arm makes and M_SRX turns off once M_TX's gate is off |
-| RX to TX | RX arm opens and M_SRX turns on; M_TX makes once both are done; the TX shunts turn off once M_TX's gate is on |
+| TX to RX | the TX shunts turn on; M_TX opens once their line is up, while their gates rise behind it; the RX arm makes and M_SRX turns off once M_TX's gate is off and the TX shunt gates are on |
+| RX to TX | the RX arm opens and M_SRX turns on; M_TX makes and the TX shunts are released together once both are done, and the level shifter's delay keeps M_TX ahead |
+
+A request may reverse at any point of its sequence, and a control may carry a
+runt: the decode turns back from where it is, with the same waits, and the
+macro ends in the mode that the settled inputs select.
 
 The power amplifier may stay on at 12 dBm through both edges, in RX mode and
 in isolate: the hot_edges and wrong_mode benches hold every device within its
