@@ -709,6 +709,123 @@ every deck of model and model_small at tt and ff_hot and of model_small at
 ss_cold and ss_hot converged in gmin stepping (at 857b8e8), so their figures
 do not move.
 
+### Operating point without guides
+
+Every deck that starts the whole macro from its operating point carries two
+aids today: rshunt=1e10 in signoff/ottis.toml and a .nodeset on the four gate
+lines. On the extracted macro at dfa9720 (after `make layout`), each mode
+(TX, RX, isolate with both controls low and with both high) was solved at the
+four corners with each aid, both and neither, with ngspice's limits given as
+counts (itl1 100, dynamic gmin and source stepping, a 1 us transient operating
+point at 10 ns steps). The stage that found each point (gmin: dynamic gmin
+stepping; source: source stepping; transient: the transient operating point;
+fails: every stage failed):
+
+| Aids | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| .nodeset and rshunt (today) | gmin, all modes | gmin; isolate 11 fails | gmin, all modes | gmin, all modes |
+| .nodeset alone | gmin, all modes | fails, all modes | gmin, all modes | gmin, all modes |
+| rshunt alone | gmin, all modes | TX transient (VGH 3.146 V); RX gmin; isolate source | TX, RX, isolate 11 transient (VGH 2.90 V); isolate 00 source | gmin, all modes |
+| neither | TX, isolate 11 gmin; RX, isolate 00 fail | TX, RX, isolate 11 fail; isolate 00 transient | gmin; RX source | gmin, all modes |
+| neither, noopiter | gmin, all modes | transient, all modes (VGH 2.62 V) | gmin, all modes | gmin, all modes |
+| .nodeset, noopiter | gmin, all modes | transient, all modes (VGH 2.62 V) | gmin, all modes | gmin, all modes |
+| rshunt, noopiter | gmin, all modes | gmin, all modes | gmin, all modes | gmin, all modes |
+
+The settled VGH from gmin stepping is 2.485 V at tt, 2.664 V at ss_cold, 2.474 V
+at ss_hot and 2.156 V at ff_hot.
+
+**The first Newton iteration returns NaN and spoils every later stage.** In
+each run that failed outright, ngspice's plain Newton iteration from zero put
+NaN on every node after its first iteration (itl1=1 shows it), and dynamic gmin
+stepping, true gmin stepping, source stepping and the transient operating
+point then all failed from that state. The same decks with the first iteration
+skipped (`noopiter`) never fail this way. The .nodeset and rshunt only
+steer the first iteration away from the NaN, which is why each of them helped
+some corners and not others. Give noopiter as an option: with it only in an
+`optran` command, the operating point after a `reset` (power at ss_hot) failed
+in gmin and source stepping, and with `.option noopiter` it converged.
+
+**At -40 C gmin stepping needs rshunt.** With the first iteration skipped and
+no rshunt, gmin and source stepping fail in every mode at ss_cold, with or
+without the .nodeset, and only the transient operating point finds a state.
+That state is not settled: VGH is 2.62 V there against 2.664 V. rshunt=1e10
+gives every node 0.1 nS, and with it gmin stepping converges at every corner
+and mode without guides. So rshunt stays; the .nodeset lines can go.
+
+**Each mode has one operating point.** Guided by .nodeset to each wrong mode,
+every mode at every corner lands on its commanded mode (48 of 48 with rshunt
+and noopiter, all in gmin stepping). Held in each wrong mode by .ic on the gate
+lines, both level shifters' latch nodes, both shunt senses and the series
+replicas, and released into a 300 ns transient, every mode reaches its
+commanded gate lines at every corner (32 of 32 runs). The forced start loads
+VGH heavily, so 300 ns after release VGH still reads 2.80 to 2.90 V at tt,
+3.10 to 3.25 V at ss_cold and 2.78 to 2.88 V at ss_hot (2.33 V at ff_hot): the
+slow rail of the next note, over the 3.0 V hv rating at ss_cold, from a start
+that no bench makes.
+
+**VGH has one operating point, and a start from zero leaves it high for
+microseconds.** The ottis_vgh schematic with its loop broken at SENSE crosses
+VGH = SENSE once at each corner (2.486, 2.665, 2.478 and 2.168 V at tt,
+ss_cold, ss_hot and ff_hot). On the extracted macro at ss_hot, a .nodeset on
+VGH at 0.5 to 2.95 V lands on 2.473 to 2.475 V in every mode. A transient from
+a rail that was held low is slow instead: with the pass device driven fully on,
+its gate slews up at the mirror's current, and VGH held at 2.0 V through the
+operating point reads 2.969 V for 5 us after release and 2.750 V at 9.9 us
+(ss_hot, TX). A deck whose operating point falls to ngspice's transient
+operating point starts the same way, with VDDH stepped on, and so reads VGH
+2.90 V at ss_hot and 3.146 V at ss_cold after 1 us. That is what a reading of
+2.87 V at ss_hot is: a transient-op start, not a second state. It comes down by
+about 40 mV/us, under 1 mV in 20 ns, so the switching post's 2 mV drift check
+would pass it. No deck of CI reached the transient operating point in these
+runs: all 33 switching runs at ff_hot, ss_cold and ss_hot (nominal and 10
+samples each) converged in gmin stepping with today's aids.
+
+**What you change.** In signoff/ottis.toml, keep rshunt and add noopiter, and
+turn the transient operating point off, so that a deck with no DC solution
+fails at once instead of starting on a high rail:
+
+```
+options = "method=gear reltol=1e-4 rshunt=1e10 noopiter"
+init = ["set num_threads=1", "optran 0 1 1 0 0 0"]
+```
+
+Then remove the .nodeset lines of benches/switching.sp, hot_edges.sp,
+reversal.inc, rx.inc, tx.sp, power.inc, wrong_mode.sp, antenna.sp,
+control.sp and vdd_lost.sp. With these changes on run-folder copies:
+
+| Check | Corners | Result |
+|---|---|---|
+| every operating point of rx, tx, power, power14, switching, hot_edges, wrong_mode, antenna, idle, function, reversal_to_rx, reversal_to_tx, vdd_lost and control (each analysis made an op) | all four | 128 of 128 in gmin stepping, each instance in its commanded mode; idle and function start with the supplies off |
+| both operating points of the 30 switching mismatch samples and the 3 nominal runs of the runs below | ff_hot, ss_cold, ss_hot | 66 of 66 in gmin stepping, VGH as with the .nodeset |
+| the whole switching bench, post included | all four | t_to_tx, t_to_rx and order_lna_ns within 1 ps of today's decks, final levels within 0.0001 dB |
+
+Not run with the changes: the model decks (model/characterise.py keeps its own
+mode_nodeset and optran), the drivers bench of ottis_drv_layout, vgh_loop
+(whose .nodeset picks the powered state of the rail alone with an ideal load),
+the sweeps and crossings configurations, and the full transients of every
+bench but switching.
+
+### Switching mismatch on the present decode
+
+The switching bench's 10 mismatch samples at ff_hot, ss_cold and ss_hot at
+dfa9720, `signoff sim signoff/ottis.toml switching --corner CORNER --samples 10 -j 2`:
+
+| Corner | t_to_tx | t_to_rx | order_lna_ns | order_tx_node_ns | Rows |
+|---|---|---|---|---|---|
+| ff_hot, nominal | 14.21 ns | 15.87 ns | 1.70 ns | -0.66 ns | |
+| ff_hot, 10 samples | 13.61 to 14.90 ns | 15.54 to 16.65 ns | 1.30 to 1.86 ns | -1.40 to -0.53 ns | order_mismatch met |
+| ss_cold, nominal | 17.10 ns | 22.15 ns | 2.49 ns | -2.44 ns | |
+| ss_cold, 10 samples | 16.96 to 17.55 ns | 21.91 to 23.01 ns | 1.62 to 2.78 ns | -3.69 to -2.34 ns | t_to_tx_mismatch, t_to_rx_mismatch met |
+| ss_hot, nominal | 18.60 ns | 21.89 ns | 2.65 ns | 1.14 ns | |
+| ss_hot, 10 samples | 18.42 to 19.03 ns | 21.51 to 22.37 ns | 2.28 to 2.80 ns | 0.65 to 1.04 ns | t_to_tx_mismatch_hot, t_to_rx_mismatch_hot met |
+
+Every sample meets the 25 ns target for both times; the worst is t_to_rx
+23.01 ns (ss_cold, sample 6). No sample has an LNA margin under 1 ns. At ff_hot
+the TX to RX edge sets it (M_TX's gate under 10% of VDD against the first RX
+gate's rise), at ss_cold the RX to TX edge (M_SRX's gate on against M_TX's
+make), and at ss_hot the TX to RX edge again. The TX-node steps overlap by
+design at ff_hot and ss_cold; no row holds them.
+
 ## Model
 
 **The model's characterisation refused a drivers' slip that it must show.** Its
