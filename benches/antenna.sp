@@ -38,12 +38,6 @@ cantenna antenna_c 0 {cload}
 rrx rx 0 50
 xdut ant tx rx txen rxen vdd vddh 0 ottis
 
-* guide the operating point to the starting mode
-* The sequenced macro's decode holds loops through the sensed gate lines, and
-* without this some corners found no operating point (gmin, source stepping and
-* the transient operating point failed).
-.nodeset v(xdut.gtx)={vdd} v(xdut.grx)=0 v(xdut.gstx)=0 v(xdut.gsrx)={vddh-0.9}
-
 .csparam pin_large={pin_large}
 .csparam small_stop={30n+1.05*window}
 .csparam small_start=30n

@@ -22,12 +22,6 @@ rant ant 0 50
 rtx tx 0 50
 rrx rx 0 50
 
-* guide the operating point to the starting mode
-* The sequenced macro's decode holds loops through the sensed gate lines, and
-* without this some corners found no operating point (gmin, source stepping and
-* the transient operating point failed).
-.nodeset v(xdut.gtx)=0 v(xdut.grx)=0 v(xdut.gstx)={vddh-0.9} v(xdut.gsrx)={vddh-0.9}
-
 .csparam tstop={tstop}
 .csparam vdd={vdd}
 

@@ -23,9 +23,3 @@ rpa pa tx 50
 rant ant 0 50
 rrx rx 0 50
 xdut ant tx rx txen rxen vdd vddh 0 ottis
-
-* guide the operating point to the starting mode
-* The sequenced macro's decode holds loops through the sensed gate lines, and
-* without this some corners found no operating point (gmin, source stepping and
-* the transient operating point failed).
-.nodeset v(xdut.gtx)={vdd} v(xdut.grx)=0 v(xdut.gstx)=0 v(xdut.gsrx)={vddh-0.9}

@@ -17,13 +17,6 @@ vant ant 0 dc 0 ac 1 portnum 1 z0=50
 vrx rx 0 dc 0 ac 1 portnum 2 z0=50
 vtx tx 0 dc 0 ac 1 portnum 3 z0=50
 
-* guide the operating point to the starting mode
-* The sequenced macro's decode holds loops through the sensed gate lines, and
-* without this some corners found no operating point (gmin, source stepping and
-* the transient operating point failed).
-.nodeset v(xdut.gtx)=0 v(xdut.grx)={vdd} v(xdut.gstx)={vddh-0.9} v(xdut.gsrx)=0
-.nodeset v(xnoise.gtx)=0 v(xnoise.grx)={vdd} v(xnoise.gstx)={vddh-0.9} v(xnoise.gsrx)=0
-
 * Noise copy: ANT source resistor at 290 K, RX load silent, TX load at the corner.
 * This ngspice reads instance temp 27 C high, so temp=-10.15 gives 290 K.
 xnoise noise_ant noise_tx noise_rx txen rxen vdd vddh 0 ottis

@@ -50,12 +50,6 @@ rantenna antenna ant 50
 rrx rx 0 50
 xdut ant tx rx txen rxen vdd vddh 0 ottis
 
-* guide the operating point to the starting mode
-* Without it, some mismatch samples of the sequenced macro found no TX-mode
-* operating point (gmin, source stepping and the transient operating point failed).
-.nodeset v(xdut.gtx)={vdd*txen0*(1-rxen0)} v(xdut.grx)={vdd*rxen0*(1-txen0)}
-+ v(xdut.gstx)={(vddh-0.9)*(1-txen0*(1-rxen0))} v(xdut.gsrx)={(vddh-0.9)*(1-rxen0*(1-txen0))}
-
 .csparam tstop_timing={t1+window+5n}
 
 * The timing runs leave the step to the error control (50 ps at most); a 10 ps cap

@@ -22,12 +22,6 @@ vant ant 0 dc 0 ac 1 portnum 1 z0=50
 vtx tx 0 dc 0 ac 1 portnum 2 z0=50
 vrx rx 0 dc 0 ac 1 portnum 3 z0=50
 
-* guide the operating point to the starting mode
-* The sequenced macro's decode holds loops through the sensed gate lines, and
-* without this some corners found no operating point (gmin, source stepping and
-* the transient operating point failed).
-.nodeset v(xdut.gtx)={vdd} v(xdut.grx)=0 v(xdut.gstx)=0 v(xdut.gsrx)={vddh-0.9}
-
 .control
 set num_threads=1
 

@@ -34,9 +34,6 @@ rant ant 0 50
 rrx rx 0 50
 xdut ant tx rx txen rxen vdd vddh 0 ottis
 
-* guide the operating point to TX mode
-.nodeset v(xdut.gtx)={vdd} v(xdut.grx)=0 v(xdut.gstx)=0 v(xdut.gsrx)={vddh-0.9}
-
 .csparam tstop={tstop}
 .csparam tstart={tsettle-30n}
 

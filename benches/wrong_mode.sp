@@ -31,12 +31,6 @@ rant ant 0 50
 rrx rx 0 50
 xdut ant tx rx txen rxen vdd vddh 0 ottis
 
-* guide the operating point to the starting mode
-* The sequenced macro's decode holds loops through the sensed gate lines, and
-* without this some corners found no operating point (gmin, source stepping and
-* the transient operating point failed).
-.nodeset v(xdut.gtx)=0 v(xdut.grx)={vdd} v(xdut.gstx)={vddh-0.9} v(xdut.gsrx)=0
-
 * Save from 20 ns before the RX window: the ratings cover settled RX mode, the edge and isolate.
 .csparam tstart={hold-20n}
 .csparam tstop={tstop}

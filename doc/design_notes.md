@@ -193,13 +193,11 @@ TX shunt gate was below 90% of VGH. The highest RX gate in those states was
 0.046 V. The fault of the old decode gave +0.3 dBm at RX. In these runs the RX
 port peaked at -11.4 dBm, against settled RX-mode leakage of -13.4 dBm.
 
-Not built: the VDD-lost path (the TX shunts still come on only through the level
-shifter's forced-on path). Not shown: an operating point without aids. On the
-schematic of the drivers with the core, TX mode solved without .nodeset or
-rshunt at tt and ss_cold once the floating replica gate was fixed. A later cut
-at ss_cold and the extracted macro starting in RX mode at ss_cold (even with
-rshunt) stopped in ngspice's transient operating point, so the decks keep
-their aids.
+On the schematic of the drivers with the core, TX mode solved without .nodeset
+or rshunt at tt and ss_cold once the floating replica gate was fixed; a later
+cut at ss_cold and the extracted macro starting in RX mode at ss_cold stopped in
+ngspice's transient operating point. The operating-point note under Whole macro
+gives the cause and the aids that the decks keep.
 
 ## VGH rail
 
@@ -790,18 +788,18 @@ would pass it. No deck of CI reached the transient operating point in these
 runs: all 33 switching runs at ff_hot, ss_cold and ss_hot (nominal and 10
 samples each) converged in gmin stepping with today's aids.
 
-**What you change.** In signoff/ottis.toml, keep rshunt and add noopiter, and
-turn the transient operating point off, so that a deck with no DC solution
-fails at once instead of starting on a high rail:
+**The decks keep rshunt and drop .nodeset.** signoff/ottis.toml keeps rshunt,
+adds noopiter, and turns the transient operating point off, so that a deck with
+no DC solution fails at once instead of starting on a high rail:
 
 ```
 options = "method=gear reltol=1e-4 rshunt=1e10 noopiter"
 init = ["set num_threads=1", "optran 0 1 1 0 0 0"]
 ```
 
-Then remove the .nodeset lines of benches/switching.sp, hot_edges.sp,
-reversal.inc, rx.inc, tx.sp, power.inc, wrong_mode.sp, antenna.sp,
-control.sp and vdd_lost.sp. With these changes on run-folder copies:
+The .nodeset lines of benches/switching.sp, hot_edges.sp, reversal.inc, rx.inc,
+tx.sp, power.inc, wrong_mode.sp, antenna.sp, control.sp and vdd_lost.sp are
+gone. With these changes on run-folder copies:
 
 | Check | Corners | Result |
 |---|---|---|
