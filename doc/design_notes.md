@@ -199,6 +199,34 @@ cut at ss_cold and the extracted macro starting in RX mode at ss_cold stopped in
 ngspice's transient operating point. The operating-point note under Whole macro
 gives the cause and the aids that the decks keep.
 
+### VDD lost in TX mode
+
+When VDD falls in TX mode with 12 dBm on TX, M_TX's gate follows it and M_TX
+opens, while the level shifter's forced-on path (XMX1, XMX2 and XMD in
+ottis_ls) turns the TX shunts on only 100 to 200 ns later. The vdd_lost bench
+shows it, but ngspice stops in every run at every corner before its post can
+read a figure: the core's deep n-wells take their bias from VDD through rhigh
+(XRW_* in ottis_core), so with VDD gone the carrier pulls the deep n-wells of
+M_TX and M_STX1 0.23 and 0.26 V under the substrate and M_TX's body to -1.0 V,
+and the run stops at TX whether the shunts are on or not. A well bias that
+outlives VDD is a change to the core and is not built. The margins below come
+from the bench's partial raw files, read with its own one-period gate means
+and thresholds (M_TX open under 0.52 V, TX shunts on over 90% of VGH).
+
+| Attempt | 10 ns fall | 100 ns fall | Why it is not in the macro |
+|---|---|---|---|
+| the level shifter's forced-on path (the macro as built), 0 dBm copy of the deck, tt | shunts not on within the run | -202 ns | too slow |
+| a VDD-gated hv NMOS level detector against a pull-up of tens of nA | not simulated: it charges its node in tens of ns, against the 7.9 ns from the fall's start to M_TX opening at tt | | too slow by analysis |
+| a MIM from VDD coupling the fall into a 20:1 hv PMOS mirror biased 5 nA under threshold, its output into the latch node A | A flipped only once VDD was under 0.65 V, after M_TX opened | | XMN1, gated by the falling OFF, held A |
+| the same detector forcing both level shifters' C and B | TX-mode operating point failed Newton, gmin and source stepping at tt | | no operating point |
+| the same detector forcing the TX shifter's C and B only | -1.46 (ss_cold) to -3.33 ns (ss_hot), -1.86 ns at tt | +23.1 to +31.2 ns | 10 ns fall still short; about 1 uA more in the idle bench's first state after power-up (9.10 uA at tt, the detector's bias settles over microseconds); the drivers grow from 198.2 x 219.3 um to 227.7 x 266.2 um; its operating point failed for several sizings and was not run at the other corners of the other benches |
+
+The last attempt's figures come from `signoff sim signoff/ottis.toml vdd_lost
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0` on a branch of commit dfa9720
+with the detector drawn and extracted; its TX node peaked at 1.36 V (10 ns
+fall) and 1.30 V (100 ns fall) at tt against 1.86 V without it. The vdd_lost
+rows stay pending.
+
 ## VGH rail
 
 The rail of ip/ottis_vgh.spice is an hv PMOS pass device from VDDH, held where
