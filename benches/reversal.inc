@@ -1,30 +1,21 @@
 * OTTIS reversals, shared text of the reversal benches
 .include $ROOT/ip/ottis.spice
 
-* The deck sets the starting mode (txen0, rxen0) before this file. Each run
-* starts settled in that mode from the operating point with 12 dBm on TX and
-* carries four control events, each followed by a return to the starting mode:
+* The deck sets the starting mode (txen0, rxen0), the three reversal points
+* (d1, d2, d3), the runt's width d4 and the control it falls on (runt_txen,
+* runt_rxen) before this file. The run starts settled in that mode from the
+* operating point with 12 dBm on TX and carries four control events, each
+* followed by a return to the starting mode:
 *   events 1 to 3  the request to the other mode, reversed after d1, d2, d3
 *   event 4        a runt of width d4 on one control
 * Each event starts after its window of the one before, d plus tafter.
 
-* reversal points after the first edge, and runt widths
-* The present TX to RX sequence at tt takes about 26 ns; the points reach past it.
-.param reversal1=2n reversal2=5n reversal3=9n reversal4=14n reversal5=20n reversal6=28n
-.param runt1=0.3n runt2=2n
-
-* runs: early (late=0) takes reversals 1, 3, 5 and runt1 on TXEN;
-* late (late=1) takes reversals 2, 4, 6 and runt2 on RXEN
-.param late=0
-.param d1={reversal1+late*(reversal2-reversal1)} d2={reversal3+late*(reversal4-reversal3)}
-.param d3={reversal5+late*(reversal6-reversal5)} d4={runt1+late*(runt2-runt1)}
-.param runt_txen={1-late} runt_rxen={late}
-
 * timing
 * Bodies, wells and mid nodes settle to the carrier's rectified levels within
 * the first tens of ns; the post script stops if the RX port still drifts
-* before the first event.
-.param tsettle=60n tafter=60n tedge=100p tfade=2n
+* before the first event. A mode change ends within about 25 ns, so tafter
+* holds the return to the starting mode and the post script's mode check.
+.param tsettle=40n tafter=35n tedge=100p tfade=2n
 .param t1={tsettle} t2={t1+d1+tafter} t3={t2+d2+tafter} t4={t3+d3+tafter} tstop={t4+d4+tafter}
 
 * control level during each event

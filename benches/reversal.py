@@ -1,7 +1,9 @@
 """Reversal benches: ratings, RX burst and the mode after each reversal, 12 dBm on TX
 
-Run as `python3 benches/reversal.py tx` for the bench that starts in TX
-(reversal_to_rx) and `... rx` for the one that starts in RX (reversal_to_tx).
+Run as `python3 benches/reversal.py tx` for the benches that start in TX
+(reversal_to_rx_early and _late) and `... rx` for those that start in RX
+(reversal_to_tx_early and _late). Each bench holds one run of events; a bench
+that starts in TX holds a settled RX run too, for the reference.
 """
 
 import sys
@@ -20,12 +22,12 @@ from measure.saves import check_saved, terminal_nets
 from measure.stress import rating_figures
 
 FREQUENCY = 2.4e9
-RUNS = ("early", "late")
+RUNS = ("events",)
 EVENTS = 4                      # three reversals and a runt in each run
-GAP = 40e-9                     # control crossings closer than this are one event
+GAP = 30e-9                     # control crossings closer than this are one event
 SETTLED = (-25e-9, -1e-9)       # reference stretch before the first event
 DRIFT_DB = 0.2                  # most drift of a settled power between its halves
-AFTER = 55e-9                   # least run left after the last event's last crossing
+AFTER = 30e-9                   # least run left after the last event's last crossing
 MODE = (-2.5e-9, -0.5e-9)       # the mode is read here, before the next event or the run's end
 GATE_TOLERANCE = 0.1            # gate lines at their rails before an event, V
 SAVED = ("ant", "tx", "rx", "txen", "rxen", "vdd")

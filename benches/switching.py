@@ -16,7 +16,7 @@ from measure.ngspice import find_plot, read_raw
 from measure.spectrum import mean_between, value_at
 
 FREQUENCY = 2.4e9
-WINDOW = 100e-9                 # after each edge, as the deck's window
+WINDOW = 70e-9                  # after each edge, as the deck's window
 ISOLATION_DELAY = 50e-9
 RAIL_DRIFT = 2e-3
 REFERENCE = (-20e-9, -4e-9)

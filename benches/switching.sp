@@ -13,8 +13,9 @@
 * n-wells and the bodies are settled at the first edge. Power-up itself, where VGH takes
 * about 1 us, is the function and idle benches' part. The carriers start 30 ns before
 * the first edge. The window after the edge holds a 50 ns switch, the 50 ns isolation
-* point and the final level's last 10 ns; benches/switching.py's WINDOW is the same.
-.param tsettle=50n tedge=100p window=100n
+* point and the final level's last 10 ns, with 10 ns to spare; benches/switching.py's
+* WINDOW is the same.
+.param tsettle=35n tedge=100p window=70n
 .param t1={tsettle} t2=1
 .param tcarrier={t1-30n} tswap={t1-3n} tfade=2n
 
