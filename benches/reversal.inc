@@ -52,10 +52,6 @@ rant ant 0 50
 rrx rx 0 50
 xdut ant tx rx txen rxen vdd vddh 0 ottis
 
-* guide the operating point to the starting mode
-.nodeset v(xdut.gtx)={vdd*txen0*(1-rxen0)} v(xdut.grx)={vdd*rxen0*(1-txen0)}
-+ v(xdut.gstx)={(vddh-0.9)*(1-txen0*(1-rxen0))} v(xdut.gsrx)={(vddh-0.9)*(1-rxen0*(1-txen0))}
-
 .csparam tstop={tstop}
 .csparam tstart={t1-30n}
 .csparam tstop_settled={t1}
