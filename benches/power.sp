@@ -12,6 +12,9 @@
 .csparam large_start={hold}
 .csparam large_stop={hold+1.05*window}
 
+* A 12 ps step puts 35 points in each period; the stress scan fits each peak
+* between its samples (measure/stress.py), and the step moved the compression
+* by 0.0007 to 0.0013 dB from 6 ps at tt and ff_hot (doc/ci_run.md).
 .control
 set num_threads=1
 
@@ -21,14 +24,14 @@ source terminals.cir
 
 * small-signal run from the operating point
 save $terminals
-tran 6p $&small_stop $&small_start 6p
+tran 12p $&small_stop $&small_start 12p
 write small.raw
 
 * large-signal run
 alterparam pin=$&pin_large
 reset
 save $terminals
-tran 6p $&large_stop $&large_start 6p
+tran 12p $&large_stop $&large_start 12p
 write large.raw
 .endc
 .end

@@ -24,15 +24,58 @@ def net_wave(waves, net):
     return np.asarray(waves[net], dtype=float)
 
 
+def peak_magnitude(time, signal):
+    """Largest |signal|, each local peak refined by a parabola through its three samples.
+
+    The refinement never lowers a sample's value. It is capped at half the
+    drop to the lower neighbour, so that a tiny solver step beside a peak
+    cannot extrapolate it; a sine needs at most an eighth.
+    """
+    time = np.asarray(time, dtype=float)
+    magnitude = np.abs(np.asarray(signal, dtype=float))
+    if magnitude.size != time.size or magnitude.size == 0:
+        raise MeasurementError("a peak needs a signal on the time grid")
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasurementError("the signal holds non-finite values")
+    peak = float(np.max(magnitude))
+    if magnitude.size < 3:
+        return peak
+
+    # find the local peaks inside the run
+    left, middle, right = magnitude[:-2], magnitude[1:-1], magnitude[2:]
+    inside = (middle >= left) & (middle >= right) & ((middle > left) | (middle > right))
+    if not np.any(inside):
+        return peak
+    before = (time[:-2] - time[1:-1])[inside]
+    after = (time[2:] - time[1:-1])[inside]
+    y0, y1, y2 = left[inside], middle[inside], right[inside]
+
+    # fit y1 + c1 x + c2 x^2 through the three samples, x from the middle one
+    slope0 = (y0 - y1) / before
+    slope2 = (y2 - y1) / after
+    curvature = (slope0 - slope2) / (before - after)
+    linear = slope0 - curvature * before
+    concave = curvature < 0
+    rise = np.zeros_like(y1)
+    rise[concave] = -linear[concave] ** 2 / (4 * curvature[concave])
+
+    # cap each rise, then take the largest peak
+    rise = np.clip(rise, 0.0, 0.5 * (y1 - np.minimum(y0, y2)))
+    return max(peak, float(np.max(y1 + rise)))
+
+
 def terminal_peaks(device, waves):
-    """Peak |Vgs|, |Vgd| and |Vds| of one transistor."""
+    """Peak |Vgs|, |Vgd| and |Vds| of one transistor, refined between samples."""
+    if "time" not in waves:
+        raise MeasurementError("the waves hold no time")
+    time = waves["time"]
     drain = net_wave(waves, device.terminals["d"])
     gate = net_wave(waves, device.terminals["g"])
     source = net_wave(waves, device.terminals["s"])
     return {
-        "vgs": float(np.max(np.abs(gate - source))),
-        "vgd": float(np.max(np.abs(gate - drain))),
-        "vds": float(np.max(np.abs(drain - source))),
+        "vgs": peak_magnitude(time, gate - source),
+        "vgd": peak_magnitude(time, gate - drain),
+        "vds": peak_magnitude(time, drain - source),
     }
 
 

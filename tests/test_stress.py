@@ -7,7 +7,8 @@ from conftest import CASES, run_ngspice
 from measure import MeasurementError
 from measure.netlist import Device, Instance, parse_netlist, flatten, read_netlist
 from measure.ngspice import read_raw
-from measure.stress import junction_forward_peak, rating_figures, stack_share, stress_figures, worst_stress
+from measure.stress import (junction_forward_peak, peak_magnitude, rating_figures, stack_share, stress_figures,
+                            worst_stress)
 
 
 def chain_waves(tmp_path):
@@ -34,6 +35,7 @@ def test_chain_peaks_from_simulated_netlist(tmp_path):
 def lv_pair(first, second):
     time = np.linspace(0, 1e-9, 101)
     waves = {
+        "time": time,
         "a": first * np.sin(2 * np.pi * 2.4e9 * time),
         "b": -second * np.sin(2 * np.pi * 2.4e9 * time),
         "g": np.zeros_like(time),
@@ -114,7 +116,8 @@ def test_stack_share_through_extracted_terminals(tmp_path):
 def box_waves():
     time = np.linspace(0, 1e-9, 101)
     carrier = np.sin(2 * np.pi * 2.4e9 * time)
-    waves = {"body1": 0.2 * carrier, "well1": 1.2 + 0.1 * carrier, "body2": 0.5 * carrier, "well2": 0.3 - 0.2 * carrier}
+    waves = {"time": time, "body1": 0.2 * carrier, "well1": 1.2 + 0.1 * carrier, "body2": 0.5 * carrier,
+             "well2": 0.3 - 0.2 * carrier}
     boxes = [Instance("xd1", ["body1", "well1", "0"], "isolbox"), Instance("xd2", ["body2", "well2", "0"], "isolbox")]
     return boxes, waves
 
@@ -155,3 +158,46 @@ def test_rating_figures_need_boxes_and_nets():
     del waves["well2"]
     with pytest.raises(MeasurementError, match="no waveform"):
         rating_figures(devices, boxes, waves)
+
+
+def test_peak_fit_finds_a_coarse_sine_peak():
+    # 21 samples a period at 40 phases: the samples alone read up to 1.1% low
+    for phase in np.linspace(0, 2 * np.pi / 21, 40):
+        time = np.arange(0, 2e-9, 1 / (21 * 2.4e9))
+        signal = 1.5 * np.sin(2 * np.pi * 2.4e9 * time + phase)
+        fitted = peak_magnitude(time, signal)
+        assert np.max(np.abs(signal)) <= fitted <= 1.5 * (1 + 1e-3)
+        assert fitted == pytest.approx(1.5, rel=1e-3)
+    print(f"21 points a period: sampled {np.max(np.abs(signal)):.4f} V, fitted {fitted:.4f} V, true 1.5 V")
+
+
+def test_peak_fit_takes_the_larger_of_unequal_peaks_and_a_negative_one():
+    time = np.arange(0, 2e-9, 1 / (21 * 2.4e9))
+    carrier = np.sin(2 * np.pi * 2.4e9 * time + 0.1)
+    for first, second in ((1.1, 1.3), (1.3, 1.1)):
+        signal = np.where(time < 1e-9, first, -second) * carrier
+        assert peak_magnitude(time, signal) == pytest.approx(max(first, second), rel=1e-3)
+
+
+def test_peak_fit_never_reads_lower_and_caps_a_tiny_step():
+    # a flat top, a ramp that ends at its last sample, and a spike beside a 1 fs step
+    time = np.linspace(0, 1e-9, 101)
+    assert peak_magnitude(time, np.full_like(time, 0.8)) == pytest.approx(0.8)
+    assert peak_magnitude(time, time * 1e9) == pytest.approx(1.0)
+    uneven = np.array([0.0, 1e-11, 1e-11 + 1e-15, 2e-11])
+    value = peak_magnitude(uneven, np.array([0.0, 1.0 - 1e-6, 1.0, 0.9]))
+    assert 1.0 <= value <= 1.0 + 0.5 * 0.1
+
+
+def test_peak_fit_fails_on_garbled_input():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError):
+        peak_magnitude(time, np.zeros(5))
+    signal = np.zeros(11)
+    signal[4] = np.nan
+    with pytest.raises(MeasurementError):
+        peak_magnitude(time, signal)
+    devices, waves = lv_pair(1.1, 1.3)
+    del waves["time"]
+    with pytest.raises(MeasurementError, match="no time"):
+        worst_stress(devices, waves)

@@ -98,3 +98,82 @@ before, where its gate-level deck ran into the model's 600 s time-out, and
 (`taskset -c 4,5`), took 7 min 3 s with the package install and the layout,
 361 s for its ten benches side by side; it printed the whole table, with
 hot_burst missed (1.37 dB), and exited non-zero after it.
+
+## CPU time of the reversal, switching and power benches
+
+You find here what changed in these benches since dfa9720, with the figures
+and CPU seconds before and after. No row, limit or sample count changed.
+
+| Bench | Change |
+|---|---|
+| reversal_to_rx, reversal_to_tx | split into reversal_to_rx_early, _late, reversal_to_tx_early and _late, one run of four events each; a bench that starts in TX keeps its own settled RX run for the reference; 40 ns of settling before the first event, not 60, and 35 ns after each event, not 60 |
+| reversal points | TX to RX reversed after 2, 9, 18 (early) and 5, 14, 22 ns (late), RX to TX after 2, 9, 14 and 5, 11, 19 ns, around the waits of the new sequence (2, 9, 20, 5, 14 and 28 ns before, in both directions) |
+| switching | 35 ns before the edge, not 50, and a 70 ns window, not 100 |
+| power, power14 | a 12 ps maximum step, not 6 ps; the stress scan fits a parabola through the three samples around each peak (measure/stress.py), which never reads under the samples |
+
+Each planted fault reruns its row's bench at every corner, so
+tests/faults/rx_replica_slow_charge.patch reruns the short
+reversal_to_rx_early alone.
+
+CPU seconds of one run at tt, user time of `signoff sim --samples 0 -j 1`,
+post included, old and new side by side on one core each:
+
+| Bench | Before | After |
+|---|---|---|
+| reversal from TX mode | 241.6 s (reversal_to_rx) | 179.2 s (reversal_to_rx_early and _late) |
+| switching | 40.1 s | 31.3 s |
+| power | 154.4 s | 92.3 s |
+| power14 | 150.0 s | 110 s (wall, two runs on two cores) |
+
+Reversal figures, each the worse of the two new benches of a direction, from
+`signoff sim signoff/ottis.toml BENCH --corner tt,ss_cold --samples 0 -j 2` at
+dfa9720 (before) and 6bf5652 (after), the after values read again with the
+peak fit:
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| reversal_to_rx lv | 1.3706 V | 1.3708 V | 1.2495 V | 1.2496 V |
+| reversal_to_rx hv | 2.8840 V | 2.8841 V | 3.0448 V | 3.0448 V |
+| reversal_to_rx burst | 1.82 dB | 2.02 dB | 0.80 dB | 0.82 dB |
+| reversal_to_rx mode | 9.7 mV | 9.8 mV | 11.2 mV | 11.2 mV |
+| reversal_to_tx lv | 1.5039 V | 1.5043 V | 1.3107 V | 1.3618 V |
+| reversal_to_tx hv | 2.9197 V | 2.9196 V | 3.0807 V | 3.0806 V |
+| reversal_to_tx burst | 1.99 dB | 2.27 dB | 0.97 dB | 0.95 dB |
+| reversal_to_tx mode | 7.0 mV | 9.6 mV | 3.9 mV | 4.3 mV |
+| reversal_to_tx exposed_ns | 1.04 ns | 0.79 ns | 0 ns | 1.45 ns |
+
+The ratings agree where a point stayed; the bursts and the RX to TX figures at
+ss_cold move with the new points (the 18 and 19 ns points meet the RX arm
+later in its make). The switching figures at tt and ss_cold are the same
+to the printed digits, except the final level (0.0001 to 0.0002 dB) and the
+shunt gates at the window's end (0.42 and 0.32 mV before, 0.76 and 0.67 mV
+after).
+
+The planted fault, on a patched copy after `make layout`, against the
+unpatched macro (reversal_to_rx_lv, the lv figure of reversal_to_rx_early):
+
+| Corner | Unpatched | Patched |
+|---|---|---|
+| tt | 1.371 V | 1.511 V |
+| ss_cold | 1.250 V | 1.250 V |
+| ss_hot | 1.281 V | 1.281 V |
+| ff_hot | 1.497 V | 1.609 V, fails |
+
+Power figures, `signoff sim signoff/ottis.toml power power14 --corner tt,ff_hot
+--samples 0 -j 2`, 6 ps before and 12 ps with the peak fit after:
+
+| Figure | tt before | tt after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| power comp12_db | 0.0262 dB | 0.0255 dB | 0.1776 dB | 0.1763 dB |
+| power vpeak_lv_v | 1.3105 V | 1.3105 V | 1.4715 V | 1.4715 V |
+| power vpeak_hv_v | 2.5764 V | 2.5762 V | 2.7906 V | 2.7906 V |
+| power14 comp14_db | 0.1125 dB | 0.1114 dB | 0.3712 dB | 0.3701 dB |
+| power14 vpeak_lv_v | 1.3375 V | 1.3374 V | 1.5099 V | 1.5098 V |
+| power14 vpeak_hv_v | 2.6045 V | 2.6043 V | 2.7914 V | 2.7914 V |
+
+The ratings move by 0.2 mV or less, some of it downward: the 12 ps run's own
+waveform, not its sampling, differs by that much.
+
+Measured and not taken: a 20 ps step in reversal_to_rx_early at tt took
+84.8 s against about 89 s at 10 ps, with the ratings within 0.4 mV; the
+reversal runs' steps are set by the solver, not by the maximum step.
