@@ -15,7 +15,8 @@ test: python
 	python3 -m pytest -v tests
 
 # benches of make typical, longest first
-BENCHES := switching hot_edges power power14 wrong_mode function idle rx tx vgh_loop
+BENCHES := switching hot_edges reversal_to_rx_early reversal_to_rx_late reversal_to_tx_early reversal_to_tx_late \
+	vdd_lost power power14 wrong_mode function idle rx tx vgh_loop
 TYPICAL := build/typical
 JOBS ?= $(shell nproc)
 

@@ -40,6 +40,10 @@ XMX4 X OFFB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 * Between the inputs' edges X floats, and the long PMOS's gate charge pulled it
 * 0.4 V below VSS at ss_cold; 24 fF holds it within 0.15 V.
 XCX X VSS cap_cmim w=4u l=4u
+* A fast OFF edge couples through XMX2's long gate into PX, which floats while
+* A is high, and lifted it 0.5 V over VGH (3.1 V across XMX2 at ss_cold); 54 fF
+* to VGH holds it.
+XCPX PX VGH cap_cmim w=6u l=6u
 
 * force the on state
 * Overpowers the fully-on B pull-up once X is high.

@@ -163,6 +163,18 @@ detector's threshold. The RX arm made at once and overlapped M_TX's gate above
 14 ns later). Both replicas' charging switches are 6 um now, and the same run
 shows no overlap at any event.
 
+**A fast command edge lifted the forced-on path's middle node over VGH.** In
+reversal_to_tx_late at ss_cold and reversal_to_rx_late at ss_hot (`signoff sim
+signoff/ottis.toml` with the four reversal benches at every corner, 5a445d6),
+the RX shifter's XMX2 held 3.07 to 3.10 V drain to source, over the 3.0 V
+rating. PX, between XMX1 and XMX2, floats while A is high, and the OFF
+command's rise, fast since the 1/0.13 um command drivers, couples into it
+through XMX2's 20 um long gate and lifts it to 3.0 V with VGH at 2.5 V. A
+larger capacitor on X made it worse (3.11 V). 54 fF from PX to VGH (XCPX)
+holds it: the worst hv figure of the four reversal benches at ss_cold and
+ss_hot is then 2.919 V, the rail's XMXT, and ottis_drv still passes DRC and
+LVS.
+
 **A drivers row closed with two taps side by side.** A row whose last device
 got a tap then got a second one, and nBuLay's notch between them failed NBL.b
 in ottis_drv. layout/drivers.py now closes a row with a tap only where the last
