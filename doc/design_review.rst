@@ -409,8 +409,8 @@ with an empty HOME, and whole-macro runs on the extracted top cell were made in
 states that no row held: requests reversed part way through a sequence, slow
 control edges, a 10 us supply ramp and the power amplifier on in the wrong
 mode. The plan for the gate drive was then worked through by one reviewer with
-the requirements, the netlists and the design notes. CI @RUN@ is the CI run of
-the project's commit @RUN@.
+the requirements, the netlists and the design notes. CI ba203d1 is the CI run of
+the project's commit ba203d1.
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +435,7 @@ the project's commit @RUN@.
        switch; the switches are 6 um.
      - reversal_to_rx and reversal_to_tx at every corner: rows
        reversal_*_lv, _hv, _burst and _mode, and exposed_ns printed (CI
-       @RUN@); tests/faults/@FAULT@.patch
+       ba203d1); tests/faults/rx_replica_slow_charge.patch
      - yes
    * - 30
      - A lower Rg on M_TX, or a bypass across it, overstresses or clamps its
@@ -444,17 +444,22 @@ the project's commit @RUN@.
      - Rg of M_TX stays 5 kohm. The RX arm's Rg went from 4 to 2.8 kohm and
        the shunts' from 7.5 and 10 kohm to 3 and 3.5 kohm. No bypass is
        built.
-     - power, antenna and hot_edges at every corner (CI @RUN@)
+     - power, antenna and hot_edges at every corner (CI ba203d1)
      - yes
    * - 31
      - VDD lost in TX mode with 12 dBm on TX: M_TX opens once VDD is under
        about 0.45 V, but the TX shunts come on only through the level
        shifter's forced-on path, 100 to 200 ns later.
      - major
-     - @VDDFIX@
+     - Not built. The bench shows the fault, but ngspice stops in every run
+       once VDD is gone: the core's deep n-wells take their bias from VDD,
+       and the carrier pulls them under the substrate. Five attempts on the
+       shunts' forcing are recorded in doc/design_notes.md; the best, a
+       detector on VDD's fall, missed the 10 ns fall by 1.5 to 3.3 ns and is
+       not in the macro.
      - vdd_lost at every corner: rows vdd_lost_lv, vdd_lost_hv and
-       vdd_lost_order (CI @RUN@)
-     - @VDDEXISTS@
+       vdd_lost_order (CI ba203d1)
+     - bench yes, fix no
    * - 32
      - A shunt line held by a source follower with no other load never
        settles.
@@ -472,7 +477,7 @@ the project's commit @RUN@.
        operating point, the function bench reads its power-up ratings from
        its full runs, and the model's decks turn the transient operating
        point off, so the faulted model_small fails in seconds.
-     - doc/ci_run.md: CI of 01fc73b and CI @RUN@ on the same machine
+     - doc/ci_run.md: CI of 01fc73b and CI ba203d1 on the same machine
      - yes
    * - 34
      - The listed-miss fault's patch said that the TX loss must fail; the
@@ -496,12 +501,12 @@ the project's commit @RUN@.
        shunts release with M_TX's make; only the LNA-protecting steps are
        ordered, and the rating rows hold the TX node.
      - switching, 10 mismatch samples at ff_hot: row order_mismatch; hot_order
-       at every corner (CI @RUN@)
+       at every corner (CI ba203d1)
      - yes
    * - 37
      - t_to_tx under mismatch (47.4 to 49.4 ns at ss_cold) is held by no row.
      - major
      - The shorter chain above; own rows t_to_tx_mismatch (ss_cold) and
        t_to_tx_mismatch_hot (ss_hot).
-     - switching, 10 mismatch samples at ss_cold and ss_hot (CI @RUN@)
+     - switching, 10 mismatch samples at ss_cold and ss_hot (CI ba203d1)
      - yes

@@ -44,7 +44,7 @@ GENERATOR = "made by doc/plots.py"
 
 # switching plot: time span around each edge, and the final stretch
 BEFORE_EDGE = 5e-9
-AFTER_EDGE = 100e-9
+AFTER_EDGE = 60e-9
 CARRIER_LEAD = 0.5e-9
 FINAL = 10e-9
 # Keep every 8th envelope point (8 a period) to hold the PNG small.
