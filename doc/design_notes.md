@@ -632,8 +632,8 @@ signoff sim signoff/ottis.toml BENCH --corner tt --samples 0
 | switching | to_tx and to_rx, 70 ns after each edge, the core's gates saved | order_mismatch, t_to_tx_mismatch, t_to_tx_mismatch_hot |
 
 Each reversal run settles for 40 ns and carries four events, each 35 ns after
-the one before ends. benches/reversal.inc holds the points and widths of all
-four benches; change them there only.
+the one before ends. Each deck sets its own points and runt, and
+benches/reversal.inc holds the text that the four share.
 
 | Bench | Request reversed after its first edge | Runt |
 |---|---|---|
