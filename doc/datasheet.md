@@ -409,6 +409,25 @@ draws 0.12 nA at 1.2 V on the pin itself, so the input current is an upper
 bound: a run of the same bench on the earlier decode, without the shunt, gave
 20 pA at tt. No DC path from the pins exists in the netlist.
 
+### Reversed requests and runts
+
+You may change TXEN and RXEN at any time, also while a mode change is under
+way. The decode then turns back from wherever its sequence is, with the same
+waits: the RX arm makes only once M_TX's gate and both TX shunt gates are read
+as settled, each replica is charged at once by its gate's drive and read as
+off only after its RC has run down, and each shunt sense is reset at once by an
+off command or a falling line. A runt on either input (a pulse of 0.3 ns or of
+2 ns in the benches) starts the sequence and turns it back, and a runt on a
+gate line itself is still read as a gate that is on. The macro always ends in
+the mode that the settled inputs select. The reversal benches
+(reversal_to_rx_early, reversal_to_rx_late, reversal_to_tx_early and
+reversal_to_tx_late) reverse each request 2 to 22 ns after its edge with
+12 dBm on TX and end each event with the gate lines within 0.1 V of the
+requested mode's rails; the results table gives their ratings and RX bursts.
+The RX port's power after a reversal that returns to RX rises up to about
+2 dB over settled RX-mode leakage for some tens of ns while VGH recovers, as
+after a complete edge (signoff/pending).
+
 ## ESD
 
 OTTIS holds no ESD protection. The chip's pad ring must give it, at ANT in
