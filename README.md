@@ -47,7 +47,7 @@ of the results below). layout/top.py makes the picture.
 
 Every figure below is the worst over the four corners of the specification,
 from the CI run (`.ci/run`, which runs `signoff run signoff/ottis.toml`) of
-commit 627bedb, on the own extracted netlist of the drawn top cell, joining
+commit ba203d1, on the own extracted netlist of the drawn top cell, joining
 straps and the shunts' ground returns included. The model rows of the same run
 take the Python model, built from the arm tables and core S-parameters of each
 corner, against those transistors, and the VGH loop row takes the rail's
@@ -64,37 +64,44 @@ time.
 
 | Figure | Row | Limit | Worst |
 |---|---|---|---|
-| ANT to RX noise figure at 2.4 GHz | nf_rx | at most 1.6 dB | 1.13 dB (ss_hot) |
-| TX to ANT insertion loss | il_tx | at most 1.5 dB | 0.69 dB (ss_hot) |
-| TX to RX isolation in TX mode | iso_tx_rx | at least 20 dB | 33.4 dB (ss_hot) |
-| Compression at 12 dBm | comp_12dbm | at most 1 dB | 0.158 dB (ff_hot) |
-| Peak lv device voltage at 12 dBm | stress_lv | at most 1.6 V | 1.44 V (ff_hot) |
+| ANT to RX noise figure at 2.4 GHz | nf_rx | at most 1.6 dB | 1.20 dB (ss_hot) |
+| TX to ANT insertion loss | il_tx | at most 1.5 dB | 0.72 dB (ss_hot) |
+| TX to RX isolation in TX mode | iso_tx_rx | at least 20 dB | 33.5 dB (ss_hot) |
+| Compression at 12 dBm | comp_12dbm | at most 1 dB | 0.176 dB (ff_hot) |
+| Peak lv device voltage at 12 dBm | stress_lv | at most 1.6 V | 1.47 V (ff_hot) |
 | Peak hv device voltage at 12 dBm | stress_hv | at most 3.0 V | 2.92 V (ss_cold) |
-| RX to TX switching time | t_to_tx | at most 50 ns | 47.8 ns (ss_cold) |
-| TX to RX switching time | t_to_rx | at most 50 ns | 46.6 ns (ss_cold) |
-| TX to RX time, 10 mismatch samples at ss_cold | t_to_rx_mismatch | at most 50 ns | 46.3 to 47.8 ns |
-| TX to RX time, 10 mismatch samples at ss_hot | t_to_rx_mismatch_hot (own) | at most 50 ns | 31.8 to 32.4 ns |
-| Quiescent current, worst control state | iq | at most 10 uA at tt | 8.13 uA (tt) |
+| RX to TX switching time | t_to_tx | at most 50 ns | 18.7 ns (ss_hot) |
+| TX to RX switching time | t_to_rx | at most 50 ns | 22.6 ns (ss_cold) |
+| TX to RX time, 10 mismatch samples at ss_cold | t_to_rx_mismatch | at most 50 ns | 22.4 to 23.4 ns |
+| TX to RX time, 10 mismatch samples at ss_hot | t_to_rx_mismatch_hot (own) | at most 50 ns | 21.6 to 22.8 ns |
+| RX to TX time, 10 mismatch samples at ss_cold | t_to_tx_mismatch (own) | at most 50 ns | 17.4 to 17.8 ns |
+| RX to TX time, 10 mismatch samples at ss_hot | t_to_tx_mismatch_hot (own) | at most 50 ns | 18.6 to 19.1 ns |
+| LNA step ordering margin, 10 mismatch samples at ff_hot | order_mismatch (own) | at least 1 ns | 1.41 to 1.97 ns |
+| Quiescent current, worst control state | iq | at most 10 uA at tt | 8.08 uA (tt) |
 | Working modes (TX, RX) | function | at least 2 | 2 (every corner) |
-| Compression at 14 dBm (stretch) | comp_14dbm | at most 1 dB | 0.338 dB (ff_hot) |
+| Compression at 14 dBm (stretch) | comp_14dbm | at most 1 dB | 0.370 dB (ff_hot) |
 | ANT return loss in RX mode (stretch) | rl_ant_rx | at least 10 dB | 19.8 dB (ss_hot) |
-| Isolation 50 ns after a switch to TX, against settled | iso_after_tx_edge (own) | at least -3 dB | -0.31 dB (ss_hot) |
-| Final envelope against power-up level | switching_final (own) | at most 0.5 dB | 0.0002 dB (ss_hot) |
-| Shunt gates against their rails | switching_gates (own) | at most 0.1 V | 0.0002 V (ss_hot) |
-| VGH in TX mode | vgh_max (own) | at most 2.9 V | 2.79 V (ff_hot) |
+| Isolation 50 ns after a switch to TX, against settled | iso_after_tx_edge (own) | at least -3 dB | -0.24 dB (ss_hot) |
+| Final envelope against power-up level | switching_final (own) | at most 0.5 dB | 0.0007 dB (ff_hot) |
+| Shunt gates against their rails | switching_gates (own) | at most 0.1 V | 0.0013 V (ss_hot) |
+| VGH in TX mode | vgh_max (own) | at most 2.9 V | 2.78 V (ff_hot) |
 | VGH loop phase margin, worst load (schematic) | vgh_phase_margin (own) | at least 45 deg | 88.2 deg (ss_cold) |
-| Power-up, both orders: peak lv / hv device voltage | powerup_lv, powerup_hv (own) | 1.6 V / 3.0 V | 1.39 V / 2.92 V (ff_hot) |
-| One supply alone: peak lv / hv device voltage | single_supply_lv, single_supply_hv (own) | 1.6 V / 3.0 V | 1.33 V / 2.93 V (ff_hot) |
-| 12 dBm through both edges: peak lv / hv device voltage | hot_stress_lv, hot_stress_hv (own) | 1.6 V / 3.0 V | 1.51 V (ff_hot) / 2.92 V (ss_cold) |
-| 12 dBm through both edges: least step ordering margin | hot_order (own) | at least 0 ns | 1.05 ns (ff_hot) |
-| 12 dBm through both edges: RX burst over settled leakage | hot_burst (own) | at most 1 dB | 1.37 dB (tt), missed, pending |
-| VGH 50 ns after an edge, off settled | vgh_after_edge (own) | at most 5% | 7.57% (ss_hot), missed, pending |
-| RX-mode leakage 50 ns after the TX to RX edge, over settled | leakage_after_edge (own) | at most 1 dB | 0.84 dB (ss_hot) |
-| 12 dBm in RX mode and isolate: peak lv / hv device voltage | wrong_mode_lv, wrong_mode_hv (own) | 1.6 V / 3.0 V | 1.42 V (ff_hot) / 2.96 V (ss_cold) |
-| 12 dBm into 3:1 at phases 0 and 45: peak lv / hv device voltage | antenna_lv, antenna_hv (own), ss_cold and ff_hot | 1.6 V / 3.0 V | 1.49 V (ff_hot) / 2.92 V (ss_cold) |
-| Model TX to ANT insertion loss | model_il_tx (own) | at most 1.5 dB | 0.70 dB (ss_hot) |
-| Model minus transistors, compression at 12 dBm | model_agreement | at most 0.3 dB | 0.065 dB (ff_hot) |
-| Model minus transistors, compression at 16 dBm, ff_hot only | model_agreement_16 (own) | at most 0.3 dB | 0.152 dB (ff_hot) |
+| Power-up, both orders: peak lv / hv device voltage | powerup_lv, powerup_hv (own) | 1.6 V / 3.0 V | 1.44 V / 2.90 V (ff_hot) |
+| One supply alone: peak lv / hv device voltage | single_supply_lv, single_supply_hv (own) | 1.6 V / 3.0 V | 1.33 V / 2.90 V (ff_hot) |
+| 12 dBm through both edges: peak lv / hv device voltage | hot_stress_lv, hot_stress_hv (own) | 1.6 V / 3.0 V | 1.49 V (ff_hot) / 2.92 V (ss_cold) |
+| 12 dBm through both edges: LNA step ordering margin | hot_order (own) | at least 0 ns | 1.86 ns (ff_hot) |
+| 12 dBm through both edges: RX burst over settled leakage | hot_burst (own) | at most 1 dB | 1.71 dB (tt), missed, pending |
+| VGH 50 ns after an edge, off settled | vgh_after_edge (own) | at most 5% | 6.95% (ss_hot), missed, pending |
+| RX-mode leakage 50 ns after the TX to RX edge, over settled | leakage_after_edge (own) | at most 1 dB | 0.75 dB (ss_hot) |
+| 12 dBm, requests reversed and runts, four benches: peak lv / hv device voltage | reversal_*_lv, reversal_*_hv (own) | 1.6 V / 3.0 V | 1.51 V (ff_hot) / 2.92 V (ss_cold) |
+| 12 dBm, requests reversed and runts: gate lines off their rails at the end | reversal_*_mode (own) | at most 0.1 V | 0.034 V (ss_hot) |
+| 12 dBm, requests reversed and runts: RX burst over settled RX leakage | reversal_*_burst (own) | at most 1 dB | 1.86 to 2.41 dB (tt), missed, pending |
+| VDD removed in 10 and 100 ns in TX mode, 12 dBm: ratings, shunts before M_TX opens | vdd_lost_lv, vdd_lost_hv, vdd_lost_order (own) | 1.6 V, 3.0 V, at least 0 ns | not measured: ngspice stops at every corner, pending |
+| 12 dBm in RX mode and isolate: peak lv / hv device voltage | wrong_mode_lv, wrong_mode_hv (own) | 1.6 V / 3.0 V | 1.48 V (ff_hot) / 2.92 V (ss_cold) |
+| 12 dBm into 3:1 at phases 0 and 45: peak lv / hv device voltage | antenna_lv, antenna_hv (own), ss_cold and ff_hot | 1.6 V / 3.0 V | 1.53 V (ff_hot) / 2.92 V (ss_cold) |
+| Model TX to ANT insertion loss | model_il_tx (own) | at most 1.5 dB | 0.75 dB (ss_hot) |
+| Model minus transistors, compression at 12 dBm | model_agreement | at most 0.3 dB | 0.067 dB (ff_hot) |
+| Model minus transistors, compression at 16 dBm, ff_hot only | model_agreement_16 (own) | at most 0.3 dB | 0.165 dB (ff_hot) |
 
 The rows marked own are the project's, in signoff/ottis.toml. The drawn cells
 add one row each: the core's TX loss alone (core_il_tx), the delay from TXEN to

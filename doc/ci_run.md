@@ -63,7 +63,7 @@ row, sample or figure:
 | wrong_mode, antenna | only transistor terminals, boxes, gate lines and the nets the posts read are saved (about 100 vectors, not 844) |
 
 Each deck writes its save list at run time from its own netlist
-(measure/saves.py), so the list follows the layout.
+(benches/save_terminals.py), so the list follows the layout.
 
 The table gives ngspice's and the post scripts' CPU seconds per run, from
 `signoff sim signoff/ottis.toml wrong_mode antenna function power power14 model
