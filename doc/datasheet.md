@@ -253,9 +253,10 @@ largest; doc/model_run.md gives the 14 and 16 dBm points at every corner.
 ## Plots
 
 doc/plots.py writes every plot below, and each plot names its run. The
-small-signal plots come from `signoff sim signoff/ottis.toml rx tx model_small`
-at the four corners at commit 627bedb, and the switching plot from the
-switching bench at tt at the same commit, on the extracted top cell. The
+small-signal plots and the switching plot come from the run folder of CI
+ba203d1 (`python3 doc/plots.py build/signoff/ottis --run "CI ba203d1"
+--keep-compression`): the rx, tx and model_small benches at the four corners
+and the switching bench at tt, on the extracted top cell. The
 compression and harmonics plots are those of `make plots` at commit ac25d95, on
 the earlier circuit (diode VGH rail, open-loop make delays, no ground pins),
 since make model_curve was not run again. The small-signal plots show the
