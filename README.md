@@ -40,8 +40,9 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 The picture shows the top cell as drawn: the gate drivers (ottis_drv) on the
 left and the switch core (ottis_core) on the right, with ANT, TX and RX leaving
 the core's right edge on TopMetal2 between VSS ground pins. The top cell is
-315.4 um by 219.3 um, an area of 69,157 um2 (signoff's ottis.area_um2 in CI 627bedb, the run
-of the results below). layout/top.py makes the picture.
+318.4 um by 267.1 um, an area of 85,035 um2 (the cell's bounding box after make
+layout at ba203d1, the commit of the results below; 69,157 um2 before the
+reversal-safe decode). layout/top.py makes the picture.
 
 ## Results
 
@@ -203,8 +204,8 @@ few drawing helpers that they share.
 | Cell | Script | Size | Sign-off configuration |
 |---|---|---|---|
 | ottis_core | layout/core.py | 113.2 um x 78.5 um | signoff/ottis_core_layout.toml |
-| ottis_drv | layout/drivers.py | 198.2 um x 219.3 um | signoff/ottis_drv_layout.toml |
-| ottis | layout/top.py | 315.4 um x 219.3 um | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
+| ottis_drv | layout/drivers.py | 201.2 um x 267.1 um | signoff/ottis_drv_layout.toml |
+| ottis | layout/top.py | 318.4 um x 267.1 um | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
 
 In the core the six switches sit in one column, each in its own isolbox and
 ring, with the RF buses between them, so each device lies in line along its

@@ -35,8 +35,10 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 
 ![OTTIS top cell](layout_ottis.png)
 
-The top cell is 315.4 um by 219.3 um, an area of 69,157 um2 (signoff's
-ottis.area_um2 on the drawn layout in CI 627bedb). The gate drivers (ottis_drv)
+The top cell is 318.4 um by 267.1 um, an area of 85,035 um2 (the bounding box
+of the drawn top cell after make layout at ba203d1, the commit of CI ba203d1);
+the drivers take 201.2 um by 267.1 um (53,735 um2) and the core 113.2 um by
+78.5 um. The gate drivers (ottis_drv)
 sit on the left and the switch core (ottis_core) on the right. ANT, TX and RX
 leave the core's right edge on TopMetal2, each between two VSS ground pins
 (ground, signal, ground), and every port is labelled on metal in the top cell;
