@@ -1,21 +1,59 @@
 # CI run
 
-This page records the CI runs on the sequenced macro with the regulated VGH
-rail and the drawn RF ground, each `.ci/run` in a fresh clone beside the
-project with an empty HOME, on 8 cores with one thread per ngspice run. Every
+This page records the CI runs of the SPDT, each `.ci/run` in a fresh clone
+beside the project with an empty HOME, with one thread per ngspice run. Every
 bench of signoff/ottis.toml simulated the own extracted netlist of the top cell
-ottis, except vgh_loop, which takes the rail's schematic.
+ottis, except vgh_loop, which takes the rail's schematic. The same ngspice run
+takes 2 to 3.5 times longer on one machine of this kind than on another, so
+only runs on one machine are compared.
 
-| Run | Commit | Result |
-|---|---|---|
-| CI 2bf7979 | 2bf7979 | exit 1 after 25.0 minutes: SIGNOFF FAIL for ottis, whose spec stage passed 33 of 35 items (the two pending rows hot_burst and vgh_after_edge missed) and whose fault stage caught 2 of 3 faults; stx_command_copy gave model_il_tx no value (doc/design_notes.md) |
-| CI 627bedb | 627bedb | every signoff verdict OPEN or PASS (exit 0 each; the exit code of .ci/run itself was not captured) after 34.9 minutes and 110 CPU minutes, with the antenna and power sweeps sharing the cores for its first 25 minutes: SIGNOFF OPEN for ottis (spec 33 of 35 and faults 3 of 4, each miss on signoff/pending), ottis_core_layout and ottis_layout (the tool: LVS rows), SIGNOFF PASS for ottis_drv_layout; stx_command_swap, tx_make_without_rx_shunt, rx2_gate_line and top_gate_swap were caught |
+| Run | Commit | Machine | Result | Wall | CPU (user + system) |
+|---|---|---|---|---|---|
+| CI 01fc73b | 01fc73b, the sequenced decode before the reversal-safe waits | this page's machine, on 6 of its 8 cores (`taskset -c 2-7`), with other jobs on up to 4 of those cores for its first 30 minutes | exit 0: SIGNOFF OPEN for ottis (spec 33 of 35, faults 3 of 4, each miss on signoff/pending) | 44 min 36 s | 9315 s + 71 s = 156.4 min |
+| CI ba203d1 | ba203d1, the reversal-safe decode | the same machine, all 8 cores, with one layout build and one short bench beside it for its first minutes | @CI1RESULT@ | @CI1WALL@ | @CI1CPU@ |
+| CI 2bf7979 | 2bf7979 | another machine | exit 1 after 25.0 minutes: SIGNOFF FAIL for ottis, whose spec stage passed 33 of 35 items and whose fault stage caught 2 of 3 faults | 25.0 min | 94 min |
+| CI 627bedb | 627bedb | another machine, with sweeps beside it | every signoff verdict OPEN or PASS | 34.9 min | 110 min |
 
-The circuits, benches and layouts of the two commits are the same, and the
-spec stage of both gave the same value for every row. The datasheet and the
-README take their figures from CI 627bedb.
+The target for the SPDT is at most half of CI 01fc73b's CPU time on the same
+machine, 78 CPU minutes. @CI1HALF@ The datasheet and the README take their
+figures from CI ba203d1.
 
-## Time per bench
+## Time per bench, CI ba203d1
+
+The table is the output of `python3 doc/run_times.py build/signoff/ottis` on
+the run folder of CI ba203d1: the wall time of each ngspice run with its post
+script, from run.sp to the last file written, which is close to its CPU time
+while no more runs than cores share the machine.
+
+@CI1TABLE@
+
+## Time per bench, CI 01fc73b
+
+The same table for CI 01fc73b, whose runs shared the cores with other jobs for
+part of the run, so its times are upper bounds.
+
+| Bench | tt | ss_cold | ss_hot | ff_hot | CPU minutes |
+|---|---|---|---|---|---|
+| antenna |  | 2 runs, 276 to 283 s each |  | 2 runs, 165 to 200 s each | 15.4 |
+| function | 116 s | 116 s | 134 s | 127 s | 8.2 |
+| hot_edges | 140 s | 129 s | 169 s | 187 s | 10.4 |
+| idle | 16 s |  |  |  | 0.3 |
+| model | 266 s | 262 s | 257 s | 415 s | 20.0 |
+| model_small | 17 s | 10 s | 9 s | 8 s | 0.7 |
+| power | 201 s | 201 s | 201 s | 205 s | 13.5 |
+| power14 | 192 s | 194 s | 195 s | 206 s | 13.1 |
+| rx | 6 s | 5 s | 5 s | 4 s | 0.3 |
+| switching | 71 s | 11 runs, 63 to 73 s each | 11 runs, 69 to 116 s each | 64 s | 32.0 |
+| tx | 3 s | 3 s | 2 s | 2 s | 0.2 |
+| vgh_loop | 1 s | 1 s | 1 s | 1 s | 0.1 |
+| wrong_mode | 344 s | 269 s | 379 s | 387 s | 23.0 |
+| rx, fault rx2_gate_line | 12 s | 13 s | 10 s | 10 s | 0.7 |
+| model_small, fault stx_command_copy | 119 s | 57 s | 120 s | 659 s | 15.9 |
+| model_small, fault stx_command_swap | 25 s | 12 s | 20 s | 14 s | 1.2 |
+| hot_edges, fault tx_make_without_rx_shunt | 249 s | 250 s | 304 s | 304 s | 18.4 |
+| all | | | | | 173.4 |
+
+## Time per bench, CI 2bf7979
 
 The table is the output of `python3 doc/run_times.py build/signoff/ottis` on
 the run folder of CI 2bf7979: the wall time of each ngspice run with its post

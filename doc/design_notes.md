@@ -856,6 +856,14 @@ mode_nodeset and optran), the drivers bench of ottis_drv_layout, vgh_loop
 the sweeps and crossings configurations, and the full transients of every
 bench but switching.
 
+**The top cell's own configuration lost its operating point.** CI ba203d1
+exited 1: signoff/ottis_layout.toml's top_il_tx found no operating point at
+ss_cold ("Transient op failed"), since the tx deck no longer carries its
+.nodeset and that configuration kept the old solver options. It, sweeps.toml
+and crossings.toml now take noopiter and the transient operating point off as
+signoff/ottis.toml does; `signoff sim signoff/ottis_layout.toml tx` then meets
+top_il_tx at every corner (0.717 dB worst, ss_hot).
+
 ### Switching mismatch on the present decode
 
 The switching bench's 10 mismatch samples at ff_hot, ss_cold and ss_hot at
