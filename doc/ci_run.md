@@ -10,12 +10,12 @@ only runs on one machine are compared.
 | Run | Commit | Machine | Result | Wall | CPU (user + system) |
 |---|---|---|---|---|---|
 | CI 01fc73b | 01fc73b, the sequenced decode before the reversal-safe waits | this page's machine, on 6 of its 8 cores (`taskset -c 2-7`), with other jobs on up to 4 of those cores for its first 30 minutes | exit 0: SIGNOFF OPEN for ottis (spec 33 of 35, faults 3 of 4, each miss on signoff/pending) | 44 min 36 s | 9315 s + 71 s = 156.4 min |
-| CI ba203d1 | ba203d1, the reversal-safe decode | the same machine, all 8 cores, with one layout build and one short bench beside it for its first minutes | @CI1RESULT@ | @CI1WALL@ | @CI1CPU@ |
+| CI ba203d1 | ba203d1, the reversal-safe decode | the same machine, all 8 cores, with one layout build and one short bench beside it for its first minutes | exit 1: SIGNOFF OPEN for ottis (spec 48 of 57 and faults 4 of 5, each miss on signoff/pending; rx_replica_slow_charge, rx2_gate_line, stx_command_swap and tx_make_without_rx_shunt caught, and top_gate_swap in ottis_layout), ottis_core_layout (the tool: LVS row); SIGNOFF PASS for ottis_drv_layout; SIGNOFF FAIL for ottis_layout, whose top_il_tx found no operating point at ss_cold (doc/design_notes.md; its configuration's solver options are mended since) | 34 min 54 s | 9860 s + 69 s = 165.5 min |
 | CI 2bf7979 | 2bf7979 | another machine | exit 1 after 25.0 minutes: SIGNOFF FAIL for ottis, whose spec stage passed 33 of 35 items and whose fault stage caught 2 of 3 faults | 25.0 min | 94 min |
 | CI 627bedb | 627bedb | another machine, with sweeps beside it | every signoff verdict OPEN or PASS | 34.9 min | 110 min |
 
 The target for the SPDT is at most half of CI 01fc73b's CPU time on the same
-machine, 78 CPU minutes. @CI1HALF@ The datasheet and the README take their
+machine, 78 CPU minutes. CI ba203d1 took 165.5 CPU minutes, 6% more than CI 01fc73b, so the target is missed (signoff/pending): the shorter switching and power runs, the terminal save lists and the listed-miss fault's operating-point limit took CPU off, and the four reversal benches (26.8 minutes of runs), vdd_lost (5.9), the ten switching samples at ff_hot and the new fault's reruns (11.0) added more. Its spec stage took 1057 s of wall time. The datasheet and the README take their
 figures from CI ba203d1.
 
 ## Time per bench, CI ba203d1
@@ -25,7 +25,32 @@ the run folder of CI ba203d1: the wall time of each ngspice run with its post
 script, from run.sp to the last file written, which is close to its CPU time
 while no more runs than cores share the machine.
 
-@CI1TABLE@
+| Bench | tt | ss_cold | ss_hot | ff_hot | CPU minutes |
+|---|---|---|---|---|---|
+| antenna |  | 2 runs, 176 to 177 s each |  | 2 runs, 187 to 208 s each | 12.5 |
+| function | 135 s | 134 s | 137 s | 133 s | 9.0 |
+| hot_edges | 172 s | 146 s | 174 s | 188 s | 11.3 |
+| idle | 22 s |  |  |  | 0.4 |
+| model | 191 s | 195 s | 199 s | 356 s | 15.7 |
+| model_small | 10 s | 8 s | 11 s | 11 s | 0.7 |
+| power | 95 s | 92 s | 103 s | 111 s | 6.7 |
+| power14 | 113 s | 101 s | 126 s | 134 s | 7.9 |
+| reversal_to_rx_early | 111 s | 100 s | 119 s | 120 s | 7.5 |
+| reversal_to_rx_late | 108 s | 98 s | 113 s | 118 s | 7.3 |
+| reversal_to_tx_early | 90 s | 79 s | 95 s | 100 s | 6.1 |
+| reversal_to_tx_late | 89 s | 78 s | 93 s | 97 s | 5.9 |
+| rx | 6 s | 7 s | 6 s | 4 s | 0.4 |
+| switching | 33 s | 11 runs, 33 to 37 s each | 11 runs, 34 to 41 s each | 11 runs, 32 to 36 s each | 20.0 |
+| tx | 3 s | 2 s | 3 s | 2 s | 0.2 |
+| vdd_lost | 88 s | 102 s | 75 s | 86 s | 5.9 |
+| vgh_loop | 1 s | 1 s | 1 s | 1 s | 0.0 |
+| wrong_mode | 248 s | 205 s | 284 s | 290 s | 17.1 |
+| rx, fault rx2_gate_line | 11 s | 10 s | 9 s | 9 s | 0.6 |
+| reversal_to_rx_early, fault rx_replica_slow_charge | 156 s | 155 s | 174 s | 174 s | 11.0 |
+| model_small, fault stx_command_copy | 13 s | 7 s | 15 s | 18 s | 0.9 |
+| model_small, fault stx_command_swap | 10 s | 18 s | 18 s | 20 s | 1.1 |
+| hot_edges, fault tx_make_without_rx_shunt | 268 s | 269 s | 332 s | 332 s | 20.0 |
+| all | | | | | 168.1 |
 
 ## Time per bench, CI 01fc73b
 
