@@ -4,7 +4,7 @@ CONFIG := signoff/ottis.toml
 CORNER ?= tt
 
 .PHONY: test typical signoff clean crossings settling rules python layout model_curve plots antenna power_curve esd pins \
-	ground
+	ground states
 
 # install the Python packages
 python:
@@ -58,6 +58,10 @@ antenna: python layout
 # run the power bench from 12 dBm to each corner's 1 dB point or first rating, outside CI
 power_curve: python layout
 	python3 sweeps/sweeps.py power_curve -j 4
+
+# device ratings in each control state at every crossing of process, supplies and temperature, outside CI
+states: python layout
+	python3 sweeps/sweeps.py states -j $(JOBS)
 
 # receive figures with 100 and 200 fF of ESD capacitance at ANT, outside CI
 esd: python layout

@@ -51,7 +51,14 @@ XMC2 GATE GATE CLAMP VDDH sg13_hv_pmos w=0.5u l=1u ng=1
 * Once the pass gate is near VDDH, the mirror's excess current flows through this
 * device into a 40:1 NMOS mirror that pulls VGH down. Off in regulation.
 * At 10:1 the 120 um pass device held a second state at ff_hot, VGH 3.5 V.
-XMXT TOP MIRROR GATE VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+XMXT MID MIRROR GATE VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+* split the idle pass-gate voltage
+* The branch carries no current in regulation, so without a held MID the whole
+* pass-gate voltage fell across XMXT: 3.04 V at ff, -40 C, VDDH 3.63 V.
+* The follower holds MID near FEED less one threshold, where the cascode on
+* the same gate is off; an overshoot lifts MID past FEED plus one threshold.
+XMXC TOP FEED MID VDDH sg13_hv_pmos w=1u l=0.5u ng=1
+XMXK VGH FEED MID VSS sg13_hv_nmos w=0.5u l=1u ng=1
 XMZC SHUNTD SENSE TOP VSS sg13_hv_nmos w=1u l=0.6u ng=1
 XMZD SHUNTD SHUNTD VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1
 XMZ VGH SHUNTD VSS VSS sg13_hv_nmos w=40u l=1u ng=8

@@ -135,6 +135,7 @@ make test
 | make ground | TX loss and isolation with 0, 0.1 and 0.3 nH of common ground inductance at tt and ss_hot on the extracted macro, outside CI, recorded in doc/ground.md |
 | make antenna | 12 dBm into a 3:1 antenna at eight phases at every corner, outside CI, recorded in doc/antenna.md |
 | make power_curve | the power bench from 12 dBm up in 1 dB steps to each corner's 1 dB point or first limit, outside CI, recorded in doc/power_curve.md |
+| make states | the macro through power-up and each control state with no RF, at every crossing of tt, ss and ff with -40 to 105 C, VDD 1.08 and 1.32 V and VDDH 2.97 and 3.63 V, outside CI, recorded in doc/states.md |
 | make esd | the rx bench with 100 and 200 fF at ANT at every corner, outside CI, for the datasheet |
 | make pins | the control inputs' switching levels, current and capacitance at every corner, outside CI, for the datasheet |
 | make model_curve | the model bench with transistor points at 12, 14 and 16 dBm at every corner, outside CI, recorded in doc/model_run.md |
