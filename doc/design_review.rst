@@ -510,3 +510,10 @@ the project's commit ba203d1.
        t_to_tx_mismatch_hot (ss_hot).
      - switching, 10 mismatch samples at ss_cold and ss_hot (CI ba203d1)
      - yes
+   * - 38
+     - ff, -40 C and tt, -10 C, VDDH 3.63 V: the idle overshoot-shunt PMOS
+       XMXT held up to 3.04 V drain to source.
+     - major
+     - A cascode and follower on FEED split that voltage.
+     - rows stress_hv_ff_cold, stress_hv_tt_cold; make states
+     - yes

@@ -446,6 +446,49 @@ BENCH --corner CORNERS --samples 0` for each bench below, on the extracted macro
 hot_burst stays missed at every corner run, vgh_after_edge at ff_hot and
 ss_hot. t_to_tx at ss_cold rose from 44 ns to 47.8 ns; the cause was not run down.
 
+**The overshoot shunt's PMOS took the whole pass-gate voltage at cold.** While
+the shunt is idle its branch carries no current, and XMZC and XMZD held XMXT's
+drain near 0 V, so XMXT held VDDH less the pass device's |Vgs|, which is
+smallest with fast or typical PMOS at cold. At 389c80d, `signoff sim
+signoff/ottis.toml power --corner ff_hot --at temp=-40` gave 3.042 V and the
+same at tt with `--at temp=-10 --at vddh=3.63` 3.008 V, both in XMXT, against
+3.0 V. The four corners pair VDDH 3.63 V with ss at -40 C and ff at 105 C only,
+so no row saw it; rows stress_hv_ff_cold and stress_hv_tt_cold now hold those
+two crossings. Attempts, screened by the DC operating point of the ottis_vgh
+schematic alone at 45 crossings (tt, ss and ff; -40, -20, 0, 27 and 105 C; VDDH
+2.97, 3.3 and 3.63 V), a working script that is not kept:
+
+1. A PMOS cascode under XMXT with its gate at VSS: XMXT still 3.019 V at ff,
+   -40 C, VDDH 3.63 V. The node between the two has no current, and the
+   solver's 10 Gohm shunt on every node pulls it to ground.
+2. The same cascode with its gate on FEED, the middle of the sense stack: the
+   same 3.019 V, for the same reason.
+3. Kept: the cascode on FEED (XMXC) and an NMOS follower on the same gate
+   (XMXK, drain on VGH) that holds the node between them at FEED less a
+   threshold, 0.51 to 0.62 V at -40 to 0 C, where the cascode is off. XMXT
+   falls to 2.53 V at ff, -40 C, VDDH 3.63 V, and the rail's largest figure is
+   2.68 V (XMB's |Vgs|, which is VGH, at ss). The pass gate is unchanged, and
+   with 0 to 40 uA pushed into VGH the rail sits within 9 mV of the old one at
+   five corners, so the overshoot shunt acts as before.
+
+On the extracted macro at 4916bf8 (`make layout`, then `signoff sim
+signoff/ottis.toml BENCH --samples 0` for each bench below):
+
+| Bench | Corner | Figures |
+|---|---|---|
+| power | ff_hot at -40 C; tt at -10 C, VDDH 3.63 V | hv 2.535 V; hv 2.592 V |
+| power | tt, ss_cold, ss_hot, ff_hot | hv 2.576, 2.723, 2.630, 2.301 V |
+| function | tt, ss_cold, ss_hot, ff_hot | powerup_hv 2.484, 2.607, 2.276, 2.920 V; modes 2 at each |
+| hot_edges | tt | burst 1.73 dB (1.71 dB before), VGH after 4.11%, hv 2.708 V |
+| hot_edges | ss_hot | VGH after 6.89% (6.95% before), burst 1.39 dB, hv 2.662 V |
+| reversal benches | tt | bursts 2.01, 1.84, 1.97 and 2.50 dB (2.00, 1.86, 1.96 and 2.41 dB before) |
+| vgh_loop, idle | every corner, tt | worst phase margin 88.2 deg; 8.12 uA |
+
+make states at 4916bf8 (doc/states.md) runs the macro through power-up and each
+control state at 60 crossings of process, supplies and temperature: every hv
+peak is at most 2.935 V, in a level shifter, and every lv peak at most 1.518 V.
+The drivers grew 2.8 um wider.
+
 ## Layout
 
 **No room for a body tap in the lv isolboxes.** The schematic's isolbox sizes
