@@ -40,15 +40,15 @@ RXEN --+-->| ottis_ctrl |----------->| ottis_ls |<------| ottis_vgh |
 The picture shows the top cell as drawn: the gate drivers (ottis_drv) on the
 left and the switch core (ottis_core) on the right, with ANT, TX and RX leaving
 the core's right edge on TopMetal2 between VSS ground pins. The top cell is
-318.4 um by 267.1 um, an area of 85,035 um2 (the cell's bounding box after make
-layout at ba203d1, the commit of the results below; 69,157 um2 before the
+322.1 um by 269.5 um, an area of 86,790 um2 (the cell's bounding box after make
+layout at 28871ff, the commit of the results below; 69,157 um2 before the
 reversal-safe decode). layout/top.py makes the picture.
 
 ## Results
 
 Every figure below is the worst over the four corners of the specification,
 from the CI run (`.ci/run`, which runs `signoff run signoff/ottis.toml`) of
-commit ba203d1, on the own extracted netlist of the drawn top cell, joining
+commit 28871ff, on the own extracted netlist of the drawn top cell, joining
 straps and the shunts' ground returns included. The model rows of the same run
 take the Python model, built from the arm tables and core S-parameters of each
 corner, against those transistors, and the VGH loop row takes the rail's
@@ -70,36 +70,38 @@ time.
 | TX to RX isolation in TX mode | iso_tx_rx | at least 20 dB | 33.5 dB (ss_hot) |
 | Compression at 12 dBm | comp_12dbm | at most 1 dB | 0.176 dB (ff_hot) |
 | Peak lv device voltage at 12 dBm | stress_lv | at most 1.6 V | 1.47 V (ff_hot) |
-| Peak hv device voltage at 12 dBm | stress_hv | at most 3.0 V | 2.92 V (ss_cold) |
-| RX to TX switching time | t_to_tx | at most 50 ns | 18.7 ns (ss_hot) |
-| TX to RX switching time | t_to_rx | at most 50 ns | 22.6 ns (ss_cold) |
-| TX to RX time, 10 mismatch samples at ss_cold | t_to_rx_mismatch | at most 50 ns | 22.4 to 23.4 ns |
-| TX to RX time, 10 mismatch samples at ss_hot | t_to_rx_mismatch_hot (own) | at most 50 ns | 21.6 to 22.8 ns |
-| RX to TX time, 10 mismatch samples at ss_cold | t_to_tx_mismatch (own) | at most 50 ns | 17.4 to 17.8 ns |
-| RX to TX time, 10 mismatch samples at ss_hot | t_to_tx_mismatch_hot (own) | at most 50 ns | 18.6 to 19.1 ns |
+| Peak hv device voltage at 12 dBm | stress_hv | at most 3.0 V | 2.72 V (ss_cold) |
+| The same at ff_hot's process, supplies and passives at -40 C | stress_hv_ff_cold (own) | at most 3.0 V | 2.54 V |
+| The same at tt, -10 C, VDDH 3.63 V | stress_hv_tt_cold (own) | at most 3.0 V | 2.59 V |
+| RX to TX switching time | t_to_tx | at most 50 ns | 19.1 ns (ss_hot) |
+| TX to RX switching time | t_to_rx | at most 50 ns | 22.8 ns (ss_cold) |
+| TX to RX time, 10 mismatch samples at ss_cold | t_to_rx_mismatch | at most 50 ns | 22.6 to 23.6 ns |
+| TX to RX time, 10 mismatch samples at ss_hot | t_to_rx_mismatch_hot (own) | at most 50 ns | 21.9 to 23.2 ns |
+| RX to TX time, 10 mismatch samples at ss_cold | t_to_tx_mismatch (own) | at most 50 ns | 17.8 to 18.2 ns |
+| RX to TX time, 10 mismatch samples at ss_hot | t_to_tx_mismatch_hot (own) | at most 50 ns | 19.0 to 19.5 ns |
 | LNA step ordering margin, 10 mismatch samples at ff_hot | order_mismatch (own) | at least 1 ns | 1.41 to 1.97 ns |
-| Quiescent current, worst control state | iq | at most 10 uA at tt | 8.08 uA (tt) |
+| Quiescent current, worst control state | iq | at most 10 uA at tt | 8.12 uA (tt) |
 | Working modes (TX, RX) | function | at least 2 | 2 (every corner) |
 | Compression at 14 dBm (stretch) | comp_14dbm | at most 1 dB | 0.370 dB (ff_hot) |
 | ANT return loss in RX mode (stretch) | rl_ant_rx | at least 10 dB | 19.8 dB (ss_hot) |
 | Isolation 50 ns after a switch to TX, against settled | iso_after_tx_edge (own) | at least -3 dB | -0.24 dB (ss_hot) |
-| Final envelope against power-up level | switching_final (own) | at most 0.5 dB | 0.0007 dB (ff_hot) |
+| Final envelope against power-up level | switching_final (own) | at most 0.5 dB | 0.0003 dB (ff_hot) |
 | Shunt gates against their rails | switching_gates (own) | at most 0.1 V | 0.0013 V (ss_hot) |
 | VGH in TX mode | vgh_max (own) | at most 2.9 V | 2.78 V (ff_hot) |
 | VGH loop phase margin, worst load (schematic) | vgh_phase_margin (own) | at least 45 deg | 88.2 deg (ss_cold) |
-| Power-up, both orders: peak lv / hv device voltage | powerup_lv, powerup_hv (own) | 1.6 V / 3.0 V | 1.44 V / 2.90 V (ff_hot) |
-| One supply alone: peak lv / hv device voltage | single_supply_lv, single_supply_hv (own) | 1.6 V / 3.0 V | 1.33 V / 2.90 V (ff_hot) |
-| 12 dBm through both edges: peak lv / hv device voltage | hot_stress_lv, hot_stress_hv (own) | 1.6 V / 3.0 V | 1.49 V (ff_hot) / 2.92 V (ss_cold) |
-| 12 dBm through both edges: LNA step ordering margin | hot_order (own) | at least 0 ns | 1.86 ns (ff_hot) |
-| 12 dBm through both edges: RX burst over settled leakage | hot_burst (own) | at most 1 dB | 1.71 dB (tt), missed, pending |
-| VGH 50 ns after an edge, off settled | vgh_after_edge (own) | at most 5% | 6.95% (ss_hot), missed, pending |
+| Power-up, both orders: peak lv / hv device voltage | powerup_lv, powerup_hv (own) | 1.6 V / 3.0 V | 1.44 V / 2.92 V (ff_hot) |
+| One supply alone: peak lv / hv device voltage | single_supply_lv, single_supply_hv (own) | 1.6 V / 3.0 V | 1.33 V / 2.92 V (ff_hot) |
+| 12 dBm through both edges: peak lv / hv device voltage | hot_stress_lv, hot_stress_hv (own) | 1.6 V / 3.0 V | 1.50 V (ff_hot) / 2.86 V (ss_cold) |
+| 12 dBm through both edges: LNA step ordering margin | hot_order (own) | at least 0 ns | 1.85 ns (ff_hot) |
+| 12 dBm through both edges: RX burst over settled leakage | hot_burst (own) | at most 1 dB | 1.73 dB (tt), missed, pending |
+| VGH 50 ns after an edge, off settled | vgh_after_edge (own) | at most 5% | 6.89% (ss_hot), missed, pending |
 | RX-mode leakage 50 ns after the TX to RX edge, over settled | leakage_after_edge (own) | at most 1 dB | 0.75 dB (ss_hot) |
-| 12 dBm, requests reversed and runts, four benches: peak lv / hv device voltage | reversal_*_lv, reversal_*_hv (own) | 1.6 V / 3.0 V | 1.51 V (ff_hot) / 2.92 V (ss_cold) |
+| 12 dBm, requests reversed and runts, four benches: peak lv / hv device voltage | reversal_*_lv, reversal_*_hv (own) | 1.6 V / 3.0 V | 1.54 V (ff_hot) / 2.89 V (ss_cold) |
 | 12 dBm, requests reversed and runts: gate lines off their rails at the end | reversal_*_mode (own) | at most 0.1 V | 0.034 V (ss_hot) |
-| 12 dBm, requests reversed and runts: RX burst over settled RX leakage | reversal_*_burst (own) | at most 1 dB | 1.86 to 2.41 dB (tt), missed, pending |
+| 12 dBm, requests reversed and runts: RX burst over settled RX leakage | reversal_*_burst (own) | at most 1 dB | 1.84 to 2.50 dB (tt), missed, pending |
 | VDD removed in 10 and 100 ns in TX mode, 12 dBm: ratings, shunts before M_TX opens | vdd_lost_lv, vdd_lost_hv, vdd_lost_order (own) | 1.6 V, 3.0 V, at least 0 ns | not measured: ngspice stops at every corner, pending |
-| 12 dBm in RX mode and isolate: peak lv / hv device voltage | wrong_mode_lv, wrong_mode_hv (own) | 1.6 V / 3.0 V | 1.48 V (ff_hot) / 2.92 V (ss_cold) |
-| 12 dBm into 3:1 at phases 0 and 45: peak lv / hv device voltage | antenna_lv, antenna_hv (own), ss_cold and ff_hot | 1.6 V / 3.0 V | 1.53 V (ff_hot) / 2.92 V (ss_cold) |
+| 12 dBm in RX mode and isolate: peak lv / hv device voltage | wrong_mode_lv, wrong_mode_hv (own) | 1.6 V / 3.0 V | 1.48 V (ff_hot) / 2.89 V (ss_cold) |
+| 12 dBm into 3:1 at phases 0 and 45: peak lv / hv device voltage | antenna_lv, antenna_hv (own), ss_cold and ff_hot | 1.6 V / 3.0 V | 1.53 V (ff_hot) / 2.75 V (ss_cold) |
 | Model TX to ANT insertion loss | model_il_tx (own) | at most 1.5 dB | 0.75 dB (ss_hot) |
 | Model minus transistors, compression at 12 dBm | model_agreement | at most 0.3 dB | 0.067 dB (ff_hot) |
 | Model minus transistors, compression at 16 dBm, ff_hot only | model_agreement_16 (own) | at most 0.3 dB | 0.165 dB (ff_hot) |
@@ -205,8 +207,8 @@ few drawing helpers that they share.
 | Cell | Script | Size | Sign-off configuration |
 |---|---|---|---|
 | ottis_core | layout/core.py | 113.2 um x 78.5 um | signoff/ottis_core_layout.toml |
-| ottis_drv | layout/drivers.py | 201.2 um x 267.1 um | signoff/ottis_drv_layout.toml |
-| ottis | layout/top.py | 318.4 um x 267.1 um | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
+| ottis_drv | layout/drivers.py | 204.9 um x 269.5 um | signoff/ottis_drv_layout.toml |
+| ottis | layout/top.py | 322.1 um x 269.5 um | signoff/ottis_layout.toml, and every bench of signoff/ottis.toml |
 
 In the core the six switches sit in one column, each in its own isolbox and
 ring, with the RF buses between them, so each device lies in line along its

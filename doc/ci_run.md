@@ -9,14 +9,54 @@ only runs on one machine are compared.
 
 | Run | Commit | Machine | Result | Wall | CPU (user + system) |
 |---|---|---|---|---|---|
+| CI 28871ff | 28871ff, the rail repair with the cold crossings' power rows | a third machine of this kind, all 8 cores, with one idle run of four corners beside it for its first minutes | exit 0: SIGNOFF OPEN for ottis (spec 50 of 59 and faults 4 of 5, each miss on signoff/pending), ottis_core_layout and ottis_layout (the tool: LVS rows); SIGNOFF PASS for ottis_drv_layout | 50 min 18 s | 14492 s + 144 s = 243.9 min |
 | CI 01fc73b | 01fc73b, the sequenced decode before the reversal-safe waits | this page's machine, on 6 of its 8 cores (`taskset -c 2-7`), with other jobs on up to 4 of those cores for its first 30 minutes | exit 0: SIGNOFF OPEN for ottis (spec 33 of 35, faults 3 of 4, each miss on signoff/pending) | 44 min 36 s | 9315 s + 71 s = 156.4 min |
 | CI ba203d1 | ba203d1, the reversal-safe decode | the same machine, all 8 cores, with one layout build and one short bench beside it for its first minutes | exit 1: SIGNOFF OPEN for ottis (spec 48 of 57 and faults 4 of 5, each miss on signoff/pending; rx_replica_slow_charge, rx2_gate_line, stx_command_swap and tx_make_without_rx_shunt caught, and top_gate_swap in ottis_layout), ottis_core_layout (the tool: LVS row); SIGNOFF PASS for ottis_drv_layout; SIGNOFF FAIL for ottis_layout, whose top_il_tx found no operating point at ss_cold (doc/design_notes.md; its configuration's solver options are mended since) | 34 min 54 s | 9860 s + 69 s = 165.5 min |
 | CI 2bf7979 | 2bf7979 | another machine | exit 1 after 25.0 minutes: SIGNOFF FAIL for ottis, whose spec stage passed 33 of 35 items and whose fault stage caught 2 of 3 faults | 25.0 min | 94 min |
 | CI 627bedb | 627bedb | another machine, with sweeps beside it | every signoff verdict OPEN or PASS | 34.9 min | 110 min |
 
+CI 28871ff ran on another machine of this kind than CI ba203d1 and CI
+01fc73b: each of its ngspice runs of more than 30 s took 1.25 to 1.7 times as
+long as the same bench at the same corner in CI ba203d1 (tables below), so its
+times are not compared with theirs. Its spec stage took 1561 s and its fault stage 1022 s of
+wall time; the two power runs of rows stress_hv_ff_cold and stress_hv_tt_cold
+add 5 CPU minutes to the spec stage.
+
 The target for the SPDT is at most half of CI 01fc73b's CPU time on the same
 machine, 78 CPU minutes. CI ba203d1 took 165.5 CPU minutes, 6% more than CI 01fc73b, so the target is missed (signoff/pending): the shorter switching and power runs, the terminal save lists and the listed-miss fault's operating-point limit took CPU off, and the four reversal benches (26.8 minutes of runs), vdd_lost (5.9), the ten switching samples at ff_hot and the new fault's reruns (11.0) added more. Its spec stage took 1057 s of wall time. The datasheet and the README take their
 figures from CI ba203d1.
+
+## Time per bench, CI 28871ff
+
+The output of `python3 doc/run_times.py build/signoff/ottis` on the run folder
+of CI 28871ff.
+
+| Bench | tt | ss_cold | ss_hot | ff_hot | CPU minutes |
+|---|---|---|---|---|---|
+| antenna |  | 2 runs, 242 to 243 s each |  | 2 runs, 258 to 262 s each | 16.8 |
+| function | 200 s | 201 s | 195 s | 193 s | 13.1 |
+| hot_edges | 241 s | 218 s | 257 s | 274 s | 16.5 |
+| idle | 37 s |  |  |  | 0.6 |
+| model | 269 s | 276 s | 278 s | 508 s | 22.2 |
+| model_small | 17 s | 14 s | 16 s | 15 s | 1.0 |
+| power | 2 runs, 129 to 152 s each | 119 s | 140 s | 2 runs, 148 to 161 s each | 14.1 |
+| power14 | 156 s | 147 s | 180 s | 201 s | 11.4 |
+| reversal_to_rx_early | 149 s | 137 s | 157 s | 159 s | 10.0 |
+| reversal_to_rx_late | 150 s | 142 s | 158 s | 156 s | 10.1 |
+| reversal_to_tx_early | 138 s | 117 s | 134 s | 151 s | 9.0 |
+| reversal_to_tx_late | 136 s | 125 s | 150 s | 153 s | 9.4 |
+| rx | 10 s | 8 s | 11 s | 9 s | 0.6 |
+| switching | 43 s | 11 runs, 44 to 53 s each | 11 runs, 47 to 58 s each | 11 runs, 48 to 57 s each | 28.9 |
+| tx | 4 s | 4 s | 4 s | 3 s | 0.2 |
+| vdd_lost | 145 s | 159 s | 123 s | 129 s | 9.3 |
+| vgh_loop | 1 s | 1 s | 1 s | 1 s | 0.1 |
+| wrong_mode | 336 s | 276 s | 399 s | 411 s | 23.7 |
+| rx, fault rx2_gate_line | 15 s | 17 s | 18 s | 18 s | 1.1 |
+| reversal_to_rx_early, fault rx_replica_slow_charge | 251 s | 252 s | 288 s | 289 s | 18.0 |
+| model_small, fault stx_command_copy | 23 s | 13 s | 23 s | 31 s | 1.5 |
+| model_small, fault stx_command_swap | 31 s | 15 s | 32 s | 33 s | 1.8 |
+| hot_edges, fault tx_make_without_rx_shunt | 429 s | 431 s | 493 s | 493 s | 30.8 |
+| all | | | | | 250.3 |
 
 ## Time per bench, CI ba203d1
 

@@ -479,15 +479,15 @@ signoff/ottis.toml BENCH --samples 0` for each bench below):
 | power | ff_hot at -40 C; tt at -10 C, VDDH 3.63 V | hv 2.535 V; hv 2.592 V |
 | power | tt, ss_cold, ss_hot, ff_hot | hv 2.576, 2.723, 2.630, 2.301 V |
 | function | tt, ss_cold, ss_hot, ff_hot | powerup_hv 2.484, 2.607, 2.276, 2.920 V; modes 2 at each |
-| hot_edges | tt | burst 1.73 dB (1.71 dB before), VGH after 4.11%, hv 2.708 V |
-| hot_edges | ss_hot | VGH after 6.89% (6.95% before), burst 1.39 dB, hv 2.662 V |
-| reversal benches | tt | bursts 2.01, 1.84, 1.97 and 2.50 dB (2.00, 1.86, 1.96 and 2.41 dB before) |
+| hot_edges | tt | burst 1.73 dB (1.71 dB in CI ba203d1), VGH after 4.11%, hv 2.708 V |
+| hot_edges | ss_hot | VGH after 6.89% (6.95% in CI ba203d1), burst 1.39 dB, hv 2.662 V |
+| reversal benches | tt | bursts 2.01, 1.84, 1.97 and 2.50 dB (2.00, 1.86, 1.96 and 2.41 dB in CI ba203d1); in reversal_to_tx_late the RX arm conducts for 0.05 ns with the TX path open after the 11 ns reversal (0 in CI ba203d1), the same in CI 28871ff; its cause was not run down |
 | vgh_loop, idle | every corner, tt | worst phase margin 88.2 deg; 8.12 uA |
 
 make states at 4916bf8 (doc/states.md) runs the macro through power-up and each
 control state at 60 crossings of process, supplies and temperature: every hv
 peak is at most 2.935 V, in a level shifter, and every lv peak at most 1.518 V.
-The drivers grew 2.8 um wider.
+The drivers grew from 201.2 by 267.1 um to 204.9 by 269.5 um.
 
 ## Layout
 
