@@ -175,7 +175,7 @@ DC path to VSS through rhigh.
 | 0 | 0 | isolate | off | off | on | on |
 | 1 | 1 | isolate | off | off | on | on |
 | VDD absent, VDDH on | | isolate | off | off | on | on |
-| VDDH absent, VDD on | | all off | off | off | off | off |
+| VDDH absent, VDD on, TXEN and RXEN low | | all off | off | off | off | off |
 
 Every mode change passes through a state with both series arms off. The RX
 arm conducts only while M_TX is off and the TX shunts are on, and each step
@@ -194,9 +194,11 @@ The power amplifier may stay on at 12 dBm through both edges, in RX mode and
 in isolate: the hot_edges and wrong_mode benches hold every device within its
 rating there at every corner. The RX port's burst through an edge and VGH 50 ns
 after an edge still miss at some corners (signoff/pending). With VDDH absent
-the shunts have no gate drive and every switch is off, so the RF ports are
-joined only through the off devices; the datasheet gives the figures of each
-supply state.
+and TXEN and RXEN both low, the shunts have no gate drive and every switch is
+off, so the RF ports are joined only through the off devices; the datasheet
+gives the figures of each supply state. With TXEN or RXEN held high, the arm
+that was made can stay made while VDDH is absent (seen failing at ss_cold), so
+drive both inputs low before you remove VDDH.
 
 ## Layout
 

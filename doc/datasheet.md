@@ -326,7 +326,7 @@ corners in CI 28871ff, except the states line, which is make states at 4916bf8
 | ANT | TX mode | a load of 50 ohm to 3:1 | as TX above | | tx, power, antenna |
 | ANT | RX mode | small signal | | | rx; no bench applies power |
 | RX | RX mode | small signal | | | rx; no bench applies power |
-| all | power-up in either supply order, one supply alone | no RF | 1.44 V (ff_hot) | 2.92 V (ff_hot) | function: powerup_lv, powerup_hv, single_supply_lv, single_supply_hv |
+| all | power-up from 0 V in either supply order, one supply alone; VDDH switched off and on again is not rated | no RF | 1.44 V (ff_hot) | 2.92 V (ff_hot) | function: powerup_lv, powerup_hv, single_supply_lv, single_supply_hv |
 | all | power-up, then each control state, at every crossing of tt, ss and ff with -40 to 105 C, VDD 1.08 and 1.32 V and VDDH 2.97 and 3.63 V | no RF | 1.52 V (ss, 105 C, VDD 1.32 V, VDDH 3.63 V) | 2.94 V (the same) | make states, outside CI (doc/states.md) |
 
 With 12 dBm on TX the RX port receives, in CI 627bedb:
@@ -362,7 +362,10 @@ which the kit's isolbox model cannot simulate.
 ### Absolute maximum ratings
 
 Stay within these in every state, power-up included. No bench goes beyond them,
-so no figure outside them is given.
+so no figure outside them is given. The ratings hold for power-up from 0 V. A
+VDDH that falls slowly and returns takes VGH and the level shifters' hv devices
+over 3.0 V (seen failing at tt and ss_cold, with VDD on), so switching VDDH off
+and on again is not rated.
 
 | Quantity | Minimum | Maximum | Basis |
 |---|---|---|---|
