@@ -18,7 +18,10 @@ only runs on one machine are compared.
 CI 28871ff ran on another machine of this kind than CI ba203d1 and CI
 01fc73b: each of its ngspice runs of more than 30 s took 1.25 to 1.7 times as
 long as the same bench at the same corner in CI ba203d1 (tables below), so its
-times are not compared with theirs. Its spec stage took 1561 s and its fault stage 1022 s of
+times are not compared with theirs. On that machine, `signoff sim
+signoff/ottis.toml switching power --corner tt -j 2` took 41 s (switching) and
+118 s (power) at 5b83e70, the commit before the repair, and 40 s and 114 to
+132 s at 28871ff, so the repair itself did not slow the benches. Its spec stage took 1561 s and its fault stage 1022 s of
 wall time; the two power runs of rows stress_hv_ff_cold and stress_hv_tt_cold
 add 5 CPU minutes to the spec stage.
 
