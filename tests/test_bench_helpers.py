@@ -197,7 +197,7 @@ def test_mode_error_between_reads_the_means_of_a_stretch(late_gate):
 
 
 @pytest.mark.parametrize("bench, arguments", [("hot_edges", []), ("reversal", ["tx"]), ("reversal", ["rx"]),
-                                              ("reversal", []), ("vdd_lost", [])])
+                                              ("reversal", []), ("vdd_lost", []), ("states", [])])
 def test_new_post_scripts_fail_without_data(tmp_path, bench, arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py"), *arguments], cwd=ROOT,
