@@ -329,6 +329,12 @@ corners in CI 28871ff, except the states line, which is make states at 4916bf8
 | all | power-up from 0 V in either supply order, one supply alone; VDDH switched off and on again is not rated | no RF | 1.44 V (ff_hot) | 2.92 V (ff_hot) | function: powerup_lv, powerup_hv, single_supply_lv, single_supply_hv |
 | all | power-up, then each control state, at every crossing of tt, ss and ff with -40 to 105 C, VDD 1.08 and 1.32 V and VDDH 2.97 and 3.63 V | no RF | 1.52 V (ss, 105 C, VDD 1.32 V, VDDH 3.63 V) | 2.94 V (the same) | make states, outside CI (doc/states.md) |
 
+The same rating benches (power, hot_edges, the reversal benches, wrong_mode,
+antenna at phases 0 and 45, function) at ff_hot's settings at -40 C and at tt,
+-10 C, VDDH 3.63 V, where the four corners leave out fast and typical PMOS at
+cold with the highest VDDH, give at most 1.48 V lv and 2.87 V hv (signoff sim
+at e4c5c29; doc/design_notes.md, VGH rail).
+
 With 12 dBm on TX the RX port receives, in CI 627bedb:
 
 | State | tt | ss_cold | ss_hot | ff_hot |

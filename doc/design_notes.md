@@ -489,6 +489,17 @@ control state at 60 crossings of process, supplies and temperature: every hv
 peak is at most 2.935 V, in a level shifter, and every lv peak at most 1.518 V.
 The drivers grew from 201.2 by 267.1 um to 204.9 by 269.5 um.
 
+With RF, the rating benches also ran at the two cold crossings of the new rows
+(`signoff sim signoff/ottis.toml wrong_mode hot_edges antenna function
+reversal_to_rx_early reversal_to_rx_late reversal_to_tx_early
+reversal_to_tx_late --samples 0`, with `--corner ff_hot --at temp=-40` and with
+`--corner tt --at temp=-10 --at vddh=3.63`, at e4c5c29): every rating row
+holds at both, the largest peaks being 2.867 V hv (reversal_to_tx_late) and
+1.475 V lv at ff_hot's settings at -40 C, and 2.811 V hv (wrong_mode) and
+1.370 V lv at tt, -10 C, VDDH 3.63 V. The RX burst rows miss there as at the
+corners: hot_burst 2.04 dB and the reversal bursts 2.27 to 2.79 dB at ff_hot's
+settings at -40 C, over the 1.73 dB and 2.50 dB of the four corners.
+
 ## Layout
 
 **No room for a body tap in the lv isolboxes.** The schematic's isolbox sizes
