@@ -8,14 +8,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, main, run_folder, simulated_netlist
+from measure.bench import (CONTROL_STATE_SECONDS, CONTROL_STATES, check_state_gates, macro_nets, main, run_folder,
+                           simulated_netlist)
 from measure.ngspice import find_plot, read_raw
 from measure.spectrum import mean_between, value_at
 
-STATE = 2e-6
 WINDOW = 200e-9
-STATES = [("isolate_low", "isolate"), ("tx", "tx"), ("rx", "rx"), ("isolate_high", "isolate")]
-GATE_TOLERANCE = 0.05
 SETTLED_UA = 0.2
 
 
@@ -28,13 +26,11 @@ def measure_idle():
     time = np.real(plot["time"])
 
     totals = []
-    for index, (name, mode) in enumerate(STATES):
-        end = (index + 1) * STATE
+    for index, (name, mode) in enumerate(CONTROL_STATES):
+        end = (index + 1) * CONTROL_STATE_SECONDS
 
         # check the state by its gates
-        error, gate = gate_error(lambda net: value_at(time, np.real(plot[net]), end), nets, mode)
-        if error > GATE_TOLERANCE:
-            raise MeasurementError(f"state {name}: gate {gate} is {error:.3f} V from its rail")
+        check_state_gates(lambda net: value_at(time, np.real(plot[net]), end), nets, name, mode)
 
         # average each supply over two halves of the window
         halves = []

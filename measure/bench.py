@@ -19,6 +19,10 @@ MODES = {
     "isolate": {"gtx": "0", "grx": "0", "gstx": "vgh", "gsrx": "vgh"},
 }
 
+# control states of benches/control_states.inc: (name, mode), each CONTROL_STATE_SECONDS long
+CONTROL_STATES = [("isolate_low", "isolate"), ("tx", "tx"), ("rx", "rx"), ("isolate_high", "isolate")]
+CONTROL_STATE_SECONDS = 2e-6
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -88,6 +92,13 @@ def gate_error(voltages, nets, mode, gates=("gtx", "grx", "gstx", "gsrx")):
         if error > worst[0]:
             worst = (error, gate)
     return worst
+
+
+def check_state_gates(voltages, nets, name, mode, tolerance=0.05):
+    """Fail unless every gate line sits within tolerance of its rail for the mode of a named state."""
+    error, gate = gate_error(voltages, nets, mode)
+    if error > tolerance:
+        raise MeasurementError(f"state {name}: gate {gate} is {error:.3f} V from its rail")
 
 
 def mode_error_between(waves, nets, mode, start, stop):

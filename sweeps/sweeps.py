@@ -9,6 +9,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.bench import CONTROL_STATES  # noqa: E402
+
 CONFIG = "signoff/ottis.toml"
 # The power curve bench has no default level, so it stays out of the configurations that CI runs.
 POWER_CONFIG = "sweeps/sweeps.toml"
@@ -30,7 +34,6 @@ STATE_CORNERS = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}
 STATE_TEMPERATURES = [-40, -20, 0, 27, 105]
 STATE_VDD = [1.08, 1.32]
 STATE_VDDH = [2.97, 3.63]
-STATE_NAMES = ["isolate_low", "tx", "rx", "isolate_high"]
 WORST_LINE = re.compile(r"^worst (lv|hv): (\S+) (v\w\w) (\S+) V$")
 
 POLL_SECONDS = 10
@@ -242,9 +245,9 @@ def states(jobs):
     total = len(STATE_CORNERS) * len(STATE_TEMPERATURES) * len(STATE_VDD) * len(STATE_VDDH)
 
     # signoff sim prints nothing until its last run ends, so count the runs whose post script has started
-    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    simulation = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     done = 0
-    while process.poll() is None:
+    while simulation.poll() is None:
         time.sleep(POLL_SECONDS)
         finished = len(list((out / "spec" / "states").glob("*/post.log")))
         if finished != done:
@@ -286,7 +289,7 @@ def states(jobs):
             worst = max(measured, key=lambda row: row[4][name])
             lines.append(f"Highest {name}: {worst[4][name]:.3f} V at {worst[0]}, {worst[1]} C, VDD {worst[2]} V, "
                          f"VDDH {worst[3]} V.")
-        for state in STATE_NAMES:
+        for state, _ in CONTROL_STATES:
             key = f"{state}_{name}"
             rows = [row for row in measured if key in row[4]]
             if rows:

@@ -9,7 +9,8 @@ import pytest
 
 from conftest import CASES, ROOT
 from measure import MeasurementError
-from measure.bench import gate_error, macro_nets, mode_drift, mode_error_between, rail_started, waves_until
+from measure.bench import (check_state_gates, gate_error, macro_nets, mode_drift, mode_error_between, rail_started,
+                           waves_until)
 from measure.netlist import read_netlist
 from measure.edges import delay, single_edge
 from measure.spectrum import mean_between
@@ -22,6 +23,17 @@ TX_VOLTAGES = {"g1": 1.2, "g2": 0.0, "g3": 0.0, "g4": 2.4, "vgh": 2.4, "vdd": 1.
 def test_gates_in_their_mode():
     error, _ = gate_error(TX_VOLTAGES.get, NETS, "tx")
     assert error == pytest.approx(0.0)
+
+
+def test_state_gates_within_tolerance():
+    # a 40 mV slip passes, 60 mV fails and names the state and the gate
+    voltages = dict(TX_VOLTAGES, g4=2.36)
+    check_state_gates(voltages.get, NETS, "tx", "tx")
+    voltages["g4"] = 2.34
+    with pytest.raises(MeasurementError, match="state tx: gate gsrx"):
+        check_state_gates(voltages.get, NETS, "tx", "tx")
+    with pytest.raises(MeasurementError, match="state rx: gate"):
+        check_state_gates(TX_VOLTAGES.get, NETS, "rx", "rx")
 
 
 def test_gates_in_the_wrong_mode():
