@@ -9,6 +9,7 @@ only runs on one machine are compared.
 
 | Run | Commit | Machine | Result | Wall | CPU (user + system) |
 |---|---|---|---|---|---|
+| CI 2882069 | 2882069, the same circuit as CI 28871ff with the idle and states benches sharing their stimulus | the machine of CI 28871ff, all 8 cores, nothing else running; `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a fresh clone, ../ottis-ci | exit 0: SIGNOFF OPEN for ottis (spec 50 of 59 and faults 4 of 5, each miss on signoff/pending; spec stage 1067 s, fault stage 685 s), ottis_core_layout and ottis_layout (the tool: LVS rows); SIGNOFF PASS for ottis_drv_layout; 362 tests passed | 34 min 38 s | 9947 s + 110 s = 167.6 min |
 | CI 28871ff | 28871ff, the rail repair with the cold crossings' power rows | a third machine of this kind, all 8 cores, with one idle run of four corners beside it for its first minutes | exit 0: SIGNOFF OPEN for ottis (spec 50 of 59 and faults 4 of 5, each miss on signoff/pending), ottis_core_layout and ottis_layout (the tool: LVS rows); SIGNOFF PASS for ottis_drv_layout | 50 min 18 s | 14492 s + 144 s = 243.9 min |
 | CI 01fc73b | 01fc73b, the sequenced decode before the reversal-safe waits | this page's machine, on 6 of its 8 cores (`taskset -c 2-7`), with other jobs on up to 4 of those cores for its first 30 minutes | exit 0: SIGNOFF OPEN for ottis (spec 33 of 35, faults 3 of 4, each miss on signoff/pending) | 44 min 36 s | 9315 s + 71 s = 156.4 min |
 | CI ba203d1 | ba203d1, the reversal-safe decode | the same machine, all 8 cores, with one layout build and one short bench beside it for its first minutes | exit 1: SIGNOFF OPEN for ottis (spec 48 of 57 and faults 4 of 5, each miss on signoff/pending; rx_replica_slow_charge, rx2_gate_line, stx_command_swap and tx_make_without_rx_shunt caught, and top_gate_swap in ottis_layout), ottis_core_layout (the tool: LVS row); SIGNOFF PASS for ottis_drv_layout; SIGNOFF FAIL for ottis_layout, whose top_il_tx found no operating point at ss_cold (doc/design_notes.md; its configuration's solver options are mended since) | 34 min 54 s | 9860 s + 69 s = 165.5 min |
@@ -23,7 +24,10 @@ signoff/ottis.toml switching power --corner tt -j 2` took 41 s (switching) and
 118 s (power) at 5b83e70, the commit before the repair, and 40 s and 114 to
 132 s at 28871ff, so the repair itself did not slow the benches. Its spec stage took 1561 s and its fault stage 1022 s of
 wall time; the two power runs of rows stress_hv_ff_cold and stress_hv_tt_cold
-add 5 CPU minutes to the spec stage.
+add 5 CPU minutes to the spec stage. CI 2882069, on the same machine and the
+same circuit, took 34.6 minutes and 167.6 CPU minutes: the same runs took about
+a third less time there than in CI 28871ff, so runs on one machine also vary
+between sittings.
 
 The target for the SPDT is at most half of CI 01fc73b's CPU time on the same
 machine, 78 CPU minutes. CI ba203d1 took 165.5 CPU minutes, 6% more than CI 01fc73b, so the target is missed (signoff/pending): the shorter switching and power runs, the terminal save lists and the listed-miss fault's operating-point limit took CPU off, and the four reversal benches (26.8 minutes of runs), vdd_lost (5.9), the ten switching samples at ff_hot and the new fault's reruns (11.0) added more. Its spec stage took 1057 s of wall time. The datasheet and the README take their

@@ -332,7 +332,7 @@ corners in CI 28871ff, except the states line, which is make states at 4916bf8
 The same rating benches (power, hot_edges, the reversal benches, wrong_mode,
 antenna at phases 0 and 45, function) at ff_hot's settings at -40 C and at tt,
 -10 C, VDDH 3.63 V, where the four corners leave out fast and typical PMOS at
-cold with the highest VDDH, give at most 1.48 V lv and 2.87 V hv (power in CI
+cold with the highest VDDH, give at most 1.48 V lv and 2.87 V hv on the extracted top cell (power in CI
 28871ff, the others `signoff sim` at e4c5c29; doc/design_notes.md, VGH rail).
 
 With 12 dBm on TX the RX port receives, in CI 627bedb:
